@@ -1,0 +1,69 @@
+# cistern-ref build and sign-off
+
+PY = .venv/bin/python
+BASE_PYTHON = python3
+STAMP = .venv/.installed
+
+# Kit name for ngspice and signoff
+PDK := ihp-sg13g2
+export PDK
+
+# Import the package from this folder, also in the copies that signoff patches
+PYTHONPATH := $(CURDIR)
+export PYTHONPATH
+
+SOURCES := $(shell find cistern -name '*.py' 2>/dev/null)
+CELL_TOML = cells/npn_1to8.toml
+CELL_SPICE = cells/npn_1to8.spice
+CELL_GDS = build/gds/npn_1to8.gds
+
+.PHONY: all install build signoff test clean
+
+# Check the kit before any goal but clean
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set. Point it at the folder that holds $(PDK))
+endif
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/.),)
+$(error $(PDK_ROOT)/$(PDK) is missing. Install the IHP SG13G2 kit under PDK_ROOT)
+endif
+endif
+
+all: install build signoff
+
+# Python environment
+install: $(STAMP)
+
+$(PY):
+	$(BASE_PYTHON) -m venv .venv
+
+$(STAMP): pyproject.toml | $(PY)
+	$(PY) -m pip install -e '.[test]'
+	touch $@
+
+# Sample cell npn_1to8
+build: $(CELL_SPICE) $(CELL_GDS)
+
+$(CELL_SPICE): cells/npn_array_schematic.py $(CELL_TOML) $(STAMP)
+	$(PY) cells/npn_array_schematic.py $(CELL_TOML) $@
+
+$(CELL_GDS): $(CELL_TOML) $(SOURCES) $(STAMP)
+	mkdir -p $(dir $@)
+	$(PY) -m cistern.build $(CELL_TOML) $@
+
+# Sign-off runs both specifications and keeps the worse exit code
+signoff: build
+	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 2; }
+	@worst=0; \
+	for spec in signoff/primitives.toml signoff/bandgap.toml; do \
+	    echo "signoff run $$spec"; \
+	    signoff run $$spec; code=$$?; \
+	    if [ $$code -gt $$worst ]; then worst=$$code; fi; \
+	done; \
+	exit $$worst
+
+test: build
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

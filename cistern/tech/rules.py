@@ -1,0 +1,46 @@
+# SG13G2 rule values used by the templates
+
+# Values in nm. Each key is the rule's name in the kit's document "SG13G2
+# Layout Rules" (Rev. 0.4), so a template can say which rule a distance keeps.
+RULES = {
+    # Activ, pSD and contacts (sections Activ, pSD, Cont)
+    "Act.a": 150,      # min Activ width
+    "Act.b": 210,      # min Activ space
+    "pSD.a": 310,      # min pSD width
+    "pSD.c1": 30,      # min pSD enclosure of P+Activ in PWell
+    "Cnt.a": 160,      # Cont width, exact
+    "Cnt.b": 180,      # min Cont space
+    "Cnt.c": 70,       # min Activ enclosure of Cont
+    # Metal1 and Via1
+    "M1.a": 160,       # min Metal1 width
+    "M1.b": 180,       # min Metal1 space
+    "M1.c1": 50,       # min Metal1 endcap enclosure of Cont
+    "M1.e": 220,       # min Metal1 space next to a line wider than 0.3 um
+    "V1.a": 190,       # Via1 width, exact
+    "V1.b": 220,       # min Via1 space
+    "V1.c": 10,        # min Metal1 enclosure of Via1
+    "V1.c1": 50,       # min Metal1 endcap enclosure of Via1
+    # Metal2 to Metal5 and their vias (Mn, Vn)
+    "Mn.a": 200,       # min Metal(n) width
+    "Mn.b": 210,       # min Metal(n) space
+    "Mn.c": 5,         # min Metal(n) enclosure of Via(n-1)
+    "Mn.c1": 50,       # min Metal(n) endcap enclosure of Via(n-1)
+    "Mn.d": 144000,    # min Metal(n) area, nm^2
+    "Mn.e": 240,       # min Metal(n) space next to a line wider than 0.39 um
+    "Vn.a": 190,       # Via(n) width, exact
+    "Vn.b": 220,       # min Via(n) space
+    "Vn.c": 5,         # min Metal(n) enclosure of Via(n)
+    "Vn.c1": 50,       # min Metal(n) endcap enclosure of Via(n)
+    # npn13G2 (section 6.1.3)
+    "npnG2.e": 270,    # min unrelated Cont space to TRANS
+    # latch-up
+    "LU.b": 20000,     # max space from N+Activ in PWell to a substrate tie
+}
+
+
+def rule(name):
+    """Return a rule value in nm, or fail on a name the table does not hold."""
+    try:
+        return RULES[name]
+    except KeyError:
+        raise KeyError(f"no SG13G2 rule '{name}' in cistern.tech.rules") from None

@@ -1,0 +1,304 @@
+=============
+Design review
+=============
+
+This page holds the findings of the design review of the first architecture
+and of the later reviews of the plan. For each finding you get the case that
+failed, its severity, the fix as now planned (or the reason there is none) and
+the test or run that covers it. The figures of R1 to R9 come from the ngspice
+rebuilds of the core on the kit's models that were made for the design review
+of the first architecture. The figures of S1 and S2 are those of the second
+review of the plan, and those of T1 to T6 come from the trial of the changed
+plan. A step is a step of the order of work in the architecture,
+and a pending row is a row of ``signoff/pending``, which leaves that list once
+its item is met.
+
+Design review of the first architecture
+=======================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 24 25
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The supply-current budget was wrong.
+     - The plan took I1 and I2 together as 6 µA, but each of them was 6 µA.
+       At bcs and 125 °C rhigh drops to 0.596 of its value at 27 °C, so at
+       ff_hot the core alone drew 27 µA and the whole block 41 to 48 µA
+       against the 40 µA limit. Three separate rebuilds gave the same result.
+     - high
+     - I1 and I2 are 3 µA each at 27 °C. The currents are budgeted at the
+       resistor value of ff_hot, and the sizing code chooses the material of
+       the core resistors.
+     - Not built yet. The sizing of step 2 budgets the currents at the ff_hot
+       resistor value (pending ``unbuilt:model-sizing``). Row idd at ff_hot and
+       3.6 V comes with the benches of step 4 (pending ``bandgap:spec:idd``).
+   * - R2
+     - The feed did not follow the core, so the current and VBE of Q3
+       drifted.
+     - With the feed set by (VZ − VGS) / Rb, Q3 carried 1.2 to 15 µA over
+       the corners, and no single value of R1 met tc at all three corners
+       (4, 153 and 52 ppm/°C). At ss, wcs and 125 °C VZ fell to 1.24 V and
+       Q3 was starved. A feed cut by 12 % moved the best TC from 37 to
+       66 ppm/°C.
+     - high
+     - The feed is k × I2, taken from the replica Q2r and R3r on b0. The
+       sizing includes the VBE and the base current of Q3 and is checked
+       against a simulation of the same netlist, never against an ideal feed.
+     - Not built yet. Step 2 sizes the replica feed (pending
+       ``unbuilt:model-sizing``), step 3 builds the HV PMOS mirror (pending
+       ``unbuilt:hv-pmos-mirror``) and step 4 adds row tc at all three corners
+       (pending ``bandgap:spec:tc``). The dc run with the feed scaled by 0.8 and
+       1.2 is made outside CI, and no pending row names it yet.
+   * - R3
+     - The Monte Carlo sigma of VREF was at its limit.
+     - The 40-seed run of signoff gave 9.74 mV and a second rebuild 9.8 mV,
+       against the 10 mV limit and the 7 mV of the plan. The gain from ΔVBE
+       to VZ is about 15 rather than 13, and the 1 MΩ divider at 0.5 µm
+       width added 4 to 5 mV that the plan had left out. A sigma taken from
+       40 samples scatters by about 11 % by itself.
+     - high
+     - Q1 and Q5 have 16 units each and Q2 has 128, or ΔVBE is made larger.
+       The divider has at least 2000 µm² of resistor area, and the budget on
+       VREF is 7 mV.
+     - Built in part. The npn array template draws one npn13G2 instance per
+       unit (Nx = 1), which the kit's mismatch model needs because it draws
+       the area of every instance on its own. The unit counts are set by the
+       sizing of step 2 (pending ``unbuilt:model-sizing``), the divider strip
+       comes with step 3 (pending ``unbuilt:rhigh-strip`` and
+       ``unbuilt:rppd-strip``) and row vref_sigma with step 4 (pending
+       ``bandgap:spec:vref_sigma``). The run of 300 samples with a new seed at
+       each review has no pending row.
+   * - R4
+     - The PSRR margin was too small.
+     - The impedance at z is 1.65 VT / IQ3, which is 4 to 46 kΩ and not
+       2 kΩ. A 2/4 µm mirror gave 45 to 48.5 dB at 125 °C and 3.0 V against
+       the 50 dB limit. At ss, −40 °C and 3.0 V only 0.9 V of headroom is
+       left for the feed.
+     - medium
+     - The feed is a wide-swing cascode or a single device with L of at
+       least 10 µm. Its output resistance must be at least 180 times the
+       impedance at z at the lowest current of Q3.
+     - Not built yet. The HV PMOS mirror is built in step 3 (pending
+       ``unbuilt:hv-pmos-mirror``), and row psrr at all 18 conditions comes with
+       step 4 (pending ``bandgap:spec:psrr``).
+   * - R5
+     - The cascode did not keep Q3 out of saturation.
+     - With the gate of MN1 on x, c3 sat at 0.02 to 0.56 V. At ss, wcs and
+       125 °C Q3 saturated, VREF rose by 60 mV and VCE fell below the 0.4 V
+       floor of the model.
+     - medium
+     - The gate of MN1 is placed on a tap of R2 about 0.5 V above x, and MN1
+       is at least 20/1 µm. The dc bench prints the least VCE of Q3, which
+       must stay at 0.4 V or more. The datasheet states that the model is
+       used outside its range below 0.65 V of VBE.
+     - Not built yet. Step 2 sizes the tap for MN1 (pending
+       ``unbuilt:model-sizing``), step 3 builds the HV NMOS group (pending
+       ``unbuilt:hv-nmos-group``) and step 4 adds the figures of Q3 to the dc
+       bench at every corner (pending ``unbuilt:bandgap-schematic``). The
+       datasheet comes with step 6 (pending ``unbuilt:datasheet``).
+   * - R6
+     - The start-up row could pass a reference that never starts.
+     - The row measured settling at 100 µs to the final value of VREF
+       itself. A reference that falls back to 0 V settles to 0 V and passes.
+       A VREF that stays flat at 0 V makes the measure fail, and a failed
+       measure voids the run.
+     - high
+     - Settling is measured against the value of the DC operating point, and
+       the bench prints 100 µs for t_start_us when VREF never settles. A
+       planted fault weakens the start-up.
+     - Not built yet. Row startup comes with the benches of step 4 (pending
+       ``bandgap:spec:startup``). The planted weak start-up, with
+       ``fails = "spec:startup"``, comes with the layout of step 5 (pending
+       ``unbuilt:bandgap-layout``). S1 below adds a check of the operating
+       point.
+   * - R7
+     - A spec row cannot catch a layout fault that changes the wiring.
+     - With Q2 drawn at 1:1 the extraction keeps only the labels of the top
+       cell. The inner probes of the benches then fail and the run is void,
+       and a void run is not a catch.
+     - low
+     - lvs catches the ratio fault that is made in the layout only. A second
+       fault sets N = 1 in both views and is caught by the spec rows.
+     - npn_1to8 has two planted faults in ``signoff/primitives.toml``.
+       ``tests/faults/npn_ratio_layout.patch`` collapses the emitter ratio to
+       1:1 in the npn array template only and is caught by lvs of npn_1to8.
+       ``tests/faults/npn_ratio_params.patch`` collapses it to 1:1 in the
+       parameter file of the cell, which both the schematic generator and
+       the layout read, and is caught by ``spec:npn_dvbe``. The two ratio faults
+       of the block come with the layout of step 5 (pending
+       ``unbuilt:fault-emitter-ratio``).
+   * - R8
+     - The name of a figure overwrote the output net.
+     - In a deck whose output net was vref, ``meas dc vref ...`` replaced the
+       vector of that node. The TC printed as 0 at every corner, and signoff
+       took tc and tc_stretch as met. With the net renamed, the same circuit
+       gave 5 to 41 ppm/°C.
+     - high
+     - No bench net shares a name with a figure that the bench prints, and
+       the tests recompute every computed figure from the printed sweep.
+     - For the pair bench, ``tests/test_pair_bench.py`` recomputes the printed
+       dvbe_mv from the printed base voltages and compares it with
+       n·VT·ln 8. The test that recomputes tc_ppm from the printed sweep
+       comes with the benches of step 4 (pending
+       ``unbuilt:bandgap-schematic``).
+   * - R9
+     - The library had no HV NMOS template.
+     - MN1, the replica cascode and the start-up devices are sg13_hv_nmos,
+       and the block must be built whole from the primitives.
+     - low
+     - An HV NMOS group template is added and signed off as the sample cell
+       hvn_group.
+     - Not built yet. The template and lvs of hvn_group come with step 3
+       (pending ``unbuilt:hv-nmos-group``), and lvs of bandgap with the layout of
+       step 5 (pending ``unbuilt:bandgap-layout``).
+
+Second review of the plan
+=========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 24 25
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The start-up and ac rows can pass a core that is not running.
+     - At ss, 125 °C and 3.6 V the operating point and the end of the ramp
+       can both land in the same wrong state, which is either the zero state
+       or a stuck state with VREF near 0.5 V. t_start_us is then a few µs,
+       vce_startup passes and psrr can read high from a dead core. The
+       planted weak start-up can escape in the same way.
+     - high
+     - Every DC solution of every bench must be live before a figure is
+       taken from it: each dc temperature point, each hbtshift section, each
+       Monte Carlo sample and the operating points of the startup and ac
+       benches. Live means VREF between 1.10 and 1.35 V and, for startup and
+       ac, within 5 mV of the dc bench's VREF at the same corner, temperature
+       and supply. A dead point makes the run fail rather than print a
+       number, the startup bench prints 100 for t_start_us and still runs
+       its transient for vce_peak, and the ac bench prints a failing
+       psrr_db. The supply source has an explicit ``dc {vdd}`` so that the
+       operating point is solved at the full supply. See T1, T4 and T5.
+     - Not built yet (step 4). The rule is carried in the reasons of the
+       pending rows ``bandgap:spec:startup``, ``bandgap:spec:psrr``,
+       ``bandgap:spec:tc`` and ``bandgap:spec:vref_sigma``.
+   * - S2
+     - No load on VREF is defined.
+     - VREF is an unbuffered divider tap with an output resistance of
+       0.56 × 0.44 × R, which is 0.49 to 0.99 MΩ for a divider of 2 to
+       4 MΩ, and no load has been agreed or simulated. A DC load of 0.2 µA
+       (one HBT base) pulls VREF from 1.22 V to below the 1.15 V limit. A
+       load of 10 pF adds a time constant of 5 to 10 µs, so settling to 1 mV
+       takes 35 to 70 µs against the 20 µs limit.
+     - high
+     - The load rule below.
+     - Not built yet (step 4). The rule is carried in the reasons of the
+       pending rows ``bandgap:spec:tc``, ``bandgap:spec:startup`` and
+       ``unbuilt:datasheet``.
+
+Load rule for VREF
+------------------
+
+VREF may be loaded by MOS gates only: at most 1 nA of DC current, sunk or
+sourced, up to 125 °C, and at most 1 pF. The datasheet states this load, and a
+user who needs more, such as a bias generator whose input is an HBT base,
+adds a buffer of its own. The next release's PTAT bias generator therefore
+either presents only a MOS gate to VREF or brings that buffer. The benches
+apply the load as follows. The dc bench runs with four loads (none, a 1 nA
+sink, a leakage-like sink of 1 nA × 2^((T − 125 °C)/10 °C) and the same as a
+source) and reports the worst TC of the four, because a load that grows with
+temperature bends the curve more than a constant one (T2). The startup
+bench loads VREF with 1 pF and a 1 nA sink, and the tap is sized so that
+Rth × (C_mim + 1 pF) still settles within the start-up budget at −40 °C with
+wcs resistors (T3). The ac, hbtshift and Monte Carlo benches load VREF with
+1 pF and a 1 nA sink. Note that the locked specification does not name this
+load, so it is a condition of the project's own benches and datasheet.
+
+Trial of the changed plan
+=========================
+
+Before it was adopted, the changed plan (the live operating point of S1 and
+a first load rule of 1 nA and 1 pF in every bench) was given, with the
+requirements alone, to a separate reviewer who tried to break it. The
+reviewer used small ngspice decks of ideal elements with the kit's rhigh
+temperature coefficients. The decks were scratch work and are not part of
+the project. Its findings, and what the plan now does about each, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 7 29
+
+   * - ID
+     - Case
+     - Figures
+     - Severity
+     - Fix now in the plan
+   * - T1
+     - The first rule checked the operating point in the startup and ac
+       benches only, so a dc sweep that converges to the zero state at
+       ss_cold or ff_hot passes tc. The 1 nA sink makes the dead VREF
+       slightly negative.
+     - A dead 4 MΩ divider gave VREF of −1.15 to −0.78 mV and a box TC of
+       −2235 ppm/°C, which passes a bare ``max = 50``. One dead sample in 40
+       raised the Monte Carlo sigma to 198 mV, and 40 dead samples gave
+       about 2 µV.
+     - high
+     - Every DC solution is checked (S1), and a dead point fails the run.
+       The dc bench steers the solver with ``.nodeset`` at the live values,
+       and the tests of the TC measure include a case with a negative VREF.
+   * - T2
+     - A constant 1 nA sink is not the worst load that the limit allows.
+     - On a divider whose TC was 47.8 ppm/°C unloaded, a constant sink gave
+       46.0, a constant source 49.5 and a leakage-like sink 51.7 ppm/°C.
+     - medium
+     - The dc bench runs four loads and reports the worst TC (load rule).
+   * - T3
+     - The 1 pF load lengthens start-up, and a reference sized for an
+       unloaded tap fails.
+     - With a tap time constant of 0.99 µs, the 10 µs ramp settled in 16.0 µs
+       unloaded and 23.6 µs loaded at −40 °C, and in 27.5 µs with wcs
+       resistors. The 1 µs ramp gave 17.0 µs loaded.
+     - medium
+     - The tap is sized for Rth × (C_mim + 1 pF) at −40 °C and wcs (load
+       rule).
+   * - T4
+     - The window of 1.10 to 1.35 V accepts a stuck state within about 10 %,
+       such as a start-up circuit that never lets go or a rail clamped at
+       three VBE (VREF near 1.18 V).
+     - The window allows a rail of 1.96 to 2.41 V.
+     - low
+     - The operating point of the startup and ac benches must also lie
+       within 5 mV of the dc bench's VREF at the same condition (S1).
+   * - T5
+     - A supply given only as a PWL makes the operating point use its value
+       at t = 0, so the check fires on a sound reference. A failed ac run
+       must still print a figure, and a dead start-up must still measure
+       vce_peak.
+     - With a PWL supply alone the operating point gave −2.24 mV while the
+       transient started up to 1.337 V.
+     - low
+     - The supply has an explicit ``dc {vdd}``, the ac bench prints a
+       failing psrr_db and the startup bench always runs its transient (S1).
+   * - T6
+     - A start-up that leaves the zero state as a DC solution might let the
+       operating point land there on a sound reference.
+     - Not reproduced: a self-biased core with a kick capacitor found the
+       live state with direct iteration, gmin stepping and source stepping.
+     - low
+     - The ``.nodeset`` of T1 also covers this case.
+
+The reviewer found that a sound reference stays inside the window at tt,
+that the 1 pF load moves the VREF pole to no lower than 80 kHz and so leaves
+psrr at 1 kHz unchanged, and that the load shifts Monte Carlo and hbtshift
+by a common offset of about 1 mV.

@@ -1,0 +1,148 @@
+# Pair bench and npn array generator tests
+
+import importlib.util
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from cistern.figures import diode_dvbe_mv, read_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+GENERATOR = ROOT / "cells" / "npn_array_schematic.py"
+CELL_FILE = ROOT / "cells" / "npn_1to8.toml"
+SCHEMATIC = ROOT / "cells" / "npn_1to8.spice"
+DECK = ROOT / "benches" / "pair.sp"
+FIGURES = ["vb1_v", "vb2_v", "dvbe_mv"]
+
+# nf of the kit's npn13G2 model card
+EMISSION = 1.018
+
+
+def load_generator():
+    spec = importlib.util.spec_from_file_location("npn_array_schematic", GENERATOR)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_generator(source, target):
+    return subprocess.run(
+        [sys.executable, str(GENERATOR), str(source), str(target)],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+    )
+
+
+def test_committed_schematic_is_current(tmp_path):
+    print("generator: regenerating cells/npn_1to8.spice")
+    target = tmp_path / "npn_1to8.spice"
+    result = run_generator("cells/npn_1to8.toml", target)
+    assert result.returncode == 0, result.stderr
+    assert target.read_text() == SCHEMATIC.read_text(), "cells/npn_1to8.spice is stale, run the generator"
+
+
+def test_unit_and_dummy_counts():
+    generator = load_generator()
+
+    print("generator: grid shapes and dummy counts")
+    assert generator.grid_shape([1, 8]) == (3, 3)
+    assert generator.dummy_count([1, 8], 1) == 16
+    assert generator.dummy_count([1, 8], 2) == 40
+    assert generator.dummy_count([1, 8], 0) == 0
+    assert generator.grid_shape([1, 2]) == (3, 3)
+    assert generator.grid_shape([2, 2]) == (2, 2)
+    assert generator.grid_shape([2, 4]) == (2, 3)
+
+    print("generator: instances of the committed schematic")
+    text = SCHEMATIC.read_text()
+    expected = ["XQ1_1"] + [f"XQ2_{unit}" for unit in range(1, 9)] + [f"XD{dummy}" for dummy in range(1, 17)]
+    assert re.findall(r"^X\S+", text, re.MULTILINE) == expected
+    assert "\nXQ1_1 c1 b1 e1 sub npn13G2 Nx=1 le=0.9u we=0.07u\n" in text
+    assert "\nXQ2_8 c2 b2 e2 sub npn13G2 Nx=1 le=0.9u we=0.07u\n" in text
+    assert "\nXD16 sub sub sub sub npn13G2 Nx=1 le=0.9u we=0.07u\n" in text
+
+
+GOOD_CELL = CELL_FILE.read_text()
+BAD_CELLS = {
+    "zero units": (GOOD_CELL.replace("units = [1, 8]", "units = [0, 8]"), "must be positive"),
+    "negative units": (GOOD_CELL.replace("units = [1, 8]", "units = [1, -8]"), "must be positive"),
+    "negative rings": (GOOD_CELL.replace("dummy_rings = 1", "dummy_rings = -1"), "must not be negative"),
+    "missing key": (GOOD_CELL.replace('model = "npn13G2"', ""), "'model' is missing"),
+    "garbled file": (GOOD_CELL.replace("units = [1, 8]", "units = [1, 8"), "not a readable TOML file"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_CELLS)
+def test_bad_cell_file(case, tmp_path):
+    text, message = BAD_CELLS[case]
+    assert text != GOOD_CELL
+    source = tmp_path / "bad.toml"
+    source.write_text(text)
+    target = tmp_path / "bad.spice"
+    generator = load_generator()
+
+    print(f"generator: refusing {case}")
+    with pytest.raises(generator.CellFileError, match=message):
+        generator.read_cell(source)
+
+    print(f"generator: command line with {case}")
+    result = run_generator(source, target)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert not target.exists()
+
+
+def kit_spiceinit():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        pytest.fail(f"the kit's ngspice .spiceinit is missing: {spiceinit}")
+    return spiceinit
+
+
+def test_pair_bench_dvbe(tmp_path):
+    spiceinit = kit_spiceinit()
+
+    print("pair bench: preparing the run folder")
+    shutil.copy(spiceinit, tmp_path / ".spiceinit")
+    with open(tmp_path / ".spiceinit", "a") as stream:
+        stream.write("set num_threads=1\n")
+
+    # Give the deck the supply parameter that signoff sets from each corner
+    lines = DECK.read_text().splitlines(keepends=True)
+    deck = tmp_path / "pair.sp"
+    deck.write_text(lines[0] + ".param vdd=3.3\n" + "".join(lines[1:]).replace("../cells/", f"{ROOT}/cells/"))
+
+    print("pair bench: running ngspice at hbt_typ and 27 C")
+    result = subprocess.run(
+        ["ngspice", "-b", str(deck)],
+        cwd=tmp_path,
+        env={**os.environ, "PDK": "ihp-sg13g2"},
+        capture_output=True,
+        text=True,
+    )
+    log = result.stdout + result.stderr
+    (tmp_path / "run.log").write_text(log)
+    assert result.returncode == 0, log
+    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    assert not errors, "\n".join(errors)
+
+    print("pair bench: checking the figures")
+    figures = read_figures(log, FIGURES)
+    recomputed = 1000 * (figures["vb1_v"] - figures["vb2_v"])
+    units = tomllib.loads(GOOD_CELL)["units"]
+    expected = diode_dvbe_mv(units[1] / units[0], EMISSION, 27)
+    print(f"pair bench: dvbe_mv {figures['dvbe_mv']:.3f}, from the bases {recomputed:.3f}, expected {expected:.3f}")
+    assert recomputed == pytest.approx(figures["dvbe_mv"], abs=0.01)
+    assert figures["dvbe_mv"] == pytest.approx(expected, abs=1.0)
+    assert recomputed == pytest.approx(expected, abs=1.0)

@@ -1,0 +1,46 @@
+# cistern-ref
+
+cistern is a Python library of laygo2 templates and grids for IHP SG13G2. It draws the analog primitives that a precision block is built from, with matching, dummies and guard rings placed by the template rather than polygon by polygon. The library is proved on a beta-stabilized band-gap reference that is built from these primitives.
+
+| Primitive | Device | State |
+|---|---|---|
+| Emitter array at 1:N in common centroid with dummies | npn13G2 | Built, drawn in the sample cell npn_1to8 |
+| Substrate guard ring | p-substrate tap | Built, drawn in the sample cell npn_1to8 |
+| Ratio strip with interleaved segments | rppd | Planned |
+| Ratio strip with interleaved segments | rhigh | Planned |
+| Current mirror | sg13_hv_pmos | Planned |
+| Cascode and start-up group with a substrate ring | sg13_hv_nmos | Planned |
+| Decoupling tile | cap_cmim | Planned |
+| N-well guard ring | n-well tap | Planned |
+
+## Building
+
+Two commands are used:
+
+```sh
+make        # builds every view and signs it off
+make test   # runs the tests
+```
+
+The first run of either command creates the virtual environment `.venv` in the checkout and installs the package with its test extra. The build writes the schematic netlist `cells/npn_1to8.spice` and the layout `build/gds/npn_1to8.gds`. `make clean` removes `build/`.
+
+The Makefile sets `PDK=ihp-sg13g2` for its recipes and stops at once when `PDK_ROOT` is not set or `$PDK_ROOT/ihp-sg13g2` is missing.
+
+## Tools you need
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off command. It must be on PATH and is not part of this repository. |
+| Python 3.11 | Runs the library, the build and the tests |
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | Models, PCells and rule decks |
+| ngspice | Simulation of the benches |
+| KLayout's Python module (`klayout` from PyPI) | Layout database and the kit's PCells, installed into `.venv` |
+| Magic and Netgen | Used by `signoff` |
+
+Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `signoff` exits with 0 for PASS and for OPEN, so `make` can pass while items are still open, but such a run is not signed off.
+
+The templates are written for laygo2 0.6.9. If laygo2 ever stops installing, the same templates are built in klayout.db instead.
+
+## Open items
+
+Every figure, cell and fault of the specification that is not yet met is listed in `signoff/pending`, and CI prints that file at the end of every run. A release is cut only when the list is empty.
