@@ -13,9 +13,10 @@ PYTHONPATH := $(CURDIR)
 export PYTHONPATH
 
 SOURCES := $(shell find cistern -name '*.py' 2>/dev/null)
-CELL_TOML = cells/npn_1to8.toml
-CELL_SPICE = cells/npn_1to8.spice
-CELL_GDS = build/gds/npn_1to8.gds
+# Sample cells, each drawn from its parameter file cells/CELL.toml
+CELLS = npn_1to8 npn_16to128
+CELL_SPICE = $(CELLS:%=cells/%.spice)
+CELL_GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all install build signoff test clean
 
@@ -41,15 +42,15 @@ $(STAMP): pyproject.toml | $(PY)
 	$(PY) -m pip install -e '.[test]'
 	touch $@
 
-# Sample cell npn_1to8
+# Sample cells: schematics from their generator, layouts from the templates
 build: $(CELL_SPICE) $(CELL_GDS)
 
-$(CELL_SPICE): cells/npn_array_schematic.py $(CELL_TOML) $(STAMP)
-	$(PY) cells/npn_array_schematic.py $(CELL_TOML) $@
+cells/%.spice: cells/%.toml cells/npn_array_schematic.py $(STAMP)
+	$(PY) cells/npn_array_schematic.py $< $@
 
-$(CELL_GDS): $(CELL_TOML) $(SOURCES) $(STAMP)
+build/gds/%.gds: cells/%.toml $(SOURCES) $(STAMP)
 	mkdir -p $(dir $@)
-	$(PY) -m cistern.build $(CELL_TOML) $@
+	$(PY) -m cistern.build $< $@
 
 # Sign-off runs both specifications and keeps the worse exit code
 signoff: build

@@ -1,6 +1,5 @@
 # npn array schematic generator
 
-import math
 import sys
 import tomllib
 from pathlib import Path
@@ -55,17 +54,27 @@ def read_cell(path):
 
 
 def grid_shape(units):
+    """Rows and columns of the unit grid: least longer side, then fewest cells, then wider than tall."""
     total = sum(units)
-    side = math.isqrt(total - 1) + 1
+    odd = any(count % 2 for count in units)
+    shapes = []
+    for rows in range(1, total + 1):
+        for columns in range(rows, total + 1):
+            if rows * columns < total:
+                continue
 
-    # A device with an odd unit count takes the centre cell, so both sides must be odd.
-    if any(count % 2 for count in units):
-        side += 1 - side % 2
-        return side, side
+            # A device with an odd unit count takes the centre cell, so both sides must be odd.
+            if odd and (rows % 2 == 0 or columns % 2 == 0):
+                continue
+            shapes.append((max(rows, columns), rows * columns, rows, columns))
+            break
+    _, _, rows, columns = min(shapes)
+    return rows, columns
 
-    if (side - 1) * side >= total:
-        return side - 1, side
-    return side, side
+
+def inner_dummy_count(units):
+    rows, columns = grid_shape(units)
+    return rows * columns - sum(units)
 
 
 def dummy_count(units, rings):
@@ -94,9 +103,13 @@ def schematic(cell, source):
         for unit in range(1, count + 1):
             lines.append(f"XQ{index}_{unit} c{index} b{index} e{index} sub {device}")
 
-    # tie the dummies to the substrate
+    # tie the ring dummies to the substrate
     for dummy in range(1, dummy_count(cell["units"], cell["dummy_rings"]) + 1):
         lines.append(f"XD{dummy} sub sub sub sub {device}")
+
+    # short each inner dummy on a net of its own, as the layout leaves it
+    for dummy in range(1, inner_dummy_count(cell["units"]) + 1):
+        lines.append(f"XDI{dummy} di{dummy} di{dummy} di{dummy} sub {device}")
 
     lines.append(f".ends {cell['name']}")
     return "\n".join(lines) + "\n"

@@ -69,7 +69,9 @@ Design review of the first architecture
        VREF is 7 mV.
      - Built in part. The npn array template draws one npn13G2 instance per
        unit (Nx = 1), which the kit's mismatch model needs because it draws
-       the area of every instance on its own. The unit counts are set by the
+       the area of every instance on its own. The sample cell npn_16to128
+       draws 16 and 128 units in common centroid and passes drc, lvs and pex
+       in ``signoff/primitives.toml``. The unit counts are set by the
        sizing of step 2 (pending ``unbuilt:model-sizing``), the divider strip
        comes with step 3 (pending ``unbuilt:rhigh-strip`` and
        ``unbuilt:rppd-strip``) and row vref_sigma with step 4 (pending

@@ -61,6 +61,8 @@ def test_grid_size_is_smallest_and_keeps_a_centre():
     assert grid_size(9, True) == (3, 3)
     assert grid_size(16, False) == (4, 4)
     assert grid_size(144, False) == (12, 12)
+    assert grid_size(3, True) == (1, 3)
+    assert grid_size(8, False) == (3, 3)
     rows, columns = grid_size(10, True)
     assert rows % 2 and columns % 2 and rows * columns >= 10
 
@@ -167,3 +169,17 @@ def test_ring_contacts_follow_the_pitch():
     assert all(c[1][0] - c[0][0] == 160 and c[1][1] - c[0][1] == 160 for c in contacts)
     assert outer.tolist() == [[-780, -780], [10780, 6780]]
     assert pins["sub"].netname == "sub"
+
+
+@pytest.mark.parametrize("units", [(1, 8), (1, 2), (4, 4), (2, 8), (3, 6), (1, 12), (16, 128)])
+def test_schematic_generator_counts_the_same_dummies(units):
+    import importlib.util
+
+    print(f"npn array: layout and schematic generator agree on the dummies of {units[0]}:{units[1]}")
+    spec = importlib.util.spec_from_file_location("npn_array_schematic", ROOT / "cells" / "npn_array_schematic.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    full = array_pattern(units, "centroid", 1)
+    drawn = sum(row.count("D") for row in full)
+    assert drawn == generator.dummy_count(list(units), 1) + generator.inner_dummy_count(list(units))
+    assert (len(full) - 2, len(full[0]) - 2) == generator.grid_shape(list(units))

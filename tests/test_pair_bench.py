@@ -40,12 +40,13 @@ def run_generator(source, target):
     )
 
 
-def test_committed_schematic_is_current(tmp_path):
-    print("generator: regenerating cells/npn_1to8.spice")
-    target = tmp_path / "npn_1to8.spice"
-    result = run_generator("cells/npn_1to8.toml", target)
+@pytest.mark.parametrize("cell", sorted(path.stem for path in (ROOT / "cells").glob("*.toml")))
+def test_committed_schematic_is_current(cell, tmp_path):
+    print(f"generator: regenerating cells/{cell}.spice")
+    target = tmp_path / f"{cell}.spice"
+    result = run_generator(f"cells/{cell}.toml", target)
     assert result.returncode == 0, result.stderr
-    assert target.read_text() == SCHEMATIC.read_text(), "cells/npn_1to8.spice is stale, run the generator"
+    assert target.read_text() == (ROOT / "cells" / f"{cell}.spice").read_text(), f"cells/{cell}.spice is stale, run the generator"
 
 
 def test_unit_and_dummy_counts():
@@ -56,7 +57,9 @@ def test_unit_and_dummy_counts():
     assert generator.dummy_count([1, 8], 1) == 16
     assert generator.dummy_count([1, 8], 2) == 40
     assert generator.dummy_count([1, 8], 0) == 0
-    assert generator.grid_shape([1, 2]) == (3, 3)
+    assert generator.grid_shape([1, 2]) == (1, 3)
+    assert generator.grid_shape([4, 4]) == (3, 3)
+    assert generator.inner_dummy_count([4, 4]) == 1
     assert generator.grid_shape([2, 2]) == (2, 2)
     assert generator.grid_shape([2, 4]) == (2, 3)
 

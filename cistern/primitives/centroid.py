@@ -10,21 +10,23 @@ class PatternError(ValueError):
 
 
 def grid_size(total, needs_centre):
-    """Return the smallest near-square (rows, columns) that holds total units.
+    """Return the (rows, columns) grid that holds total units.
 
-    needs_centre asks for odd rows and columns, so that the grid has a centre
-    cell for a device with an odd unit count.
+    The grid is as near square as it can be (the least longer side), then the
+    smallest, then wider than tall. needs_centre asks for odd rows and
+    columns, so that the grid has a centre cell for a device with an odd unit
+    count. Cells that no unit takes become inner dummies.
     """
+    if not isinstance(total, int) or total <= 0:
+        raise PatternError(f"a grid needs a positive number of units, not {total!r}")
     best = None
     for rows in range(1, total + 1):
-        columns = -(-total // rows)
-        while needs_centre and (rows % 2 == 0 or columns % 2 == 0):
-            if rows % 2 == 0:
-                break
-            columns += 1
         if needs_centre and rows % 2 == 0:
             continue
-        key = (rows * columns, abs(rows - columns), -columns)
+        columns = -(-total // rows)
+        if needs_centre and columns % 2 == 0:
+            columns += 1
+        key = (max(rows, columns), rows * columns, -columns)
         if best is None or key < best[0]:
             best = (key, rows, columns)
     return best[1], best[2]

@@ -1,0 +1,95 @@
+=====================
+npn13G2 emitter array
+=====================
+
+The npn array template draws two npn13G2 devices, Q1 and Q2, at a unit ratio
+of 1:N in common centroid, with rings of dummies around them and a substrate
+ring around the whole. Every unit is its own npn13G2 PCell instance with
+Nx = 1, le = 0.9 µm and we = 0.07 µm, because the kit's mismatch model draws
+the emitter area of each instance on its own. You get it from
+``cistern.primitives.npn_array.npn_array_template()`` as a laygo2 template,
+and ``cistern.klayout_writer`` turns what it generates into GDS.
+
+Layout
+======
+
+The units sit on a placement grid whose pitch (5.8 × 6.21 µm) makes the
+substrate ties that the PCell draws around each unit overlap exactly, which
+the SG13G2 Layout Rules allow (rule npnG2.f). Each unit column carries six
+vertical Metal3 tracks, one for each terminal of each device. A unit of Q1
+drops its collector and base to Metal2 stubs on the left of the column and
+its emitter plate meets the track directly, and a unit of Q2 does the same on
+the right. The tracks run up to six horizontal Metal2 buses above the array,
+one per terminal, and each port is labelled on its bus. Every dummy has its
+collector, base and emitter joined on Metal1 and strapped to the substrate
+ring through the nearest edge of the array.
+
+Parameters
+==========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``units``
+     - (none)
+     - Unit counts of Q1 and Q2. Both must be positive whole numbers and the
+       count of Q2 a multiple of that of Q1.
+   * - ``pattern``
+     - ``"centroid"``
+     - ``"centroid"`` places the units from the centre out in mirrored pairs,
+       dealt to each device in proportion to its share. A list of rows of
+       ``A`` (Q1), ``B`` (Q2) and ``D`` (dummy) is drawn as given, after it
+       is checked for the unit counts and a common centroid.
+   * - ``dummy_rings``
+     - 1
+     - Rings of dummies around the units.
+   * - ``ring_width``, ``ring_contact_pitch``
+     - 780 nm, 360 nm
+     - Width of the substrate ring's Activ and Metal1, and the pitch of its
+       single row of contacts.
+   * - ``nets``
+     - ``c1 b1 e1``, ``c2 b2 e2``, ``sub``
+     - Port names of the collector, base and emitter of each device, and of
+       the substrate ring.
+
+A bad parameter raises ``NpnArrayError`` with the reason, and the builder
+writes no GDS. Only one device may have an odd unit count, because only one
+can take the centre cell. 1:1 with one unit each therefore cannot be centred,
+and neither can a given pattern whose two centroids differ.
+
+Sample cell npn_1to8
+====================
+
+``cells/npn_1to8.toml`` holds the parameters that both the layout and the
+schematic generator ``cells/npn_array_schematic.py`` read. It gives 1 unit of
+Q1 at the centre, 8 units of Q2 around it and 16 dummies in one ring, inside
+a substrate ring of 0.78 µm. The cell measures 37.1 × 36.9 µm
+(1370.3 µm² in the lvs check of ``signoff run signoff/primitives.toml``).
+
+The bench ``benches/pair.sp`` diode-connects each half, feeds it 1 µA and
+prints ``dvbe_mv``. On the extracted netlist, ``signoff run
+signoff/primitives.toml`` gave 55.054 to 55.073 mV over tt, ss_cold and
+ff_hot at 27 °C, against the row npn_dvbe of 53.5 to 56.0 mV. The same deck
+on the schematic at hbt_typ gave 55.063 mV in ``tests/test_pair_bench.py``,
+0.31 mV above n·VT·ln 8 = 54.75 mV for the model's n = 1.018.
+
+Sample cell npn_16to128
+=======================
+
+``cells/npn_16to128.toml`` draws the same 1:8 ratio at the size of the
+band-gap core, 16 units of Q1 and 128 of Q2 on a 12 × 12 grid with one ring of
+dummies (52 of them). It is signed off for drc, lvs and pex only, because no
+bench measures it yet. Its area is 8294.1 µm² in the same run.
+
+Model range
+===========
+
+Note that each unit of Q2 in npn_1to8 carries only 0.125 µA in this bench, so its VBE of
+0.610 V lies below the 0.65 to 0.96 V that the npn13G2 model card states as
+its measured range. The figure is still the one that the specification asks
+for, but a design that runs units this lightly uses the model outside its
+card.

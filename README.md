@@ -4,7 +4,7 @@ cistern is a Python library of laygo2 templates and grids for IHP SG13G2. It dra
 
 | Primitive | Device | State |
 |---|---|---|
-| Emitter array at 1:N in common centroid with dummies | npn13G2 | Built, drawn in the sample cell npn_1to8 |
+| Emitter array at 1:N in common centroid with dummies | npn13G2 | Built, drawn in the sample cells npn_1to8 and npn_16to128 |
 | Substrate guard ring | p-substrate tap | Built, drawn in the sample cell npn_1to8 |
 | Ratio strip with interleaved segments | rppd | Planned |
 | Ratio strip with interleaved segments | rhigh | Planned |
@@ -22,7 +22,7 @@ make        # builds every view and signs it off
 make test   # runs the tests
 ```
 
-The first run of either command creates the virtual environment `.venv` in the checkout and installs the package with its test extra. The build writes the schematic netlist `cells/npn_1to8.spice` and the layout `build/gds/npn_1to8.gds`. `make clean` removes `build/`.
+The first run of either command creates the virtual environment `.venv` in the checkout and installs the package with its test extra. The build writes the schematic netlist `cells/CELL.spice` and the layout `build/gds/CELL.gds` of every sample cell from its parameter file `cells/CELL.toml`. The schematic comes from its own short generator, `cells/npn_array_schematic.py`, which shares no code with the layout, so that lvs can catch a layout fault. `make clean` removes `build/`.
 
 The Makefile sets `PDK=ihp-sg13g2` for its recipes and stops at once when `PDK_ROOT` is not set or `$PDK_ROOT/ihp-sg13g2` is missing.
 
@@ -44,3 +44,11 @@ The templates are written for laygo2 0.6.9. If laygo2 ever stops installing, the
 ## Open items
 
 Every figure, cell and fault of the specification that is not yet met is listed in `signoff/pending`, and CI prints that file at the end of every run. A release is cut only when the list is empty.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| `doc/npn_array.rst` | The npn13G2 array template, its parameters and its sample cells |
+| `doc/design_review.rst` | The findings of the reviews of the plan, each with the test or run that covers it |
+| `DEVELOPERS.md` | How the project is worked on |
