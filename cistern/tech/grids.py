@@ -5,6 +5,7 @@ import numpy as np
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
 
 from .devices import NPN13G2, npn13g2_origin_in_cell, npn13g2_pitch
+from .layers import METALS
 from .rules import rule
 from .vias import via_template
 
@@ -44,7 +45,7 @@ def routing_grid(name, vertical, horizontal, cut):
         return CircularMapping(np.array([[side["layer"], purpose]] * count, dtype=object), dtype=object)
 
     # Put the via's endcaps along each wire so that no pad crosses a narrow line.
-    bottom_is_horizontal = cut in ("Via1", "Via2", "Via3") and horizontal["layer"] < vertical["layer"]
+    bottom_is_horizontal = METALS.index(horizontal["layer"]) < METALS.index(vertical["layer"])
     template = via_template(cut, "h" if bottom_is_horizontal else "v", "v" if bottom_is_horizontal else "h")
     viamap = CircularMappingArray(elements=np.array([[template] * hcount] * vcount, dtype=object), dtype=object)
     half_v = vertical["width"] // 2
