@@ -18,7 +18,7 @@ CELLS = npn_1to8 npn_16to128
 CELL_SPICE = $(CELLS:%=cells/%.spice)
 CELL_GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all install build signoff test clean
+.PHONY: all install build signoff test png clean
 
 # Check the kit before any goal but clean
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
@@ -62,6 +62,12 @@ signoff: build
 	    if [ $$code -gt $$worst ]; then worst=$$code; fi; \
 	done; \
 	exit $$worst
+
+# Pictures of the sample cells, drawn with the kit's layer colours
+png: $(CELLS:%=build/png/%.png)
+
+build/png/%.png: build/gds/%.gds
+	$(PY) -m cistern.render $< $@
 
 test: build
 	$(PY) -m pytest -q

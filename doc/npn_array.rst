@@ -22,7 +22,8 @@ its emitter plate meets the track directly, and a unit of Q2 does the same on
 the right. The tracks run up to six horizontal Metal2 buses above the array,
 one per terminal, and each port is labelled on its bus. Every dummy has its
 collector, base and emitter joined on Metal1 and strapped to the substrate
-ring through the nearest edge of the array.
+ring through the nearest edge of the array. ``make png`` draws each sample
+cell into ``build/png/`` so that you can look at this arrangement.
 
 Parameters
 ==========
@@ -93,3 +94,14 @@ Note that each unit of Q2 in npn_1to8 carries only 0.125 µA in this bench, so i
 its measured range. The figure is still the one that the specification asks
 for, but a design that runs units this lightly uses the model outside its
 card.
+
+Substrate ties
+==============
+
+The substrate ties that the npn13G2 PCell draws around each unit are Activ
+and pSD without contacts, so only the template's substrate ring ties the
+substrate to a net. In npn_16to128 the centre units lie about 40 µm inside
+that ring, twice the 20 µm of rule LU.b, yet the kit's deck reports no
+violation, which suggests that it counts the uncontacted ties. The project's
+own LU.b measurement (pending ``unbuilt:rule-lu-b``) is where you will see
+whether such an array needs contacted ties inside it.

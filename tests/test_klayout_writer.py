@@ -112,3 +112,18 @@ def test_writer_refuses_bad_input(tmp_path):
         writer.add(object())
     with pytest.raises(ValueError, match="plain identifier"):
         LayoutWriter("two words")
+
+
+def test_render_draws_a_picture(tmp_path):
+    from cistern.render import main
+
+    print("render: a small layout drawn into a PNG")
+    gds = tmp_path / "shapes.gds"
+    write_gds("shapes", [Rect(xy=np.array([[0, 0], [2000, 1000]]), layer=["Metal1", "drawing"])], gds)
+    png = tmp_path / "shapes.png"
+    assert main([str(gds), str(png), "--size", "200"]) == 0
+    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+    print("render: a missing layout fails")
+    assert main([str(tmp_path / "none.gds"), str(tmp_path / "none.png")]) == 1
+    assert not (tmp_path / "none.png").exists()

@@ -22,7 +22,7 @@ make        # builds every view and signs it off
 make test   # runs the tests
 ```
 
-The first run of either command creates the virtual environment `.venv` in the checkout and installs the package with its test extra. The build writes the schematic netlist `cells/CELL.spice` and the layout `build/gds/CELL.gds` of every sample cell from its parameter file `cells/CELL.toml`. The schematic comes from its own short generator, `cells/npn_array_schematic.py`, which shares no code with the layout, so that lvs can catch a layout fault. `make clean` removes `build/`.
+The first run of either command creates the virtual environment `.venv` in the checkout and installs the package with its test extra. The build writes the schematic netlist `cells/CELL.spice` and the layout `build/gds/CELL.gds` of every sample cell from its parameter file `cells/CELL.toml`. The schematic comes from its own short generator, `cells/npn_array_schematic.py`, which shares no code with the layout, so that lvs can catch a layout fault. `make png` draws every sample cell with the kit's layer colours into `build/png/`, and `make clean` removes `build/`.
 
 The Makefile sets `PDK=ihp-sg13g2` for its recipes and stops at once when `PDK_ROOT` is not set or `$PDK_ROOT/ihp-sg13g2` is missing.
 
