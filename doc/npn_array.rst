@@ -68,7 +68,7 @@ Sample cell npn_1to8
 ``cells/npn_1to8.toml`` holds the parameters that both the layout and the
 schematic generator ``cells/npn_array_schematic.py`` read. It gives 1 unit of
 Q1 at the centre, 8 units of Q2 around it and 16 dummies in one ring, inside
-a substrate ring of 0.78 µm. The cell measures 37.1 × 36.9 µm
+a substrate ring of 0.78 µm. The cell measures 33.66 × 40.71 µm
 (1370.3 µm² in the lvs check of ``signoff run signoff/primitives.toml``).
 
 The bench ``benches/pair.sp`` diode-connects each half, feeds it 1 µA and
@@ -83,8 +83,8 @@ Sample cell npn_16to128
 
 ``cells/npn_16to128.toml`` draws the same 1:8 ratio at the size of the
 band-gap core, 16 units of Q1 and 128 of Q2 on a 12 × 12 grid with one ring of
-dummies (52 of them). It is signed off for drc, lvs and pex only, because no
-bench measures it yet. Its area is 8294.1 µm² in the same run.
+dummies (52 of them), 85.86 × 96.6 µm. It is signed off for drc, lvs and
+pex only, because no bench measures it yet. Its area is 8294.1 µm² in the same run.
 
 Model range
 ===========
