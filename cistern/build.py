@@ -5,8 +5,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-from laygo2.object.database import Design
-
 from .klayout_writer import write_gds
 from .primitives.npn_array import NpnArrayError, npn_array_template
 from .primitives.substrate_ring import RingError
@@ -40,14 +38,12 @@ def npn_array_params(config):
 
 
 def build_npn_array_cell(config, gds_path):
-    """Draw an npn array sample cell into a GDS file and return its laygo2 design."""
-    name = config.get("name")
-    design = Design(name=name, libname="cistern")
+    """Draw an npn array sample cell into a GDS file and return the array instance."""
     array = npn_array_template().generate(name="array", params=npn_array_params(config))
-    design.append(array)
+
     # Draw the array's pins as the cell's ports
-    write_gds(name, [array, list(array.pins.values())], gds_path)
-    return design
+    write_gds(config.get("name"), [array, list(array.pins.values())], gds_path)
+    return array
 
 
 def main(argv=None):

@@ -14,6 +14,7 @@ from cistern import build
 from cistern.primitives.centroid import centroid, centroid_pattern, grid_size
 from cistern.primitives.npn_array import NpnArrayError, array_pattern, draw_npn_array, npn_array_template
 from cistern.primitives.substrate_ring import RingError, check_ring, ring_elements
+from conftest import load_generator
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = tomllib.loads((ROOT / "cells" / "npn_1to8.toml").read_text())
@@ -173,12 +174,8 @@ def test_ring_contacts_follow_the_pitch():
 
 @pytest.mark.parametrize("units", [(1, 8), (1, 2), (4, 4), (2, 8), (3, 6), (1, 12), (16, 128)])
 def test_schematic_generator_counts_the_same_dummies(units):
-    import importlib.util
-
     print(f"npn array: layout and schematic generator agree on the dummies of {units[0]}:{units[1]}")
-    spec = importlib.util.spec_from_file_location("npn_array_schematic", ROOT / "cells" / "npn_array_schematic.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
+    generator = load_generator()
     full = array_pattern(units, "centroid", 1)
     drawn = sum(row.count("D") for row in full)
     assert drawn == generator.dummy_count(list(units), 1) + generator.inner_dummy_count(list(units))

@@ -1,6 +1,5 @@
 # Pair bench and npn array generator tests
 
-import importlib.util
 import os
 import re
 import shutil
@@ -12,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from cistern.figures import diode_dvbe_mv, read_figures
+from conftest import load_generator
 
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = ROOT / "cells" / "npn_array_schematic.py"
@@ -22,13 +22,6 @@ FIGURES = ["vb1_v", "vb2_v", "dvbe_mv"]
 
 # nf of the kit's npn13G2 model card
 EMISSION = 1.018
-
-
-def load_generator():
-    spec = importlib.util.spec_from_file_location("npn_array_schematic", GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def run_generator(source, target):
