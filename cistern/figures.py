@@ -54,3 +54,32 @@ def thermal_voltage(temp_c):
 def diode_dvbe_mv(ratio, n, temp_c):
     """VBE difference of two junctions at a current density ratio, n VT ln(ratio), in mV."""
     return 1000 * n * thermal_voltage(temp_c) * math.log(ratio)
+
+
+def box_tc_ppm(temps_c, values, reference_c=27.0):
+    """Box TC in ppm/°C: (largest − smallest) / (value at reference_c × temperature span).
+
+    The sweep may come in any order. It must hold the reference temperature, two or more
+    distinct temperatures and finite values, and the value at the reference must be positive.
+    """
+    temps = [float(temp) for temp in temps_c]
+    values = [float(value) for value in values]
+    if len(temps) != len(values):
+        raise FigureError(f"the sweep has {len(temps)} temperatures and {len(values)} values")
+    if len(set(temps)) < 2:
+        raise FigureError("the box TC needs two or more distinct temperatures")
+    if len(set(temps)) != len(temps):
+        raise FigureError("the sweep holds a temperature twice")
+    if not all(math.isfinite(number) for number in temps + values):
+        raise FigureError("the sweep holds a value that is not finite")
+
+    # find the reference point
+    matches = [value for temp, value in zip(temps, values) if abs(temp - reference_c) < 1e-6]
+    if not matches:
+        raise FigureError(f"the sweep has no point at {reference_c:g} C")
+    reference = matches[0]
+    if reference <= 0:
+        raise FigureError(f"the value at {reference_c:g} C is {reference:g}, not positive")
+
+    span = max(temps) - min(temps)
+    return 1e6 * (max(values) - min(values)) / (reference * span)

@@ -36,9 +36,14 @@ Design review of the first architecture
      - I1 and I2 are 3 µA each at 27 °C. The currents are budgeted at the
        resistor value of ff_hot, and the sizing code chooses the material of
        the core resistors.
-     - Not built yet. The sizing of step 2 budgets the currents at the ff_hot
-       resistor value (pending ``unbuilt:model-sizing``). Row idd at ff_hot and
-       3.6 V comes with the benches of step 4 (pending ``bandgap:spec:idd``).
+     - Built in part. The sizing of step 2 (``cistern/bandgap/sizing.py``,
+       ``doc/derivation.rst``) solves the core at every corner and
+       temperature and refuses a design whose largest supply current reaches
+       40 µA. It chose rppd for the core: the chosen design draws at most
+       15.32 µA at ff_hot by the sizing and 15.31 µA in the kit check
+       (``python -m cistern.bandgap.core_bench``), against 22.66 µA for the
+       same currents in rhigh. Row idd at ff_hot and 3.6 V comes with the
+       benches of step 4 (pending ``bandgap:spec:idd``).
    * - R2
      - The feed did not follow the core, so the current and VBE of Q3
        drifted.
@@ -51,11 +56,16 @@ Design review of the first architecture
      - The feed is k × I2, taken from the replica Q2r and R3r on b0. The
        sizing includes the VBE and the base current of Q3 and is checked
        against a simulation of the same netlist, never against an ideal feed.
-     - Not built yet. Step 2 sizes the replica feed (pending
-       ``unbuilt:model-sizing``), step 3 builds the HV PMOS mirror (pending
-       ``unbuilt:hv-pmos-mirror``) and step 4 adds row tc at all three corners
-       (pending ``bandgap:spec:tc``). The dc run with the feed scaled by 0.8 and
-       1.2 is made outside CI, and no pending row names it yet.
+     - Built in part. The sizing feeds z with 26 times the replica's
+       collector current and includes Q3's VBE and base current. Over −40 to
+       125 °C Q3 carries 2.22 to 3.87 µA at ss_cold, 2.38 to 4.19 µA at tt and
+       2.52 to 4.49 µA at ff_hot, and one value of R1 gives 12.6, 26.0 and
+       28.8 ppm/°C at tt, ss_cold and ff_hot in the kit check with an ideal
+       copying feed (``doc/derivation.rst``). A 1 % feed error moves VREF by
+       0.76 mV. Step 3 builds the HV PMOS mirror (pending
+       ``unbuilt:hv-pmos-mirror``) and step 4 adds row tc at all three
+       corners (pending ``bandgap:spec:tc``). The dc run with the feed scaled
+       by 0.8 and 1.2 is made outside CI, and no pending row names it yet.
    * - R3
      - The Monte Carlo sigma of VREF was at its limit.
      - The 40-seed run of signoff gave 9.74 mV and a second rebuild 9.8 mV,
@@ -71,9 +81,12 @@ Design review of the first architecture
        unit (Nx = 1), which the kit's mismatch model needs because it draws
        the area of every instance on its own. The sample cell npn_16to128
        draws 16 and 128 units in common centroid and passes drc, lvs and pex
-       in ``signoff/primitives.toml``. The unit counts are set by the
-       sizing of step 2 (pending ``unbuilt:model-sizing``), the divider strip
-       comes with step 3 (pending ``unbuilt:rhigh-strip`` and
+       in ``signoff/primitives.toml``. The sizing of step 2 keeps 16, 16 and
+       128 units and a 2000 µm² rhigh divider, and estimates the VREF sigma by
+       hand from the kit's mismatch models at 6.92 mV, within the 7 mV budget
+       by 0.08 mV. Q1 gives 6.27 mV of it. The same currents with rhigh core
+       resistors give 10.18 mV and are refused (``doc/derivation.rst``). The
+       divider strip comes with step 3 (pending ``unbuilt:rhigh-strip`` and
        ``unbuilt:rppd-strip``) and row vref_sigma with step 4 (pending
        ``bandgap:spec:vref_sigma``). The run of 300 samples with a new seed at
        each review has no pending row.
@@ -100,8 +113,12 @@ Design review of the first architecture
        is at least 20/1 µm. The dc bench prints the least VCE of Q3, which
        must stay at 0.4 V or more. The datasheet states that the model is
        used outside its range below 0.65 V of VBE.
-     - Not built yet. Step 2 sizes the tap for MN1 (pending
-       ``unbuilt:model-sizing``), step 3 builds the HV NMOS group (pending
+     - Built in part. The sizing places MN1's gate 36 of R2's 59 segments
+       above x, 0.50 V above x at 27 °C and at least 0.385 V over every corner
+       and temperature.
+       With MN1 at 20/1 µm and 2 fingers the kit check gives a Q3 VCE of
+       0.834 to 0.977 V over the three corners and −40 to 125 °C
+       (``doc/derivation.rst``). Step 3 builds the HV NMOS group (pending
        ``unbuilt:hv-nmos-group``) and step 4 adds the figures of Q3 to the dc
        bench at every corner (pending ``unbuilt:bandgap-schematic``). The
        datasheet comes with step 6 (pending ``unbuilt:datasheet``).

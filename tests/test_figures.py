@@ -1,8 +1,10 @@
 # Figure reader tests
 
+import math
+
 import pytest
 
-from cistern.figures import FigureError, diode_dvbe_mv, read_figures
+from cistern.figures import FigureError, box_tc_ppm, diode_dvbe_mv, read_figures
 
 NAMES = ["vb1_v", "vb2_v", "dvbe_mv"]
 
@@ -53,3 +55,47 @@ def test_diode_dvbe():
     assert diode_dvbe_mv(8, 1.018, 27) == pytest.approx(54.7527, abs=1e-4)
     assert diode_dvbe_mv(8, 1.0, 27) == pytest.approx(53.7846, abs=1e-4)
     assert diode_dvbe_mv(1, 1.018, 27) == 0
+
+
+# box TC
+
+BOX_TEMPS = [-40, 27, 42.5, 125]
+
+
+def test_box_tc_of_a_hand_sweep():
+    print("figures: box TC of a four-point sweep")
+    values = [1.2200, 1.2210, 1.2215, 1.2195]
+    expected = 1e6 * (1.2215 - 1.2195) / (1.2210 * 165)
+    assert box_tc_ppm(BOX_TEMPS, values) == pytest.approx(expected, rel=1e-12)
+
+
+def test_box_tc_does_not_depend_on_the_order():
+    print("figures: box TC of the same sweep in reversed order")
+    values = [1.2200, 1.2210, 1.2215, 1.2195]
+    assert box_tc_ppm(BOX_TEMPS[::-1], values[::-1]) == pytest.approx(box_tc_ppm(BOX_TEMPS, values), rel=1e-12)
+
+
+@pytest.mark.parametrize("low, high", [(1.2, 1.2 * (1 + 50.01e-6 * 165)), (1.2 * (1 + 50.01e-6 * 165), 1.2)])
+def test_box_tc_just_past_fifty_ppm(low, high):
+    print("figures: box TC just past 50 ppm/C, extremes in both orders")
+    values = [low, 1.2, 1.2, high]
+    assert box_tc_ppm(BOX_TEMPS, values) > 50
+    just_inside = [1.2, 1.2, 1.2, 1.2 * (1 + 49.99e-6 * 165)]
+    assert box_tc_ppm(BOX_TEMPS, just_inside) < 50
+
+
+@pytest.mark.parametrize(
+    "temps, values, message",
+    [
+        ([-40, 125], [1.2, 1.21], "no point at 27"),
+        ([27, 27], [1.2, 1.2], "two or more distinct"),
+        ([-40, 27, 27], [1.2, 1.2, 1.2], "twice"),
+        ([-40, 27, 125], [1.2, math.nan, 1.2], "not finite"),
+        ([-40, 27, 125], [1.2, -0.001, 1.2], "not positive"),
+        ([-40, 27, 125], [1.2, 1.2], "3 temperatures and 2 values"),
+    ],
+)
+def test_box_tc_refuses_a_bad_sweep(temps, values, message):
+    print(f"figures: box TC refuses a bad sweep ({message})")
+    with pytest.raises(FigureError, match=message):
+        box_tc_ppm(temps, values)

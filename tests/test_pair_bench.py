@@ -33,7 +33,8 @@ def run_generator(source, target):
     )
 
 
-@pytest.mark.parametrize("cell", sorted(path.stem for path in (ROOT / "cells").glob("*.toml")))
+# every npn array cell; the band-gap design file in cells/ has a generator of its own
+@pytest.mark.parametrize("cell", sorted(path.stem for path in (ROOT / "cells").glob("npn_*.toml")))
 def test_committed_schematic_is_current(cell, tmp_path):
     print(f"generator: regenerating cells/{cell}.spice")
     target = tmp_path / f"{cell}.spice"

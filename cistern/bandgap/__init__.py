@@ -1,0 +1,1 @@
+# Band-gap reference: derivation, characterisation and sizing

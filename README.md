@@ -26,6 +26,19 @@ The first run of either command creates the virtual environment `.venv` in the c
 
 The Makefile sets `PDK=ihp-sg13g2` for its recipes and stops at once when `PDK_ROOT` is not set or `$PDK_ROOT/ihp-sg13g2` is missing.
 
+## Band-gap study and sizing
+
+These commands make the band-gap core's data and design file. None of them is part of `make`, and `doc/derivation.rst` gives the figures of each run.
+
+| Command | Writes | Time |
+|---|---|---|
+| `.venv/bin/python -m cistern.bandgap.study` | Gummel-Poon study table, to the terminal | about 10 s |
+| `.venv/bin/python -m cistern.bandgap.characterise` | `cistern/bandgap/npn13g2.csv` and `resistors.csv` (generated, committed) | about 3 s |
+| `.venv/bin/python -m cistern.bandgap.sizing` | `cells/bandgap_design.toml` (generated, committed) | several minutes |
+| `.venv/bin/python -m cistern.bandgap.core_bench` | the sized core on the kit's models at three corners, to the terminal | several minutes |
+
+The tests check that both tables and the design file equal what their generators write.
+
 ## Tools you need
 
 | Tool | Use |
@@ -50,5 +63,6 @@ Every figure, cell and fault of the specification that is not yet met is listed 
 | Document | Contents |
 |---|---|
 | `doc/npn_array.rst` | The npn13G2 array template, its parameters and its sample cells |
+| `doc/derivation.rst` | The notes' derivation in code, the Gummel-Poon study, the npn13G2 and resistor model data, and the sizing of the band-gap core |
 | `doc/design_review.rst` | The findings of the reviews of the plan, each with the test or run that covers it |
 | `DEVELOPERS.md` | How the project is worked on |
