@@ -432,7 +432,7 @@ the live point) stands in for the start-up circuit. The HV PMOS mirror and the
 start-up circuit replace them when the block's schematic is built. The npn
 self-heating is turned off (``selft=0``), because with the thermal node the
 operating point diverges at some temperatures. A test shows that this moves
-VREF by 17 µV at tt and 27 °C.
+VREF by 21 µV at tt and 27 °C (``tests/test_core_bench.py``).
 
 The run of 2026-12-25 on the chosen design gave, with the sizing's prediction
 in parentheses:
