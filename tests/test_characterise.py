@@ -147,7 +147,8 @@ def test_current_error_limit():
     print("characterise: current error just below, at and just past 0.1 %")
     c.check_current_error(0.999e-3)
     c.check_current_error(0.0)
-    for error in (1e-3, 1.001e-3, math.nan, math.inf):
+    c.check_current_error(-0.999e-3)
+    for error in (1e-3, 1.001e-3, -1.001e-3, -0.5, math.nan, math.inf):
         with raises("the collector current is off"):
             c.check_current_error(error)
     c.check_current_error(0.019, limit=0.02)
@@ -315,6 +316,9 @@ def test_small_npn_table_interpolates_both_orders():
     print("characterise: dVBE/dT inside and at the edge of the small table")
     assert table.vbe_slope("hbt_typ", "diode", 25, 100e-9) == pytest.approx(-2e-3)
     assert table.vbe_slope("hbt_typ", "diode", 20, 100e-9) == pytest.approx(-2e-3)
+    for step in (0, -5, math.nan):
+        with raises("the temperature step of dVBE/dT must be positive"):
+            table.vbe_slope("hbt_typ", "diode", 25, 100e-9, step=step)
 
 
 def test_small_resistor_table_interpolates_both_orders():

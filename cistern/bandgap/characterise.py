@@ -205,8 +205,8 @@ def substrate_at(vbe, substrate, value, collector):
 
 
 def check_current_error(error, limit=CURRENT_TOLERANCE):
-    """Fail when a relative collector-current error reaches limit."""
-    if not math.isfinite(error) or error >= limit:
+    """Fail when a relative collector-current error, of either sign, reaches limit."""
+    if not math.isfinite(error) or abs(error) >= limit:
         raise CharacteriseError(f"the collector current is off by {error:.3%}, the limit is {limit:.1%}")
 
 
@@ -250,7 +250,7 @@ def characterise_npn(section, folder):
                     raise CharacteriseError(f"{section} {mode} {temp_c} C: {error}") from None
                 current_error = math.expm1(vbe_error / thermal_voltage(temp_c))
                 check_current_error(current_error)
-                worst = max(worst, current_error)
+                worst = max(worst, abs(current_error))
                 rows.append((section, mode, temp_c, current, value, current / base_current, leak))
     print(f"characterise: npn13G2 {section} {len(rows)} points, worst current error {worst:.2e}", flush=True)
     return rows, worst
@@ -582,6 +582,8 @@ class NpnTable:
 
     def vbe_slope(self, section, mode, temp_c, ic, step=5.0):
         """Return dVBE/dT in V/C by a central difference over temp_c +- step, kept inside the table."""
+        if not step > 0:
+            raise CharacteriseError(f"the temperature step of dVBE/dT must be positive, not {step}")
         temps = self.grid(section, mode)[0]
         self.vbe(section, mode, temp_c, ic)
         low = max(temp_c - step, temps[0])
