@@ -411,6 +411,14 @@ mostly from Q1 (6.27 mV), Q2 (2.00 mV), Q2r (1.11 mV), R3 (1.03 mV) and the
 divider (0.91 and 0.77 mV). A 1 % error of the feed ratio moves VREF by
 0.76 mV.
 
+The separate review of the sized core (design review, U7) ran a Monte Carlo
+of 300 fixed seeds on its own rebuild of the core at tt and 27 °C and got
+7.07 mV, 2 % above the figure by hand. Its blocks of 40 seeds gave 6.03 to
+8.31 mV, so a 40-sample sign-off run can land above the 7 mV budget while
+the 10 mV limit keeps about 30 % margin. The same review found that VREF moves
+0.8 mV per percent of k, and that the start-up must keep pushing until the
+rail is above 1.45 V (U1 and U2).
+
 At the design's own unit currents at 27 °C and tt, Q1 runs at 196 nA per unit
 with β 618 (1088 at −40 °C, 403 at 125 °C), VBE 0.6222 V and dVBE/dT
 −1.558 mV/°C, and Q2 runs at 23.7 nA per unit with β 524, VBE 0.5664 V and

@@ -8,8 +8,8 @@ failed, its severity, the fix as now planned (or the reason there is none) and
 the test or run that covers it. The figures of R1 to R9 come from the ngspice
 rebuilds of the core on the kit's models that were made for the design review
 of the first architecture. The figures of S1 and S2 are those of the second
-review of the plan, and those of T1 to T6 come from the trial of the changed
-plan. A step is a step of the order of work in the architecture,
+review of the plan, those of T1 to T6 come from the trial of the changed
+plan, and those of U1 to U8 from the review of the sized core. A step is a step of the order of work in the architecture,
 and a pending row is a row of ``signoff/pending``, which leaves that list once
 its item is met.
 
@@ -321,3 +321,138 @@ The reviewer found that a sound reference stays inside the window at tt,
 that the 1 pF load moves the VREF pole to no lower than 80 kHz and so leaves
 psrr at 1 kHz unchanged, and that the load shifts Monte Carlo and hbtshift
 by a common offset of about 1 mV.
+
+Review of the sized core
+========================
+
+The sizing (``python -m cistern.bandgap.sizing``, see the band-gap derivation
+guide) departs from the plan in four points: the replica Q2r carries about
+0.39 µA at 27 °C (8 units at a quarter of Q1's current density) instead of
+1 to 3 µA, with a feed ratio k of 26; the core resistors are rppd and the
+divider is rhigh; R2's tap t sits 36 of 59 segments above x, about 0.39 V
+instead of 0.5 V; and MN1 and MN2 are sg13_hv_nmos 20/1 µm with 2 fingers.
+Before the change was kept, it was given with the requirements alone (the
+locked specification, the plan and the kit notes) to a separate reviewer who
+tried to break it. The reviewer rebuilt the core from the plan's device table
+and the design file in ngspice decks of its own on the kit's models, every npn
+unit and resistor segment its own instance, with an ngspice copy of k times
+the replica current and a weak start-up current into z standing in for the
+parts that are not sized yet. The decks were scratch work and are not part of
+the project. The rebuild gave VREF within 0.1 mV and the box TC within
+0.7 ppm/°C of the sizing's prediction at all three corners. Its findings are
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 30 7 33
+
+   * - ID
+     - Case
+     - Figures
+     - Severity
+     - Fix, or why there is none
+   * - U1
+     - The zero-current state reaches up to a rail of 1.33 V. With z forced
+       and no start-up, the feed supplies less than the core and the divider
+       draw until z passes an unstable crossing. A start-up that lets go
+       below it leaves the block hung.
+     - The crossing lies at 1.32 to 1.33 V at −40 °C, 1.07 V at 27 °C and
+       0.67 V at 125 °C at all three corners, with a shortfall of up to
+       0.43 µA (ff at −40 °C). About 0.3 V of it comes from the divider's
+       current. A stand-in start-up that faded at z = 1.0 or 1.2 V left
+       ss_cold at −40 °C hung for the whole 100 µs with VREF at 0.60 and
+       0.72 V, and one that faded at 1.7 V started. An sg13_hv_nmos sensing
+       z directly conducts from 0.58 to 0.68 V, so it would let go inside
+       the trap.
+     - high
+     - Not built yet. The start-up must keep pushing until z is above
+       1.45 V at every corner and let go below 1.9 V (for example a sensing
+       device with diode-connected npn13G2 in its source, or sensing the
+       feed current), and the start-up bench must include ff at −40 °C.
+       Carried in the pending row ``bandgap:spec:startup``.
+   * - U2
+     - An error in the feed ratio k moves VREF and tilts the TC in opposite
+       directions at ss_cold and ff_hot.
+     - VREF moves 0.8 mV per percent of k (the sizing gives 0.757 mV). With
+       k 10 % low the box TC was 52.6 ppm/°C at ff_hot, and with k 10 %
+       high 48.1 ppm/°C at ss_cold.
+     - medium
+     - The feed mirror holds the whole error of k, systematic plus three
+       sigma, within ±3 % (see U6). Carried in the pending row
+       ``unbuilt:hv-pmos-mirror``.
+   * - U3
+     - A plain long-channel sg13_hv_pmos mirror at the replica's 0.39 µA.
+     - With 4/10 µm and 10/20 µm units, k stayed within 0.15 % of 26 over
+       −40 to 125 °C at all corners, the feed kept 0.91 V of headroom at
+       ss_cold and the least PSRR at 1 kHz was 70.75 dB. The impedance at z
+       was 11.7 to 15.2 kΩ, so 50 dB asks for about 2.8 MΩ from the feed.
+     - none
+     - None needed. The mirror input sits one VSG below the supply, because
+       with MN2's drain at the supply PSRR fell to 61.6 dB at 3.6 V.
+   * - U4
+     - The lower tap could let MN1 or Q3 saturate.
+     - Q3 kept a VCE of at least 0.80 V, and no npn exceeded 1.02 V, at the
+       three corners and four crossings of MOS, HBT and resistor sections
+       with 3.0 and 3.6 V. MN1 had a VDS of 1.17 to 1.25 V against a
+       saturation voltage of 0.09 to 0.16 V.
+     - none
+     - None needed.
+   * - U5
+     - The small replica current against leakage at 125 °C.
+     - The replica's 8 units leak about 0.72 nA and MN2 0.28 nA at ff_hot
+       and 125 °C, 0.18 % of the replica's 0.568 µA, while Q2's 128 units
+       leak 0.26 % of its current. The two sides shift alike.
+     - none
+     - None needed. Recheck at 125 °C if the replica is ever cut below
+       0.1 µA.
+   * - U6
+     - The three sign-off corners move the HBT and resistor sections
+       together. Crossed sections widen the TC.
+     - With mos_ss at 3.0 V, hbt_bcs with res_wcs gave 41.48 ppm/°C and
+       hbt_wcs with res_bcs 36.57 ppm/°C. With k 5 % low the first reached
+       52.2 ppm/°C. VREF at 27 °C moved 18.4 mV between hbt_bcs and hbt_wcs
+       at tt, against the 2 mV of the row hbt_shift.
+     - medium
+     - Not made in this sizing. The sizing still centres R1 between ss_cold
+       and ff_hot. The crossings bench is carried in the pending row
+       ``unbuilt:crossings``, and the tolerance of k in U2 is ±3 % because
+       of this case. No untrimmed core can meet hbt_shift, because IS moves
+       by about ±26 % between the HBT sections, so that row stays unmet
+       unless R1 is trimmed.
+   * - U7
+     - The mismatch sigma of VREF against the 7 mV budget.
+     - A Monte Carlo run of 300 fixed seeds at tt and 27 °C, every device
+       drawing its own mismatch, gave 7.07 mV against the sizing's 6.92 mV
+       by hand. Its seven blocks of 40 seeds gave 6.03 to 8.31 mV. At ss,
+       wcs and 125 °C 40 seeds gave 7.8 mV. A 4/10 µm mirror added 0.43 mV
+       (a sigma of k of about 0.55 %).
+     - low
+     - The budget of 7 mV is met only on average, and the 10 mV limit has
+       about 30 % margin. Q1 gives 6.27 mV of the 6.92 mV, so more units in
+       Q1 buy the most if margin is needed. The row ``vref_sigma`` stays
+       pending until the block is built.
+   * - U8
+     - A bench that closes the loop with an ideal copy of the replica
+       current and no capacitance on z oscillates.
+     - With only device capacitance on z, a 0.2 µA step into z at ss_cold
+       set z swinging between 0.41 and 4.68 V with a period of about 10 µs.
+       With 2 pF on z it settled within 2.8 µs, and with the 4/10 µm mirror
+       within 0.4 µs.
+     - low
+     - The core bench of the sizing solves operating points only, which do
+       not depend on the loop's stability. A transient bench with a
+       stand-in feed must give the stand-in the mirror's gate pole, and the
+       block's own benches use the real mirror.
+
+The reviewer also found three simulator hazards that the benches avoid. A
+random seed set in ngspice's ``.spiceinit`` did not make the mismatch draws
+repeatable, and ``.options seed=N`` in the deck did. A unit suffix after a
+parameter in braces (``w={wp}u``) is read as metres. A temperature sweep from
+27 °C in 5 °C steps ends at 122 °C, not at 125 °C.
+
+The reviewer found sound the rebuild's agreement with the sizing, the feed's
+headroom and PSRR with a plain long mirror, Q3's VCE and MN1's saturation
+with the lower tap, and the leakage of the small replica. It did not check
+the real start-up and decoupling, a wide-swing cascode feed, PSRR above
+1 kHz, noise, phase margin, MOS mismatch on its own, any layout, or the other
+design variants of the sizing.
