@@ -329,8 +329,9 @@ The sizing (``python -m cistern.bandgap.sizing``, see the band-gap derivation
 guide) departs from the plan in four points: the replica Q2r carries about
 0.39 µA at 27 °C (8 units at a quarter of Q1's current density) instead of
 1 to 3 µA, with a feed ratio k of 26; the core resistors are rppd and the
-divider is rhigh; R2's tap t sits 36 of 59 segments above x, about 0.39 V
-instead of 0.5 V; and MN1 and MN2 are sg13_hv_nmos 20/1 µm with 2 fingers.
+divider is rhigh; R2's tap t sits 36 of 59 segments above x, about 0.5 V
+at 27 °C but only 0.39 V at −40 °C because the current in R2 is PTAT; and MN1
+and MN2 are sg13_hv_nmos 20/1 µm with 2 fingers.
 Before the change was kept, it was given with the requirements alone (the
 locked specification, the plan and the kit notes) to a separate reviewer who
 tried to break it. The reviewer rebuilt the core from the plan's device table
@@ -390,7 +391,7 @@ below.
      - None needed. The mirror input sits one VSG below the supply, because
        with MN2's drain at the supply PSRR fell to 61.6 dB at 3.6 V.
    * - U4
-     - The lower tap could let MN1 or Q3 saturate.
+     - The tap's 0.39 V above x at −40 °C could let MN1 or Q3 saturate.
      - Q3 kept a VCE of at least 0.80 V, and no npn exceeded 1.02 V, at the
        three corners and four crossings of MOS, HBT and resistor sections
        with 3.0 and 3.6 V. MN1 had a VDS of 1.17 to 1.25 V against a
