@@ -265,10 +265,10 @@ segments, 200 in all (2000 µm², finding R3 of the design review), split for a
 VREF of 1.225 V. The feed ratio k is rounded so that Q3 carries 3 µA at 27 °C
 and tt. A design is acceptable when the box TC stays below the row's
 50 ppm/°C at every corner, the largest supply current below the row's 40 µA,
-and the VREF sigma by hand within the architecture's 7 mV budget. Of the
-acceptable designs the sizing keeps the one with the least core area, counted
-as the body area of R1 to R4 and R3r plus the npn units on the array's
-5.8 × 6.21 µm placement pitch.
+and the VREF sigma from the kit's mismatch terms within the architecture's
+7 mV budget. Of the acceptable designs the sizing keeps the one with the least
+core area, counted as the body area of R1 to R4 and R3r plus the npn units on
+the array's 5.8 × 6.21 µm placement pitch.
 
 .. list-table:: Compared designs (worst corner)
    :header-rows: 1
@@ -402,8 +402,8 @@ Predicted figures
 The supply current is (k + 1) times the replica current, the whole of what the
 core, its feed and the divider draw. It does not yet hold the start-up circuit.
 
-The mismatch sigma of VREF is found by hand from the kit's mismatch models:
-every npn13G2 instance draws its area with a 10 % sigma, so a device of n units
+The sizing estimates the mismatch sigma of VREF from the kit's mismatch models,
+without a Monte Carlo run. Every npn13G2 instance draws its area with a 10 % sigma, so a device of n units
 moves by 0.1/√n, and every resistor moves by its R3 CMC terms (smm_rsh over
 √(W L), smm_w over √L and smm_l over √W for each segment). Each sensitivity is
 a central difference of the solved cell at tt and 27 °C. The sum is 6.92 mV,
@@ -413,7 +413,7 @@ divider (0.91 and 0.77 mV). A 1 % error of the feed ratio moves VREF by
 
 The separate review of the sized core (design review, U7) ran a Monte Carlo
 of 300 fixed seeds on its own rebuild of the core at tt and 27 °C and got
-7.07 mV, 2 % above the figure by hand. Its blocks of 40 seeds gave 6.03 to
+7.07 mV, 2 % above this estimate. Its blocks of 40 seeds gave 6.03 to
 8.31 mV, so a 40-sample sign-off run can land above the 7 mV budget while
 the 10 mV limit keeps about 30 % margin. The same review found that VREF moves
 0.8 mV per percent of k, and that the start-up must keep pushing until the

@@ -424,7 +424,7 @@ below.
      - The mismatch sigma of VREF against the 7 mV budget.
      - A Monte Carlo run of 300 fixed seeds at tt and 27 °C, every device
        drawing its own mismatch, gave 7.07 mV against the sizing's 6.92 mV
-       by hand. Its seven blocks of 40 seeds gave 6.03 to 8.31 mV. At ss,
+       from the kit's mismatch terms. Its seven blocks of 40 seeds gave 6.03 to 8.31 mV. At ss,
        wcs and 125 °C 40 seeds gave 7.8 mV. A 4/10 µm mirror added 0.43 mV
        (a sigma of k of about 0.55 %).
      - low

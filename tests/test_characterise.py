@@ -53,7 +53,7 @@ def test_crossing_base_current_by_log_interpolation():
     target = 1.7e-8
     _, base_current, _ = c.current_crossing(vbe, collector, base, target)
 
-    # interpolate ln IB linearly in ln IC by hand
+    # interpolate ln IB linearly in ln IC apart from the code
     upper = int(np.argmax(collector > target))
     lower = upper - 1
     fraction = math.log(target / collector[lower]) / math.log(collector[upper] / collector[lower])
@@ -479,7 +479,7 @@ def test_vce1_operating_point_against_table(operating_points, npn):
     assert beta == pytest.approx(table_beta, rel=0.01)
 
 
-# resistors by hand
+# resistors from the model cards
 
 # Parameters read from the kit's model cards, res_typ only:
 #   cornerRES.lib, section res_typ: rsh_rhigh = 1360, rsh_rppd = 260.0

@@ -92,11 +92,11 @@ def test_chain_places_tap_and_trim(design):
 
 
 def test_figures_of_live_sweep():
-    print("core_bench: figures of a hand-made sweep")
+    print("core_bench: figures of a sweep written into the test")
     figures = bench.figures_of(sweep_table(), 22, "tt")
     assert figures["vz_v"] == 2.07
     assert figures["vref_v"] == 1.222
-    # box TC by hand: 2 mV over 1.222 V and 165 C
+    # expect a box TC of 2 mV over 1.222 V and 165 C
     assert figures["tc_ppm"] == pytest.approx(0.002 / 1.222 / 165 * 1e6)
     assert figures["idd_max_ua"] == pytest.approx(23 * 0.45)
     assert figures["iq3_min_ua"] == pytest.approx(2.5)

@@ -1,8 +1,6 @@
 # Pair bench and npn array generator tests
 
-import os
 import re
-import shutil
 import subprocess
 import sys
 import tomllib
@@ -11,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from cistern.figures import diode_dvbe_mv, read_figures
+from cistern.spice import run_deck
 from conftest import load_generator
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -96,43 +95,13 @@ def test_bad_cell_file(case, tmp_path):
     assert not target.exists()
 
 
-def kit_spiceinit():
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        pytest.fail(f"the kit's ngspice .spiceinit is missing: {spiceinit}")
-    return spiceinit
-
-
 def test_pair_bench_dvbe(tmp_path):
-    spiceinit = kit_spiceinit()
-
-    print("pair bench: preparing the run folder")
-    shutil.copy(spiceinit, tmp_path / ".spiceinit")
-    with open(tmp_path / ".spiceinit", "a") as stream:
-        stream.write("set num_threads=1\n")
-
     # Give the deck the supply parameter that signoff sets from each corner
     lines = DECK.read_text().splitlines(keepends=True)
-    deck = tmp_path / "pair.sp"
-    deck.write_text(lines[0] + ".param vdd=3.3\n" + "".join(lines[1:]).replace("../cells/", f"{ROOT}/cells/"))
+    deck = lines[0] + ".param vdd=3.3\n" + "".join(lines[1:]).replace("../cells/", f"{ROOT}/cells/")
 
     print("pair bench: running ngspice at hbt_typ and 27 C")
-    result = subprocess.run(
-        ["ngspice", "-b", str(deck)],
-        cwd=tmp_path,
-        env={**os.environ, "PDK": "ihp-sg13g2"},
-        capture_output=True,
-        text=True,
-    )
-    log = result.stdout + result.stderr
-    (tmp_path / "run.log").write_text(log)
-    assert result.returncode == 0, log
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    assert not errors, "\n".join(errors)
+    log = run_deck(deck, tmp_path, "pair.sp")
 
     print("pair bench: checking the figures")
     figures = read_figures(log, FIGURES)

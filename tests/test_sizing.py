@@ -57,7 +57,7 @@ def printed_unit(value):
 
 
 def with_figures(design, corner=None, **values):
-    """Return a copy of a sized design with some figures set by hand."""
+    """Return a copy of a sized design with some figures set to given values."""
     copied = dataclasses.replace(design, figures=copy.deepcopy(design.figures))
     for name, value in values.items():
         if name == "vref_sigma_mv":
@@ -142,7 +142,7 @@ def test_choices_accept_good_input():
 # Resistor
 
 
-def segment_by_hand(resistors, material, section, temp_c, length, width=1e-6):
+def segment_from_columns(resistors, material, section, temp_c, length, width=1e-6):
     """Return sheet * l / w + 2 * end of one segment from the table's own columns."""
     return resistors.sheet(material, section, temp_c) * length / width + 2 * resistors.end(material, section, temp_c)
 
@@ -150,16 +150,16 @@ def segment_by_hand(resistors, material, section, temp_c, length, width=1e-6):
 @pytest.mark.parametrize(
     "section, temp_c", (("res_typ", 27), ("res_wcs", -40), ("res_bcs", 125), ("res_typ", 62.5))
 )
-def test_resistor_resistance_by_hand(resistors, section, temp_c):
+def test_resistor_resistance_from_columns(resistors, section, temp_c):
     r1 = s.Resistor("rppd", 1e-6, 47.315e-6, 22, 27.155e-6)
-    expected = 22 * segment_by_hand(resistors, "rppd", section, temp_c, 47.315e-6) + segment_by_hand(
+    expected = 22 * segment_from_columns(resistors, "rppd", section, temp_c, 47.315e-6) + segment_from_columns(
         resistors, "rppd", section, temp_c, 27.155e-6
     )
     assert r1.resistance(resistors, section, temp_c) == pytest.approx(expected, rel=1e-12)
 
     # check a divider part without a trim
     upper = s.Resistor("rhigh", 1e-6, 10e-6, 82)
-    expected = 82 * segment_by_hand(resistors, "rhigh", section, temp_c, 10e-6)
+    expected = 82 * segment_from_columns(resistors, "rhigh", section, temp_c, 10e-6)
     assert upper.resistance(resistors, section, temp_c) == pytest.approx(expected, rel=1e-12)
 
 
@@ -385,7 +385,7 @@ def test_committed_mismatch_and_area_are_fresh(npn, resistors, committed):
     assert figures["npn_area_um2"] == pytest.approx(figures["npn_units"] * 5.8 * 6.21, rel=1e-6)
 
 
-# operating point by hand
+# operating point against the loop equations
 
 
 @pytest.mark.parametrize(
@@ -410,10 +410,10 @@ def test_cell_point_meets_loop_equations(npn, resistors, committed, corner, hbt,
     # add up resistor segments from the table
     def value(name, segments=None):
         resistor = getattr(design, name)
-        one = segment_by_hand(resistors, resistor.material, section, temp_c, resistor.length, resistor.width)
+        one = segment_from_columns(resistors, resistor.material, section, temp_c, resistor.length, resistor.width)
         if segments is not None:
             return segments * one
-        trim = segment_by_hand(resistors, resistor.material, section, temp_c, resistor.trim, resistor.width) if resistor.trim else 0.0
+        trim = segment_from_columns(resistors, resistor.material, section, temp_c, resistor.trim, resistor.width) if resistor.trim else 0.0
         return resistor.segments * one + trim
 
     def kcl(total, *parts):
@@ -458,6 +458,16 @@ def test_cell_point_meets_loop_equations(npn, resistors, committed, corner, hbt,
 
     # check that the point is live
     assert 0 < ic3 and 0.3 < vt - vx < vz - vx
+
+
+def test_tap_counts_whole_segments_from_x(npn, resistors, committed):
+    print("sizing: tap voltage with a trimmed segment at the z end of R2")
+    r2 = dataclasses.replace(committed.r2, trim=8e-6)
+    design = dataclasses.replace(committed, r2=r2)
+    point = s.Cell(design, npn, resistors, "tt", 27).solve()
+    one = segment_from_columns(resistors, r2.material, "res_typ", 27, r2.length, r2.width)
+    expected = point["vx"] + point["ir2"] * design.tap_segments * one
+    assert abs(point["vt"] - expected) <= VOLTAGE_RESIDUAL
 
 
 # acceptable and choose

@@ -65,12 +65,17 @@ def microns(value):
     return f"{value * 1e6:.3f}u"
 
 
+def segment_lengths(resistor):
+    """Return the length of every segment of a resistor, the trimmed one last."""
+    return [resistor.length] * resistor.segments + ([resistor.trim] if resistor.trim else [])
+
+
 def chain(name, first, last, resistor, taps=None):
     """Return the lines of a resistor's segments in series from first to last.
 
     taps maps a count of segments from first to the node name placed after them.
     """
-    lengths = [resistor.length] * resistor.segments + ([resistor.trim] if resistor.trim else [])
+    lengths = segment_lengths(resistor)
     taps = taps or {}
     lines = []
     node = first
@@ -176,7 +181,7 @@ def deck(design, corner, temp_c, nodeset, options=None, self_heating=False):
 
 def chain_voltages(name, first, last, resistor, taps=None):
     """Return the voltages of a chain's inner nodes, placed by length between its two ends."""
-    lengths = [resistor.length] * resistor.segments + ([resistor.trim] if resistor.trim else [])
+    lengths = segment_lengths(resistor)
     taps = taps or {}
     total = sum(lengths)
     voltages = {}
@@ -303,7 +308,7 @@ def report(design, results):
             f"(budget {VCE_FLOOR} to {VCE_CEILING}), tap above x at least {figures['tap_min_v']:.3f} V"
         )
     sigma = design.figures["mismatch"]["vref_sigma_mv"]
-    lines.append(f"mismatch: VREF sigma {sigma:.2f} mV by hand (budget {SIGMA_BUDGET_MV:g} mV, row vref_sigma below 10 mV)")
+    lines.append(f"mismatch: VREF sigma {sigma:.2f} mV from the kit's mismatch terms (budget {SIGMA_BUDGET_MV:g} mV, row vref_sigma below 10 mV)")
     return lines
 
 

@@ -201,6 +201,10 @@ class Cell:
         self.values = {
             name: scales[name] * getattr(design, name).resistance(resistors, self.section, temp_c) for name in scales
         }
+        # count the tap in whole segments from x, because R2's trimmed segment sits at the z end
+        r2 = design.r2
+        segment = resistors.resistance(r2.material, self.section, temp_c, r2.width, r2.length)
+        self.tap_share = design.tap_segments * segment / r2.resistance(resistors, self.section, temp_c)
         self.feed = design.feed_ratio * feed_scale
         self.curves = {}
 
@@ -320,7 +324,6 @@ class Cell:
         vx = vy + self.vbe("q4", ic4) + ib4 * values["r4"]
         second = vx + ir2 * values["r2"]
 
-        r2 = self.design.r2
         return {
             "balance": vz - second,
             "vz": vz,
@@ -328,7 +331,7 @@ class Cell:
             "vb0": vb0,
             "vy": vy,
             "vx": vx,
-            "vt": vx + ir2 * values["r2"] * self.design.tap_segments / r2.segments,
+            "vt": vx + ir2 * values["r2"] * self.tap_share,
             "ic1": ic1,
             "ic2": ic2,
             "ic2r": ic2r,
@@ -587,7 +590,7 @@ def size(npn, resistors, material, choices=START, report=print):
         report(f"sizing: {choices.name} {material} {corner}: VZ {values['vz_v']:.4f} V, VREF {values['vref_v']:.4f} V, "
                f"TC {values['tc_ppm']:.2f} ppm/C, idd max {values['idd_max_ua']:.2f} uA, "
                f"Q3 least {values['iq3_min_ua']:.3f} uA")
-    report(f"sizing: {choices.name} {material}: VREF sigma {figures['mismatch']['vref_sigma_mv']:.2f} mV by hand")
+    report(f"sizing: {choices.name} {material}: VREF sigma {figures['mismatch']['vref_sigma_mv']:.2f} mV from the kit's mismatch terms")
     return design
 
 
@@ -735,7 +738,7 @@ def design_text(design, variants=()):
     mismatch_figures = design.figures["mismatch"]
     lines += [
         "",
-        "[predicted.mismatch]   # 1-sigma of VREF at tt and 27 C by hand, mV",
+        "[predicted.mismatch]   # 1-sigma of VREF at tt and 27 C from the kit's mismatch terms, mV",
         f"vref_sigma_mv = {number(mismatch_figures['vref_sigma_mv'])}",
         f"feed_gain_mv_per_percent = {number(mismatch_figures['feed_gain_mv_per_percent'])}",
     ]

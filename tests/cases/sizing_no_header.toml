@@ -102,7 +102,7 @@ tap_min_v = 0.385292
 i1_ua = 3.47403
 i2_ua = 3.37416
 
-[predicted.mismatch]   # 1-sigma of VREF at tt and 27 C by hand, mV
+[predicted.mismatch]   # 1-sigma of VREF at tt and 27 C from the kit's mismatch terms, mV
 vref_sigma_mv = 6.91941
 feed_gain_mv_per_percent = 0.756738
 q1 = -6.27117
