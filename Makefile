@@ -14,7 +14,9 @@ export PYTHONPATH
 
 SOURCES := $(shell find cistern -name '*.py' 2>/dev/null)
 # Sample cells, each drawn from its parameter file cells/CELL.toml
-CELLS = npn_1to8 npn_16to128
+NPN_CELLS = npn_1to8 npn_16to128
+STRIP_CELLS = rppd_strip rhigh_strip
+CELLS = $(NPN_CELLS) $(STRIP_CELLS)
 CELL_SPICE = $(CELLS:%=cells/%.spice)
 CELL_GDS = $(CELLS:%=build/gds/%.gds)
 
@@ -45,10 +47,13 @@ $(STAMP): pyproject.toml | $(PY)
 # Sample cells: schematics from their generator, layouts from the templates
 build: $(CELL_SPICE) $(CELL_GDS)
 
-cells/%.spice: cells/%.toml cells/npn_array_schematic.py $(STAMP)
+$(NPN_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/npn_array_schematic.py $(STAMP)
 	$(PY) cells/npn_array_schematic.py $< $@
 
-build/gds/%.gds: cells/%.toml $(SOURCES) $(STAMP)
+$(STRIP_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/bandgap_design.toml cells/resistor_strip_schematic.py $(STAMP)
+	$(PY) cells/resistor_strip_schematic.py $< $@
+
+build/gds/%.gds: cells/%.toml cells/bandgap_design.toml $(SOURCES) $(STAMP)
 	mkdir -p $(dir $@)
 	$(PY) -m cistern.build $< $@
 

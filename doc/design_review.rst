@@ -82,12 +82,16 @@ Design review of the first architecture
        the area of every instance on its own. The sample cell npn_16to128
        draws 16 and 128 units in common centroid and passes drc, lvs and pex
        in ``signoff/primitives.toml``. The sizing of step 2 keeps 16, 16 and
-       128 units and a 2000 µm² rhigh divider, and estimates the VREF sigma by
-       hand from the kit's mismatch models at 6.92 mV, within the 7 mV budget
-       by 0.08 mV. Q1 gives 6.27 mV of it. The same currents with rhigh core
+       128 units and a 2000 µm² rhigh divider, and estimates the VREF sigma
+       from the kit's mismatch terms at 6.92 mV, within the 7 mV budget by
+       0.08 mV. Q1 gives 6.27 mV of it. The same currents with rhigh core
        resistors give 10.18 mV and are refused (``doc/derivation.rst``). The
-       divider strip comes with step 3 (pending ``unbuilt:rhigh-strip`` and
-       ``unbuilt:rppd-strip``) and row vref_sigma with step 4 (pending
+       sample cell rhigh_strip draws the divider as 200 rhigh segments of
+       1 × 10 µm (2000 µm²) and passes drc, lvs and pex. The strip bench's
+       rows hold the sigma of the divider ratio at most 0.1394 %, and the
+       40-sample run of ``signoff run signoff/primitives.toml`` gave 0.1015 %
+       against 0.0973 % from the kit's terms (``doc/resistor_strip.rst``).
+       Row vref_sigma comes with step 4 (pending
        ``bandgap:spec:vref_sigma``). The run of 300 samples with a new seed at
        each review has no pending row.
    * - R4

@@ -659,6 +659,61 @@ def mismatch(design, npn, resistors, step=1e-3):
     }
 
 
+# strip ratios
+
+# Tolerance of each ratio that the block relies on. A missing segment in any core resistor moves
+# the core ratios by more than 0.5 %, and one in the divider moves its ratio by 0.35 %.
+RATIO_TOLERANCES = {"r2_r1": 0.005, "r2_r3": 0.005, "r4_r12": 0.005, "r3r_r3": 0.005, "r2_tap": 0.01, "div": 0.001}
+
+
+def strip_ratios(design, table):
+    """Return {ratio: {nominal, tolerance, sigma, sigma_limit}} of the strips at tt and 27 C.
+
+    Each sigma is relative, from the kit's mismatch terms of the resistors in the ratio. Its
+    limit is the sigma times F = sqrt(1 + (B^2 - E^2) / P^2), the factor by which the largest
+    resistor part P of the design's VREF sigma E could grow before VREF reaches the budget B.
+    """
+    spread = design.figures.get("mismatch")
+    if not spread:
+        raise SizingError("the design has no mismatch figures, so the ratio sigmas have no limit")
+    missing = [name for name in RESISTOR_NAMES if name not in spread["parts_mv"]]
+    if missing:
+        raise SizingError(f"the design's mismatch figures have no part for {', '.join(missing)}")
+    estimate = spread["vref_sigma_mv"]
+    largest = max(abs(spread["parts_mv"][name]) for name in RESISTOR_NAMES)
+    if estimate > SIGMA_BUDGET_MV:
+        raise SizingError(f"the VREF sigma {estimate:g} mV is over the {SIGMA_BUDGET_MV:g} mV budget, so no ratio has room")
+    if largest <= 0:
+        raise SizingError("the design's resistor parts of the VREF sigma are all zero")
+    factor = math.sqrt(1 + (SIGMA_BUDGET_MV**2 - estimate**2) / largest**2)
+
+    # resistors at tt and 27 C, with R2 split at its tap and the trim on the b side
+    r2 = design.r2
+    parts = {name: getattr(design, name) for name in RESISTOR_NAMES}
+    parts["r2_at"] = Resistor(r2.material, r2.width, r2.length, design.tap_segments)
+    parts["r2_tb"] = Resistor(r2.material, r2.width, r2.length, r2.segments - design.tap_segments, r2.trim)
+    values = {name: part.resistance(table, "res_typ", 27) for name, part in parts.items()}
+    sigmas = {name: part.sigma() for name, part in parts.items()}
+
+    # sensitivity of each ratio to the relative change of each resistor
+    r12 = values["r1"] + values["r2"]
+    r2_whole = values["r2_at"] + values["r2_tb"]
+    divider = values["upper"] + values["lower"]
+    ratios = {
+        "r2_r1": (values["r2"] / values["r1"], {"r2": 1, "r1": -1}),
+        "r2_r3": (values["r2"] / values["r3"], {"r2": 1, "r3": -1}),
+        "r4_r12": (values["r4"] / r12, {"r4": 1, "r1": -values["r1"] / r12, "r2": -values["r2"] / r12}),
+        "r3r_r3": (values["r3r"] / values["r3"], {"r3r": 1, "r3": -1}),
+        "r2_tap": (values["r2_at"] / r2_whole, {"r2_at": values["r2_tb"] / r2_whole, "r2_tb": -values["r2_tb"] / r2_whole}),
+        "div": (values["lower"] / divider, {"lower": values["upper"] / divider, "upper": -values["upper"] / divider}),
+    }
+    result = {}
+    for name, (nominal, weights) in ratios.items():
+        sigma = math.sqrt(sum((weight * sigmas[part]) ** 2 for part, weight in weights.items()))
+        result[name] = {"nominal": nominal, "tolerance": RATIO_TOLERANCES[name], "sigma": sigma, "sigma_limit": factor * sigma}
+    return result
+
+
 # model figures at the design's own currents
 
 COLLECTOR = {"q1": "ic1", "q5": "ic5", "q2": "ic2", "q4": "ic4", "q3": "ic3", "q2r": "ic2r"}
@@ -849,7 +904,23 @@ def main(arguments=None):
     )
     parser.add_argument("--out", type=Path, default=DESIGN_FILE, help="design file to write")
     parser.add_argument("--variant", action="append", help="size only these variants (default every one)")
+    parser.add_argument("--ratios", type=Path, nargs="?", const=DESIGN_FILE, metavar="DESIGN",
+                        help=f"print the strip ratios of a design file (default {DESIGN_FILE}) and size nothing")
     options = parser.parse_args(arguments)
+
+    # ratio targets of the strip benches
+    if options.ratios:
+        try:
+            ratios = strip_ratios(read_design(options.ratios), load_resistors())
+        except (SizingError, CharacteriseError) as error:
+            print(f"sizing: error: {error}", file=sys.stderr)
+            return 1
+        print(f"sizing: strip ratios of {options.ratios} at tt and 27 C, sigmas relative from the kit's mismatch terms")
+        print(f"sizing: {'ratio':8s} {'nominal':>10s} {'tolerance':>10s} {'sigma':>10s} {'limit':>10s}")
+        for name, ratio in ratios.items():
+            print(f"sizing: {name:8s} {ratio['nominal']:10.6f} {100 * ratio['tolerance']:8.2f} % "
+                  f"{100 * ratio['sigma']:8.4f} % {100 * ratio['sigma_limit']:8.4f} %")
+        return 0
 
     try:
         npn, resistors = load_npn(), load_resistors()

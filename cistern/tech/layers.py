@@ -16,6 +16,7 @@ DRAWING = {
     "NWell": (31, 0),
     "nBuLay": (32, 0),
     "EmWind": (33, 0),
+    "EXTBlock": (111, 0),
     "Substrate": (40, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),

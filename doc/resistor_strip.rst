@@ -1,0 +1,344 @@
+==========================
+rppd and rhigh ratio strip
+==========================
+
+The resistor strip template draws the resistors whose ratios a circuit relies
+on as one strip of identical straight segments of one kit resistor, rppd or
+rhigh. Every segment is its own PCell instance, because the kit's mismatch
+model draws the sheet resistance, width and length of each instance on its
+own, and the segments of all the resistors are interleaved so that every
+resistor has its centroid at the centre of the strip. You get it from
+``cistern.primitives.resistor_strip.resistor_strip_template()`` as a laygo2
+template, and ``python -m cistern.build CELL.toml CELL.gds`` draws a sample
+cell from its parameter file.
+
+Layout
+======
+
+The segments stand side by side in rows at the pitch of the PCell's own box
+(1.4 µm for a 1 µm wide segment), so that their SalBlock, pSD and EXTBlock
+merge. The PCell draws its implant and EXTBlock heads 20 nm inside its box,
+which would leave 40 nm notches between neighbours, so each row is covered by
+one pSD box (and one nSD box for rhigh, to keep the two identical) and one
+EXTBlock box. Horizontal channels above, between and below the rows carry the
+straps, and a substrate ring encloses the whole.
+
+A resistor's segments are joined in a chain from its end ``a`` to its end
+``b``. Wherever two segments of one resistor are neighbours, the chain joins
+them on Metal1 alone, either with a bridge between two pads of one row or with
+a stack straight across a channel to the segment above or below. Where it
+cannot, it jumps: a Metal1 stub runs from the pad into the channel, a 3 × 3
+Via1 array lands on a Metal2 strap on its own track, and where the two pads
+face different channels a Metal3 riser with 3 × 3 Via2 arrays changes channel.
+The chain is chosen by a walk that prefers bridges, then stacks, and jumps
+only when it must, so its strap resistance stays low. A trimmed segment is
+drawn at the bottom of its slot with a Metal1 riser to the row's top pad, and
+it is always last in its chain, at ``b``, as in the schematic.
+
+Each end of a resistor is a Metal1 pin just past its pad, and a tap is a pin
+on the bridge, stack or strap that joins its two segments. The dummies at the
+row ends are tied to the ring on Metal1 at both pads. A dummy inside the
+bottom or top row is tied through the outer channel, with its pads joined over
+its body, so a dummy inside a middle row is refused.
+
+Pattern
+=======
+
+The automatic pattern deals the cells of the strip in point-symmetric pairs
+from the centre out, one resistor after another, smallest first. Each
+resistor therefore takes two mirrored blocks, and the smallest ones sit at the
+centre, where their few segments join with no via at all. A resistor with an
+odd count takes one cell of its first pair. In a strip of one or two rows the
+mate of that cell becomes a dummy (every cell of such a strip can reach the
+ring), and in a taller strip it goes to the next resistor with an odd count.
+The centroid of every resistor must lie within half a segment pitch of the
+strip's centre. The smallest-first order is kept when it meets that, and other
+orders are tried when it does not. A given pattern is checked for its counts,
+its trim marks and its centroid.
+
+Parameters
+==========
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``material``
+     - (none)
+     - ``rppd`` or ``rhigh``.
+   * - ``w``, ``l``
+     - (none)
+     - Width and length of the unit segment in nm, on the 5 nm grid and at
+       least the kit's 500 nm (rhigh needs a length of 960 nm).
+   * - ``resistors``
+     - (none)
+     - One entry per resistor: ``name``, ``segments``, ``trim`` (length of
+       one more, shorter segment in nm, 0 for none), ``mode`` (``series`` or
+       ``parallel``), the nets ``a`` and ``b``, and ``tap`` as (net, full
+       segments from ``a``). The resistors get the pattern letters A, B, C,
+       E, F and so on, in order, since D marks a dummy.
+   * - ``rows``
+     - 2
+     - Rows of segments.
+   * - ``pattern``
+     - ``"interleaved"``
+     - The automatic pattern, or a list of rows (top row first) of the
+       resistors' letters and ``D``, with each trimmed segment in lower case.
+   * - ``dummies``
+     - 1
+     - Dummy segments at each end of every row, at least 1.
+   * - ``dummy_net``
+     - ``sub``
+     - Net of the dummies and of the substrate ring.
+   * - ``ring_width``, ``ring_contact_pitch``
+     - 780 nm, 360 nm
+     - Width of the substrate ring and the pitch of its contacts.
+
+A parallel resistor bridges the bottoms of its segments to ``a`` and their
+tops to ``b``, and can have neither a tap nor a trim. A bad parameter raises
+``StripError`` with the reason, and the builder writes no GDS: an unknown
+material, a unit under the kit's least size or off the grid, a resistor with
+no segments, a pattern that does not hold the counts or the centroid, a tap
+outside its resistor, and two resistors (or a resistor and the dummies) on one
+net name.
+
+A cell file names its resistors in ``[[resistor]]`` tables with their nets.
+When it names the sizing's design-parameter file in ``design``, the material,
+unit size, segment counts, trims and tap position come from that file's
+``[resistors.NAME]`` tables. The schematic generator
+``cells/resistor_strip_schematic.py`` reads the same two files and shares no
+code with the layout. It lists no dummies, because the sign-off's lvs drops
+shorted dummies.
+
+Sample cells
+============
+
+Both sample cells are drawn from ``cells/bandgap_design.toml`` in two rows.
+``python -m cistern.strip_report cells/rppd_strip.toml cells/rhigh_strip.toml``
+prints each pattern, the centroid of every resistor and its strap and via
+resistance. The areas are those of the lvs check of ``signoff run
+signoff/primitives.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 16 34
+
+   * - Cell
+     - Resistors
+     - Area
+     - Size inside the ring
+   * - ``rppd_strip``
+     - R1 (57 + trim), R2 (59, tap after 36), R3 (4), R4 (116 + trim),
+       R3r (21), rppd 1 × 17.565 µm, trims 4.75 µm
+     - 10313 µm²
+     - 2 rows of 133, 186.2 × 50.5 µm
+   * - ``rhigh_strip``
+     - upper (82) and lower (118), rhigh 1 × 10 µm
+     - 5207.3 µm²
+     - 2 rows of 102, 142.8 × 31.8 µm
+
+In ``rppd_strip`` R3 takes the 2 × 2 block at the centre, R3r the blocks on
+either side, then R1, R2 and R4 outwards. The centroids of R1 and R3 lie at
+the centre, and those of R2, R4 and R3r, each with an odd count, lie 535,
+442 and 554 nm from it, within the 700 nm limit. Three dummies sit inside the
+two rows next to the odd cells. In ``rhigh_strip`` the upper part takes the
+centre and the lower part the two ends, and both centroids lie at the centre.
+The rhigh segments give the divider 2.99 MΩ and 2000 µm² of resistor body,
+which is what finding R3 of the design review asks for.
+
+Strap resistance
+================
+
+The strap and via resistance in series with each resistor is estimated from
+the kit's typical sheet and via resistances (Metal1 0.110 Ω/□, Metal2 and
+Metal3 0.088 Ω/□, 9 Ω per Via1 or Via2 cut) and the drawn lengths. The
+template adds up its bridges, stacks, stubs, via arrays, straps, risers and
+trim risers, and the same strip report prints the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 15 15 15
+
+   * - Resistor
+     - Links
+     - Straps and vias
+     - Value at tt, 27 °C
+     - Share
+   * - R1
+     - 53 bridges, 2 stacks, 2 jumps, trim riser
+     - 19.74 Ω
+     - 262.51 kΩ
+     - 0.0075 %
+   * - R2
+     - 54 bridges, 2 stacks, 2 jumps
+     - 22.13 Ω
+     - 270.38 kΩ
+     - 0.0082 %
+   * - R3
+     - 2 bridges, 1 stack
+     - 0.85 Ω
+     - 18.33 kΩ
+     - 0.0046 %
+   * - R4
+     - 113 bridges, 2 stacks, 1 jump, trim riser
+     - 29.17 Ω
+     - 532.89 kΩ
+     - 0.0055 %
+   * - R3r
+     - 17 bridges, 2 stacks, 1 jump
+     - 6.74 Ω
+     - 96.24 kΩ
+     - 0.0070 %
+   * - upper
+     - 80 bridges, 1 jump
+     - 14.50 Ω
+     - 1225.29 kΩ
+     - 0.0012 %
+   * - lower
+     - 113 bridges, 2 stacks, 2 jumps
+     - 28.02 Ω
+     - 1763.23 kΩ
+     - 0.0016 %
+
+Here is R3, the smallest resistor, worked by hand. A bridge is 1.4 µm long
+between pad centres and 1.1 µm tall (the 0.3 µm pad and 0.8 µm more), so it
+is 0.110 × 1.4 / 1.1 = 0.14 Ω. The stack spans the inner channel of 4.32 µm
+and 0.66 µm of the two pads, 4.98 µm at the pad's 0.96 µm width, so it is
+0.110 × 4.98 / 0.96 = 0.571 Ω. Two bridges and one stack make 0.851 Ω, which is
+0.0046 % of R3's 18.33 kΩ and equals the template's sum. R3 has no via,
+because a single 3 × 3 via array (1 Ω) would already use more than half of
+its 1.83 Ω at 0.01 %.
+
+Every resistor's own strap resistance is thus below 0.01 % of its value. Note
+that the largest strap resistance of the strip, R4's 29.17 Ω, is not below
+0.01 % of the smallest resistor (1.83 Ω of R3). A strip whose interleaved
+segments each need a via cannot reach that, since a via array costs 1 Ω and R1
+alone has 57 links. The sign-off extracts the strips with capacitance only
+(``parasitics = "c"``), so the strip bench does not see these resistances.
+
+Strip bench
+===========
+
+``benches/strip_core.sp`` and ``benches/strip_divider.sp`` drive every
+resistor of a strip with 0.1 V from ``a`` to ``b``, leave R2's tap open, and
+print each value in kΩ and each ratio that the band-gap relies on. The sizing
+gives each ratio its nominal value at tt and 27 °C, a tolerance and a sigma
+limit (``.venv/bin/python -m cistern.bandgap.sizing --ratios``). The
+tolerance is 0.5 % for the core ratios, which a missing segment in any core
+resistor exceeds, 1 % for the tap, which only biases MN1's gate, and 0.1 % for
+the divider, which a missing segment moves by 0.35 % or more. The sigma limit
+is the ratio's sigma from the kit's mismatch terms times 1.433, the factor by
+which the largest resistor part of the design's VREF sigma (R3's 1.03 mV)
+could grow before VREF reaches the 7 mV budget. The rows of
+``signoff/primitives.toml`` hold both, on the extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 12 16 18 18
+
+   * - Ratio
+     - Nominal
+     - Tolerance
+     - Sigma, kit terms
+     - Sigma, 40 samples
+     - Limit
+   * - R2/R1
+     - 1.030000
+     - 0.5 %
+     - 0.0802 %
+     - 0.0838 %
+     - 0.1149 %
+   * - R2/R3
+     - 14.750000
+     - 0.5 %
+     - 0.2233 %
+     - 0.1923 %
+     - 0.3200 %
+   * - R4/(R1 + R2)
+     - 1.000000
+     - 0.5 %
+     - 0.0567 %
+     - 0.0506 %
+     - 0.0812 %
+   * - R3r/R3
+     - 5.250000
+     - 0.5 %
+     - 0.2358 %
+     - 0.1682 %
+     - 0.3379 %
+   * - tap of R2
+     - 0.610169
+     - 1 %
+     - 0.0450 %
+     - 0.0449 %
+     - 0.0644 %
+   * - lower/(upper + lower)
+     - 0.590000
+     - 0.1 %
+     - 0.0973 %
+     - 0.1015 %
+     - 0.1394 %
+
+The 40-sample sigmas are those of ``signoff run signoff/primitives.toml`` at
+tt, which also gave every ratio at tt, ss_cold and ff_hot within 5 ppm of its
+nominal value (R2/R1 1.0300044 at ss_cold is the farthest). The resistor values
+at tt, ss_cold and ff_hot, in kΩ, came from ``signoff sim
+signoff/primitives.toml strip_core`` and ``strip_divider`` on the extracted
+netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Resistor
+     - tt, 27 °C
+     - ss_cold, −40 °C
+     - ff_hot, 125 °C
+   * - R1
+     - 262.51
+     - 285.88
+     - 241.05
+   * - R2
+     - 270.38
+     - 294.46
+     - 248.29
+   * - R3
+     - 18.331
+     - 19.963
+     - 16.833
+   * - R4
+     - 532.89
+     - 580.34
+     - 489.34
+   * - R3r
+     - 96.238
+     - 104.81
+     - 88.373
+   * - upper
+     - 1225.3
+     - 1778.3
+     - 732.98
+   * - lower
+     - 1763.2
+     - 2559.0
+     - 1054.8
+
+``tests/test_strip_bench.py`` runs ``signoff sim signoff/primitives.toml
+strip_divider --samples 300`` and compares the divider's sigma with the value
+worked from the kit's rhigh mismatch terms, the sheet term of 5 %·µm over the
+square root of each segment's area with its width and length terms, which is
+0.0964 %. The extracted netlist gave 0.0929 % (0.964 of it) in that test's
+run. One draw per divider part would give about nine times as much, and one
+draw shared by all the segments nothing, so the test shows that every segment
+draws its own mismatch. A 300-sample run of ``strip_core`` at tt gave 0.97 to
+1.08 times the kit-term sigma of each core ratio.
+
+Note that the kit's mismatch sections draw each instance's number of
+standard deviations as ``gauss(1, 1, ...)``, whose mean is 1, so every sample
+moves every resistor by about one sigma of its own terms (the upper part
+averaged 1242.32 kΩ over the 300 divider samples against 1225.29 kΩ). Ratios
+of equal segments do not move, but the mean of a Monte Carlo run of the
+band-gap carries the offset.

@@ -1,0 +1,9 @@
+# strip whose design file is missing
+name = "strip_lost"
+design = "cells/bandgap_design.toml"
+material = "rppd"
+
+[[resistor]]
+name = "upper"
+a = "r1_a"
+b = "r1_b"

@@ -1,0 +1,3 @@
+name = "broken"
+material = rppd
+[[resistor

@@ -1,0 +1,18 @@
+# Bad strip: one resistor name twice in other case
+name = "strip_bad"
+material = "rppd"
+w_um = 2
+l_um = 5.5
+dummy_net = "sub"
+
+[[resistor]]
+name = "ra"
+a = "ra_a"
+b = "ra_b"
+segments = 3
+
+[[resistor]]
+name = "RA"
+a = "rx_a"
+b = "rx_b"
+segments = 3

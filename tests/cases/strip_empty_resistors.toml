@@ -1,0 +1,7 @@
+# Bad strip: empty resistor list
+name = "strip_bad"
+material = "rppd"
+w_um = 2
+l_um = 5.5
+dummy_net = "sub"
+resistor = []

@@ -1,0 +1,3 @@
+# Bad strip: garbled TOML
+name = "strip_bad
+material = "rppd"

@@ -1,0 +1,11 @@
+# Bad strip: resistor without its b net
+name = "strip_bad"
+material = "rppd"
+w_um = 2
+l_um = 5.5
+dummy_net = "sub"
+
+[[resistor]]
+name = "ra"
+a = "ra_a"
+segments = 3

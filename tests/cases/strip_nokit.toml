@@ -1,0 +1,12 @@
+# Bad strip: material of no kit
+name = "strip_bad"
+material = "nokit"
+w_um = 2
+l_um = 5.5
+dummy_net = "sub"
+
+[[resistor]]
+name = "ra"
+a = "ra_a"
+b = "ra_b"
+segments = 3

@@ -1,0 +1,12 @@
+# Bad strip: width off the grid
+name = "strip_bad"
+material = "rppd"
+w_um = 2.002
+l_um = 5.5
+dummy_net = "sub"
+
+[[resistor]]
+name = "ra"
+a = "ra_a"
+b = "ra_b"
+segments = 3

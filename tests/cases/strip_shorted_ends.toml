@@ -1,0 +1,12 @@
+# Bad strip: both ends on one net
+name = "strip_bad"
+material = "rppd"
+w_um = 2
+l_um = 5.5
+dummy_net = "sub"
+
+[[resistor]]
+name = "ra"
+a = "ra_a"
+b = "ra_a"
+segments = 3

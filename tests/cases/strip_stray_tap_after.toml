@@ -1,0 +1,13 @@
+# Bad strip: tap position without a tap
+name = "strip_bad"
+material = "rppd"
+w_um = 2
+l_um = 5.5
+dummy_net = "sub"
+
+[[resistor]]
+name = "ra"
+a = "ra_a"
+b = "ra_b"
+segments = 3
+tap_after = 1

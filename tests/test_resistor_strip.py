@@ -1,0 +1,302 @@
+# Resistor strip tests
+
+import math
+import tomllib
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from laygo2.object.physical import Instance
+
+from cistern import build
+from cistern.primitives.resistor_strip import (
+    BRIDGE_REACH,
+    DUMMY,
+    SHEET_OHM,
+    STRAP_WIDTH,
+    StripError,
+    draw_resistor_strip,
+    resistor_strip_template,
+    segment_footprint,
+)
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def cell(name):
+    return tomllib.loads((ROOT / "cells" / f"{name}.toml").read_text())
+
+
+def resistor(name, segments, trim=0, tap=None, mode="series"):
+    entry = {"name": name, "segments": segments, "trim": trim, "a": f"{name}_a", "b": f"{name}_b", "mode": mode}
+    if tap is not None:
+        entry["tap"] = (f"{name}_t", tap)
+    return entry
+
+
+def segments_of(drawn):
+    """Return each letter's PCell origins (x, y) and lengths, read from the drawn instances."""
+    found = {}
+    pattern = list(reversed(drawn["pattern"]))
+    for name, element in drawn["elements"].items():
+        if isinstance(element, Instance) and name.startswith("seg_"):
+            _, r, c = name.split("_")
+            letter = pattern[int(r)][int(c)]
+            found.setdefault(letter.upper(), []).append((tuple(int(v) for v in element.xy), element.params["size"][1]))
+    return found
+
+
+def centroid_offsets(drawn):
+    """Return each resistor's centroid distance from the strip centre in nm, from the instances themselves."""
+    geometry = drawn["geometry"]
+    found = segments_of(drawn)
+    everything = [xy for points in found.values() for xy, _ in points]
+    centre = [(min(axis) + max(axis)) / 2 for axis in zip(*everything)]
+    offsets = {}
+    for letter, points in found.items():
+        if letter == DUMMY:
+            continue
+        mean = [sum(axis) / len(axis) for axis in zip(*(xy for xy, _ in points))]
+        offsets[letter] = math.hypot(mean[0] - centre[0], mean[1] - centre[1])
+    return offsets, geometry.pitch_x
+
+
+SETS = {
+    "core": [resistor("r1", 57, 4750), resistor("r2", 59, tap=36), resistor("r3", 4), resistor("r4", 116, 4750), resistor("r3r", 21)],
+    "divider": [resistor("upper", 82), resistor("lower", 118)],
+    "three_odd": [resistor("x", 7), resistor("y", 13), resistor("z", 30)],
+    "pair": [resistor("p", 8), resistor("q", 8)],
+}
+
+
+@pytest.mark.parametrize("rows", [1, 2, 4])
+@pytest.mark.parametrize("name", sorted(SETS))
+def test_counts_centroid_and_end_dummies(name, rows):
+    print(f"strip: {name} in {rows} rows")
+    try:
+        drawn = draw_resistor_strip("rppd", 1000, 10000, SETS[name], rows=rows)
+    except StripError as error:
+        # The automatic pattern may refuse a row count; it must then say so, never draw a bad centroid
+        assert "half a pitch" in str(error)
+        print(f"strip: {name} in {rows} rows refused: {error}")
+        return
+    found = segments_of(drawn)
+
+    print("strip: one PCell instance per segment")
+    for entry in SETS[name]:
+        letter = next(r.letter for r in drawn["resistors"] if r.name == entry["name"])
+        assert len(found[letter]) == entry["segments"] + (1 if entry["trim"] else 0)
+        lengths = Counter(length for _, length in found[letter])
+        assert lengths[10000] == entry["segments"]
+
+    print("strip: every centroid within half a pitch of the centre")
+    offsets, pitch = centroid_offsets(drawn)
+    assert max(offsets.values()) <= pitch / 2
+
+    print("strip: a dummy at each end of every row")
+    for row in drawn["pattern"]:
+        assert row[0] == DUMMY and row[-1] == DUMMY
+
+
+def test_sample_cells_draw_the_design_values():
+    print("strip: rppd_strip and rhigh_strip from their parameter files")
+    design = tomllib.loads((ROOT / "cells" / "bandgap_design.toml").read_text())["resistors"]
+    for name in ("rppd_strip", "rhigh_strip"):
+        params = build.strip_params(cell(name))
+        drawn = draw_resistor_strip(**params)
+        found = segments_of(drawn)
+        for record in drawn["resistors"]:
+            values = design[record.name]
+            lengths = Counter(length for _, length in found[record.letter])
+            assert lengths[round(values["l_um"] * 1000)] == values["segments"]
+            if values["trim_l_um"]:
+                assert lengths[round(values["trim_l_um"] * 1000)] == 1
+        offsets, pitch = centroid_offsets(drawn)
+        print(f"strip: {name} centroid offsets {', '.join(f'{k} {v:.0f} nm' for k, v in sorted(offsets.items()))}")
+        assert max(offsets.values()) <= pitch / 2
+
+
+def test_pins_match_the_schematic_ports():
+    print("strip: the layout's pins are the ports that the schematic generator writes")
+    for name in ("rppd_strip", "rhigh_strip"):
+        drawn = draw_resistor_strip(**build.strip_params(cell(name)))
+        text = (ROOT / "cells" / f"{name}.spice").read_text()
+        ports = next(line for line in text.splitlines() if line.startswith(".subckt")).split()[2:]
+        assert sorted(drawn["pins"]) == sorted(ports)
+
+
+def test_tap_sits_after_its_count_of_segments():
+    print("strip: R2's tap after 36 of 59 segments from a")
+    drawn = draw_resistor_strip("rppd", 1000, 17565, SETS["core"], rows=2)
+    chain = drawn["chains"]["r2"]
+    tap_links = [link for link in drawn["links"] if link.net == "r2_t"]
+    assert len(tap_links) == 1
+    (r0, c0, _), (r1, c1, _) = tap_links[0].ends
+    assert chain[35][0] == (r0, c0) and chain[36][0] == (r1, c1)
+    assert "r2_t" in drawn["pins"]
+
+    print("strip: the a end is the first segment's free pad, the b end the last one's")
+    (first, last) = drawn["ends"]["r2"]
+    assert first[:2] == chain[0][0] and last[:2] == chain[-1][0]
+
+
+def test_trim_is_last_at_b():
+    print("strip: each trimmed segment closes its chain at b")
+    drawn = draw_resistor_strip("rppd", 1000, 17565, SETS["core"], rows=2)
+    pattern = list(reversed(drawn["pattern"]))
+    for name in ("r1", "r4"):
+        (r, c), _ = drawn["chains"][name][-1]
+        assert pattern[r][c].islower()
+        assert sum(letter.islower() for row in pattern for letter in row if letter.upper() == pattern[r][c].upper()) == 1
+
+
+def test_chains_visit_every_segment_once():
+    print("strip: every chain holds each of its segments once and links them in order")
+    drawn = draw_resistor_strip("rppd", 1000, 17565, SETS["core"], rows=2)
+    pattern = list(reversed(drawn["pattern"]))
+    for record in drawn["resistors"]:
+        cells = [cell for cell, _ in drawn["chains"][record.name]]
+        assert len(cells) == len(set(cells)) == record.slots
+        assert all(pattern[r][c].upper() == record.letter for r, c in cells)
+        links = [link for link in drawn["links"] if link.resistor == record.name]
+        assert len(links) == record.slots - 1
+
+
+def test_smallest_resistor_joins_on_metal1_only():
+    print("strip: R3 (4 segments) needs no via in the core strip")
+    drawn = draw_resistor_strip(**build.strip_params(cell("rppd_strip")))
+    assert not [link for link in drawn["links"] if link.resistor == "r3" and link.kind == "jump"]
+
+
+def test_wiring_estimate_against_hand_calculation():
+    print("strip: one bridge between two neighbours")
+    drawn = draw_resistor_strip("rppd", 1000, 10000, [resistor("a", 2)], pattern=["AA"], rows=1)
+    pad = segment_footprint("rppd", 1000, 10000)["bottom"]
+    pad_height = pad[1][1] - pad[0][1]
+
+    # 0.11 ohm/sq over 1.4 um of bridge 0.3 + 0.8 um tall
+    hand = 0.110 * 1.4 / ((pad_height + BRIDGE_REACH) / 1000)
+    assert drawn["wiring_ohm"]["a"] == pytest.approx(hand, rel=0.02)
+    assert 0.13 < hand < 0.15
+
+    print("strip: one jump over a segment of another resistor")
+    drawn = draw_resistor_strip("rppd", 1000, 10000, [resistor("a", 2), resistor("b", 1)], pattern=["ABA"], rows=1)
+    (link,) = [link for link in drawn["links"] if link.resistor == "a"]
+    assert link.kind == "jump"
+    geometry = drawn["geometry"]
+    y = geometry.track_y(1, 0) if link.ends[0][2] == "top" else geometry.track_y(0, 0)
+    pad_box = geometry.pad(0, 1, link.ends[0][2])
+    stub = abs(y - (pad_box[0][1] if link.ends[0][2] == "top" else pad_box[1][1])) + STRAP_WIDTH / 2
+
+    # two 3 x 3 Via1 arrays of 9 ohm cuts, two Metal1 stubs and 2.8 um of Metal2 strap
+    hand = 2 * 9.0 / 9 + 2 * 0.110 * stub / STRAP_WIDTH + 0.088 * 2800 / STRAP_WIDTH
+    assert drawn["wiring_ohm"]["a"] == pytest.approx(hand, rel=0.02)
+    assert 2.0 < hand < 3.0
+
+
+def test_parallel_resistor_joins_both_ends():
+    print("strip: a parallel resistor bridges its tops to b and its bottoms to a")
+    drawn = draw_resistor_strip("rppd", 1000, 10000, [resistor("p", 4, mode="parallel"), resistor("s", 1)],
+                                pattern=["AABAA"], rows=1)
+    links = [link for link in drawn["links"] if link.resistor == "p"]
+    assert Counter((link.kind, link.net) for link in links) == {("bridge", "p_a"): 2, ("bridge", "p_b"): 2,
+                                                                ("jump", "p_a"): 1, ("jump", "p_b"): 1}
+    assert {"p_a", "p_b"} <= set(drawn["pins"])
+
+
+def test_template_generates_the_strip():
+    print("strip: the laygo2 template's bbox is the ring's outer box")
+    params = build.strip_params(cell("rhigh_strip"))
+    template = resistor_strip_template()
+    instance = template.generate(name="strip", params=params)
+    assert instance.pins.keys() == template.pins(params=params).keys()
+    assert (template.bbox(params=params) == draw_resistor_strip(**params)["bbox"]).all()
+
+
+BAD = [
+    ("unknown material", dict(material="nokit"), "unknown resistor material"),
+    ("narrow unit", dict(w=400), "under the kit's least"),
+    ("unit off grid", dict(w=1002), "off the 5 nm grid"),
+    ("short unit", dict(l=450), "under the kit's least"),
+    ("short rhigh unit", dict(material="rhigh", l=955), "under the kit's least 960"),
+    ("no segments", dict(resistors=[resistor("a", 0)]), "at least one segment"),
+    ("no resistor", dict(resistors=[]), "at least one resistor"),
+    ("tap at zero", dict(resistors=[resistor("a", 4, tap=0)]), "outside the resistor"),
+    ("tap at the end", dict(resistors=[resistor("a", 4, tap=4)]), "outside the resistor"),
+    ("tap after the trim", dict(resistors=[resistor("a", 4, trim=2000, tap=5)]), "outside the resistor"),
+    ("two resistors on one net", dict(resistors=[resistor("a", 2), dict(resistor("b", 2), a="a_b")]), "net a_b is used"),
+    ("resistor on the dummy net", dict(resistors=[dict(resistor("a", 2), b="sub")]), "net sub is used"),
+    ("name given twice", dict(resistors=[resistor("a", 2), resistor("a", 2)]), "given twice"),
+    ("trim as long as the unit", dict(resistors=[resistor("a", 2, trim=10000)]), "shorter than the unit"),
+    ("parallel with a tap", dict(resistors=[resistor("a", 3, tap=1, mode="parallel")]), "cannot have a tap"),
+    ("parallel with a trim", dict(resistors=[resistor("a", 3, trim=2000, mode="parallel")]), "cannot have a trim"),
+    ("unknown mode", dict(resistors=[resistor("a", 3, mode="zigzag")]), "mode must be"),
+    ("no dummies", dict(dummies=0), "at least one dummy"),
+    ("pattern short of a segment", dict(pattern=["ABBAB"]), "holds 2 segments of a"),
+    ("pattern off centre", dict(pattern=["AAAABBBB"]), "more than half a pitch"),
+    ("pattern with an unknown letter", dict(pattern=["AXBAAB"]), "names no resistor"),
+    ("pattern rows of two lengths", dict(pattern=["AAB", "BAABB"], rows=2), "same length"),
+    ("dummy inside a middle row", dict(pattern=["ABBA", "ADBA", "BAAB"], rows=3,
+                                      resistors=[resistor("a", 6), resistor("b", 5)]), "middle row"),
+    ("pattern of the wrong row count", dict(pattern=["AB", "BA", "AB"], rows=2), "rows, not the 2"),
+    ("unknown pattern word", dict(pattern="random"), "must be 'interleaved'"),
+]
+
+
+def test_base_of_the_bad_inputs_draws():
+    print("strip: the base parameters of the bad-input cases draw")
+    draw_resistor_strip("rppd", 1000, 10000, [resistor("a", 4), resistor("b", 4)], rows=1)
+
+
+@pytest.mark.parametrize("label, change, message", BAD, ids=[case[0] for case in BAD])
+def test_bad_input_is_refused(label, change, message):
+    print(f"strip: refuses {label}")
+    params = dict(material="rppd", w=1000, l=10000, resistors=[resistor("a", 4), resistor("b", 4)], rows=1)
+    params.update(change)
+    with pytest.raises(StripError, match=message):
+        draw_resistor_strip(**params)
+
+
+@pytest.mark.parametrize("case", sorted(path.name for path in CASES.glob("layout_strip_bad_*.toml")))
+def test_bad_cell_file_writes_no_gds(case, tmp_path):
+    print(f"strip: {case} fails and leaves no GDS")
+    target = tmp_path / "cell.gds"
+    assert build.main([str(CASES / case), str(target)]) == 1
+    assert not target.exists()
+    assert not target.with_suffix(".partial.gds").exists()
+
+
+def test_good_cell_file_writes_gds(tmp_path):
+    print("strip: a good cell file writes its GDS")
+    target = tmp_path / "cell.gds"
+    assert build.main([str(CASES / "layout_strip_good.toml"), str(target)]) == 0
+    assert target.stat().st_size > 0
+
+
+def test_strip_report_shares():
+    print("strip report: every core resistor's straps below 0.01 % of its value, R3 at 0.85 ohm")
+    from cistern.strip_report import report
+
+    lines = report(cell("rppd_strip"))
+    shares = {}
+    for line in lines:
+        if " ohm, " in line and "share" in line:
+            name = line.split()[0]
+            wiring = float(line.split("straps and vias ")[1].split(" ohm")[0])
+            value = float(line.split(" ohm, ")[1].split(" kohm")[0]) * 1e3
+            share = float(line.split("share ")[1].split(" %")[0])
+            assert share == pytest.approx(100 * wiring / value, abs=1e-4)
+            shares[name] = (wiring, share)
+    assert sorted(shares) == ["r1", "r2", "r3", "r3r", "r4"]
+    assert max(share for _, share in shares.values()) < 0.01
+    assert shares["r3"][0] == pytest.approx(0.85, abs=0.01)
+
+
+def test_strip_report_refuses_a_garbled_file(capsys):
+    print("strip report: a garbled cell file fails")
+    from cistern.strip_report import main
+
+    assert main([str(CASES / "layout_strip_bad_garbled.toml")]) == 1
+    assert "error" in capsys.readouterr().err

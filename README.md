@@ -22,7 +22,7 @@ make        # builds every view and signs it off
 make test   # runs the tests
 ```
 
-The first run of either command creates the virtual environment `.venv` in the checkout and installs the package with its test extra. The build writes the schematic netlist `cells/CELL.spice` and the layout `build/gds/CELL.gds` of every sample cell from its parameter file `cells/CELL.toml`. The schematic comes from its own short generator, `cells/npn_array_schematic.py`, which shares no code with the layout, so that lvs can catch a layout fault. `make png` draws every sample cell with the kit's layer colours into `build/png/`, and `make clean` removes `build/`.
+The first run of either command creates the virtual environment `.venv` in the checkout and installs the package with its test extra. The build writes the schematic netlist `cells/CELL.spice` and the layout `build/gds/CELL.gds` of every sample cell from its parameter file `cells/CELL.toml`. Each schematic comes from its own short generator, `cells/npn_array_schematic.py` for the npn arrays and `cells/resistor_strip_schematic.py` for the resistor strips, and neither shares code with the layout, so that lvs can catch a layout fault. The strips take their resistor values from the sizing's design file `cells/bandgap_design.toml`, and `.venv/bin/python -m cistern.strip_report cells/rppd_strip.toml` prints a strip's pattern, centroids and strap resistance. `make png` draws every sample cell with the kit's layer colours into `build/png/`, and `make clean` removes `build/`.
 
 The Makefile sets `PDK=ihp-sg13g2` for its recipes and stops at once when `PDK_ROOT` is not set or `$PDK_ROOT/ihp-sg13g2` is missing.
 
@@ -63,6 +63,7 @@ Every figure, cell and fault of the specification that is not yet met is listed 
 | Document | Contents |
 |---|---|
 | `doc/npn_array.rst` | The npn13G2 array template, its parameters and its sample cells |
+| `doc/resistor_strip.rst` | The rppd and rhigh ratio strip template, its sample cells, their strap resistance and their bench |
 | `doc/derivation.rst` | The notes' derivation in code, the Gummel-Poon study, the npn13G2 and resistor model data, and the sizing of the band-gap core |
 | `doc/design_review.rst` | The findings of the reviews of the plan, each with the test or run that covers it |
 | `DEVELOPERS.md` | How the project is worked on |
