@@ -3,7 +3,9 @@
 import contextlib
 import io
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -39,9 +41,18 @@ def sg13_dev_library():
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
 
-    # Silence the library's import chatter; it is printed once per device module.
-    with contextlib.redirect_stdout(io.StringIO()):
-        import sg13g2_pycell_lib  # noqa: F401
+    # Give the kit's preprocessor a temporary folder of its own. It writes each device module under one fixed
+    # name in the system's temporary folder and removes it, so two builds at once can lose each other's file.
+    private = tempfile.mkdtemp(prefix="sg13_pycells_")
+    saved = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        # Silence the library's import chatter; it is printed once per device module.
+        with contextlib.redirect_stdout(io.StringIO()):
+            import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         raise RuntimeError("the kit's sg13g2_pycell_lib did not register the SG13_dev library")
