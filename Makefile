@@ -15,7 +15,7 @@ export PYTHONPATH
 SOURCES := $(shell find cistern -name '*.py' 2>/dev/null)
 # Sample cells, each drawn from its parameter file cells/CELL.toml
 NPN_CELLS = npn_1to8 npn_16to128
-STRIP_CELLS = rppd_strip rhigh_strip
+STRIP_CELLS = rppd_strip rhigh_strip rppd_narrow
 CELLS = $(NPN_CELLS) $(STRIP_CELLS)
 CELL_SPICE = $(CELLS:%=cells/%.spice)
 CELL_GDS = $(CELLS:%=build/gds/%.gds)

@@ -27,9 +27,12 @@ A resistor's segments are joined in a chain from its end ``a`` to its end
 ``b``. Wherever two segments of one resistor are neighbours, the chain joins
 them on Metal1 alone, either with a bridge between two pads of one row or with
 a stack straight across a channel to the segment above or below. Where it
-cannot, it jumps: a Metal1 stub runs from the pad into the channel, a 3 × 3
+cannot, it jumps: a Metal1 stub runs from the pad into the channel, a square
 Via1 array lands on a Metal2 strap on its own track, and where the two pads
-face different channels a Metal3 riser with 3 × 3 Via2 arrays changes channel.
+face different channels a Metal3 riser with Via2 arrays changes channel. The
+arrays have 3 × 3 cuts where the column pitch leaves 240 nm between the
+straps of neighbouring columns (a unit width of 0.95 µm or more), 2 × 2 down
+to 0.54 µm and one cut below that.
 The chain is chosen by a walk that prefers bridges, then stacks, and jumps
 only when it must, so its strap resistance stays low. A trimmed segment is
 drawn at the bottom of its slot with a Metal1 riser to the row's top pad, and
@@ -52,9 +55,14 @@ odd count takes one cell of its first pair. In a strip of one or two rows the
 mate of that cell becomes a dummy (every cell of such a strip can reach the
 ring), and in a taller strip it goes to the next resistor with an odd count.
 The centroid of every resistor must lie within half a segment pitch of the
-strip's centre. The smallest-first order is kept when it meets that, and other
-orders are tried when it does not. A given pattern is checked for its counts,
-its trim marks and its centroid.
+strip's centre, with each segment weighted by its length at the centre of its
+body, so that a short trim counts for what it is. The smallest-first order is
+kept when it meets that, and up to 720 other orders are tried when it does
+not. A trimmed segment goes on its resistor's cell that leaves that centroid
+nearest the centre. Since the routed channels set the real row pitch, a
+pattern that misses with the first guess of the pitch is dealt again with the
+routed one. A given pattern is checked for its counts, its trim marks and its
+centroid.
 
 Parameters
 ==========
@@ -72,7 +80,8 @@ Parameters
    * - ``w``, ``l``
      - (none)
      - Width and length of the unit segment in nm, on the 5 nm grid and at
-       least the kit's 500 nm (rhigh needs a length of 960 nm).
+       least the kit's 500 nm (rhigh needs a length of 960 nm, from the kit's
+       PCell parameters).
    * - ``resistors``
      - (none)
      - One entry per resistor: ``name``, ``segments``, ``trim`` (length of
@@ -102,8 +111,16 @@ tops to ``b``, and can have neither a tap nor a trim. A bad parameter raises
 ``StripError`` with the reason, and the builder writes no GDS: an unknown
 material, a unit under the kit's least size or off the grid, a resistor with
 no segments, a pattern that does not hold the counts or the centroid, a tap
-outside its resistor, and two resistors (or a resistor and the dummies) on one
-net name.
+outside its resistor, two resistors (or a resistor and the dummies) on one
+net name, and a port named like an inner node (``NAME_1``, ``NAME_2`` and so on,
+which the schematic uses).
+
+Some strips cannot be drawn and are refused with a StripError that says so.
+The router keeps each jump on one Metal2 track, so two jumps whose stubs face
+each other from opposite rows in two shared columns cannot both be routed
+(two resistors of two segments in two rows is the smallest such strip).
+Rarely, no column is free for a Metal3 riser. A resistor too small to centre
+with its trim, or a strip of many tiny resistors, is refused on its centroid.
 
 A cell file names its resistors in ``[[resistor]]`` tables with their nets.
 When it names the sizing's design-parameter file in ``design``, the material,
@@ -116,7 +133,8 @@ shorted dummies.
 Sample cells
 ============
 
-Both sample cells are drawn from ``cells/bandgap_design.toml`` in two rows.
+The first two sample cells are drawn from ``cells/bandgap_design.toml`` in
+two rows, and the third shows the general features at the kit's least width.
 ``python -m cistern.strip_report cells/rppd_strip.toml cells/rhigh_strip.toml``
 prints each pattern, the centroid of every resistor and its strap and via
 resistance. The areas are those of the lvs check of ``signoff run
@@ -139,11 +157,17 @@ signoff/primitives.toml``.
      - upper (82) and lower (118), rhigh 1 × 10 µm
      - 5207.3 µm²
      - 2 rows of 102, 142.8 × 31.8 µm
+   * - ``rppd_narrow``
+     - ra (9 + 2 µm trim, tap after 4), rb (4 in parallel), rc (6), rppd
+       0.5 × 5 µm, two dummies at each row end
+     - 551.24 µm²
+     - 3 rows of 12, 10.8 × 34.1 µm
 
 In ``rppd_strip`` R3 takes the 2 × 2 block at the centre, R3r the blocks on
-either side, then R1, R2 and R4 outwards. The centroids of R1 and R3 lie at
-the centre, and those of R2, R4 and R3r, each with an odd count, lie 535,
-442 and 554 nm from it, within the 700 nm limit. Three dummies sit inside the
+either side, then R1, R2 and R4 outwards. The length-weighted centroids of
+R1, R2, R3, R4 and R3r lie 171, 535, 0, 42 and 554 nm from the centre, within
+the 700 nm limit. R2, R4 and R3r have odd counts, and the trims of R1 and R4
+sit next to the centre. Three dummies sit inside the
 two rows next to the odd cells. In ``rhigh_strip`` the upper part takes the
 centre and the lower part the two ends, and both centroids lie at the centre.
 The rhigh segments give the divider 2.99 MΩ and 2000 µm² of resistor body,
@@ -168,25 +192,25 @@ trim risers, and the same strip report prints the result.
      - Value at tt, 27 °C
      - Share
    * - R1
-     - 53 bridges, 2 stacks, 2 jumps, trim riser
-     - 19.74 Ω
+     - 53 bridges, 1 stack, 3 jumps, trim riser
+     - 20.47 Ω
      - 262.51 kΩ
-     - 0.0075 %
+     - 0.0078 %
    * - R2
      - 54 bridges, 2 stacks, 2 jumps
-     - 22.13 Ω
+     - 21.85 Ω
      - 270.38 kΩ
-     - 0.0082 %
+     - 0.0081 %
    * - R3
      - 2 bridges, 1 stack
      - 0.85 Ω
      - 18.33 kΩ
      - 0.0046 %
    * - R4
-     - 113 bridges, 2 stacks, 1 jump, trim riser
-     - 29.17 Ω
+     - 112 bridges, 2 stacks, 2 jumps, trim riser
+     - 33.08 Ω
      - 532.89 kΩ
-     - 0.0055 %
+     - 0.0062 %
    * - R3r
      - 17 bridges, 2 stacks, 1 jump
      - 6.74 Ω
@@ -213,7 +237,7 @@ because a single 3 × 3 via array (1 Ω) would already use more than half of
 its 1.83 Ω at 0.01 %.
 
 Every resistor's own strap resistance is thus below 0.01 % of its value. Note
-that the largest strap resistance of the strip, R4's 29.17 Ω, is not below
+that the largest strap resistance of the strip, R4's 33.08 Ω, is not below
 0.01 % of the smallest resistor (1.83 Ω of R3). A strip whose interleaved
 segments each need a via cannot reach that, since a via array costs 1 Ω and R1
 alone has 57 links. The sign-off extracts the strips with capacitance only
@@ -249,7 +273,7 @@ could grow before VREF reaches the 7 mV budget. The rows of
      - 1.030000
      - 0.5 %
      - 0.0802 %
-     - 0.0838 %
+     - 0.0836 %
      - 0.1149 %
    * - R2/R3
      - 14.750000
@@ -261,7 +285,7 @@ could grow before VREF reaches the 7 mV budget. The rows of
      - 1.000000
      - 0.5 %
      - 0.0567 %
-     - 0.0506 %
+     - 0.0510 %
      - 0.0812 %
    * - R3r/R3
      - 5.250000

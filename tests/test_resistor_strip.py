@@ -14,11 +14,11 @@ from cistern.primitives.resistor_strip import (
     BRIDGE_REACH,
     DUMMY,
     SHEET_OHM,
-    STRAP_WIDTH,
     StripError,
     draw_resistor_strip,
     resistor_strip_template,
     segment_footprint,
+    strap_size,
 )
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,17 +49,23 @@ def segments_of(drawn):
 
 
 def centroid_offsets(drawn):
-    """Return each resistor's centroid distance from the strip centre in nm, from the instances themselves."""
+    """Return each resistor's centroid distance from the strip centre in nm, from the instances themselves.
+
+    Each segment counts with its length at the centre of its body, so a short trim weighs little.
+    """
     geometry = drawn["geometry"]
     found = segments_of(drawn)
-    everything = [xy for points in found.values() for xy, _ in points]
-    centre = [(min(axis) + max(axis)) / 2 for axis in zip(*everything)]
+    full = max(length for points in found.values() for _, length in points)
+    bodies = [(x, y + length / 2) for points in found.values() for (x, y), length in points if length == full]
+    centre = [(min(axis) + max(axis)) / 2 for axis in zip(*bodies)]
     offsets = {}
     for letter, points in found.items():
         if letter == DUMMY:
             continue
-        mean = [sum(axis) / len(axis) for axis in zip(*(xy for xy, _ in points))]
-        offsets[letter] = math.hypot(mean[0] - centre[0], mean[1] - centre[1])
+        total = sum(length for _, length in points)
+        mean_x = sum(x * length for (x, _), length in points) / total
+        mean_y = sum((y + length / 2) * length for (_, y), length in points) / total
+        offsets[letter] = math.hypot(mean_x - centre[0], mean_y - centre[1])
     return offsets, geometry.pitch_x
 
 
@@ -120,7 +126,7 @@ def test_sample_cells_draw_the_design_values():
 
 def test_pins_match_the_schematic_ports():
     print("strip: the layout's pins are the ports that the schematic generator writes")
-    for name in ("rppd_strip", "rhigh_strip"):
+    for name in ("rppd_strip", "rhigh_strip", "rppd_narrow"):
         drawn = draw_resistor_strip(**build.strip_params(cell(name)))
         text = (ROOT / "cells" / f"{name}.spice").read_text()
         ports = next(line for line in text.splitlines() if line.startswith(".subckt")).split()[2:]
@@ -186,12 +192,13 @@ def test_wiring_estimate_against_hand_calculation():
     (link,) = [link for link in drawn["links"] if link.resistor == "a"]
     assert link.kind == "jump"
     geometry = drawn["geometry"]
+    assert (geometry.cuts, geometry.strap) == (3, 1110)
     y = geometry.track_y(1, 0) if link.ends[0][2] == "top" else geometry.track_y(0, 0)
     pad_box = geometry.pad(0, 1, link.ends[0][2])
-    stub = abs(y - (pad_box[0][1] if link.ends[0][2] == "top" else pad_box[1][1])) + STRAP_WIDTH / 2
+    stub = abs(y - (pad_box[0][1] if link.ends[0][2] == "top" else pad_box[1][1])) + 1110 / 2
 
-    # two 3 x 3 Via1 arrays of 9 ohm cuts, two Metal1 stubs and 2.8 um of Metal2 strap
-    hand = 2 * 9.0 / 9 + 2 * 0.110 * stub / STRAP_WIDTH + 0.088 * 2800 / STRAP_WIDTH
+    # two 3 x 3 Via1 arrays of 9 ohm cuts, two 1.11 um wide Metal1 stubs and 2.8 um of Metal2 strap
+    hand = 2 * 9.0 / 9 + 2 * 0.110 * stub / 1110 + 0.088 * 2800 / 1110
     assert drawn["wiring_ohm"]["a"] == pytest.approx(hand, rel=0.02)
     assert 2.0 < hand < 3.0
 
@@ -242,6 +249,11 @@ BAD = [
                                       resistors=[resistor("a", 6), resistor("b", 5)]), "middle row"),
     ("pattern of the wrong row count", dict(pattern=["AB", "BA", "AB"], rows=2), "rows, not the 2"),
     ("unknown pattern word", dict(pattern="random"), "must be 'interleaved'"),
+    ("port named like an inner node", dict(resistors=[resistor("a", 4), dict(resistor("b", 4), b="A_2")]),
+     "inner node of resistor a"),
+    ("tap that is no pair", dict(resistors=[dict(resistor("a", 4), tap="a_t")]), "must be \\(net, segments"),
+    ("trim off centre by its length", dict(pattern=["aBAABA"], resistors=[resistor("a", 3, trim=1000), resistor("b", 2)]),
+     "centroid of a .* more than half a pitch"),
 ]
 
 
@@ -300,3 +312,44 @@ def test_strip_report_refuses_a_garbled_file(capsys):
 
     assert main([str(CASES / "layout_strip_bad_garbled.toml")]) == 1
     assert "error" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("pitch, cuts, width", [(900, 1, 290), (939, 1, 290), (940, 2, 700), (1349, 2, 700),
+                                                (1350, 3, 1110), (1400, 3, 1110)])
+def test_via_arrays_fit_the_column_pitch(pitch, cuts, width):
+    print(f"strip: a {pitch} nm column pitch takes {cuts} x {cuts} via arrays on {width} nm straps")
+    assert strap_size(pitch) == (cuts, width)
+    assert pitch - width >= 240
+
+
+def test_too_small_a_pitch_is_refused():
+    print("strip: a pitch that leaves no room for a one-cut strap fails")
+    with pytest.raises(StripError, match="no room for a strap"):
+        strap_size(529)
+
+
+def test_pad_centres_stay_on_the_grid():
+    print("strip: a unit width of an odd number of 5 nm steps keeps every via on the 5 nm grid")
+    drawn = draw_resistor_strip("rppd", 1005, 10000, [resistor("a", 2), resistor("b", 1)], pattern=["ABA"], rows=1)
+    for element in drawn["elements"].values():
+        if hasattr(element, "layer") and element.layer[0] in ("Via1", "Via2", "Metal1", "Metal2", "Metal3"):
+            assert not (element.xy % 5).any(), f"{element.layer[0]} at {element.xy.tolist()} is off the 5 nm grid"
+
+
+def test_many_resistors_try_a_bounded_count_of_orders():
+    print("strip: nine resistors of two segments end, drawn or refused, without trying all 362880 orders")
+    resistors = [resistor(f"r{index}", 2) for index in range(9)]
+    try:
+        draw_resistor_strip("rppd", 1000, 10000, resistors, rows=2)
+    except StripError as error:
+        print(f"strip: refused: {error}")
+
+
+def test_trim_sits_where_the_weighted_centroid_is_nearest():
+    print("strip: the automatic pattern puts a short trim on its resistor's cell nearest the centre")
+    drawn = draw_resistor_strip("rppd", 1000, 10000, [resistor("a", 31, trim=5000), resistor("b", 6)], rows=1)
+    offsets, pitch = centroid_offsets(drawn)
+    assert max(offsets.values()) <= pitch / 2
+    row = drawn["pattern"][0]
+    nearest = min(abs(c - (len(row) - 1) / 2) for c, letter in enumerate(row) if letter in "Aa")
+    assert abs(row.index("a") - (len(row) - 1) / 2) == nearest

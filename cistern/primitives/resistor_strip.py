@@ -33,14 +33,16 @@ SHEET_OHM = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088}
 VIA_OHM = {"Via1": 9.0, "Via2": 9.0}
 
 # Strap geometry, nm
-VIA_CUTS = 3                 # cuts per side of a square via array
-STRAP_WIDTH = 1110           # Metal2 strap, Metal3 riser and Metal1 stub, each holds a 3 x 3 via array
-TRACK_PITCH = 1410           # Metal2 tracks in a channel, wide-line space kept
+MOST_CUTS = 3                # cuts per side of the largest square via array
+VIA_ENCLOSURE = 50           # metal past the outer cuts of a via array on every side
+STRAP_SPACE = 240            # between straps, stubs and risers of neighbouring columns (wide-line rules)
+TRACK_SPACE = 300            # between Metal2 tracks of one channel
 CHANNEL_EDGE = 900           # from a row's box to the edge of its channel's first track
 BRIDGE_REACH = 800           # Metal1 bridge grows this far past the pads into the channel
 PIN_REACH = 800              # end pins reach this far past the pad's outer edge
 RING_CLEARANCE = 1000        # from the strip and its channels to the ring's Activ
 MAX_TRACKS = 40
+MOST_ORDERS = 720            # dealing orders tried, smallest first, so many resistors stay quick
 
 LETTERS = "ABCEFGHIJKLMNOPQRSTUVWXYZ"
 
@@ -159,6 +161,8 @@ def make_resistors(material, w, l, resistors, dummy_net):
         if tap is not None:
             if mode == "parallel":
                 raise StripError(f"resistor {name} is parallel and cannot have a tap")
+            if not isinstance(tap, (list, tuple)) or len(tap) != 2:
+                raise StripError(f"the tap of {name} must be (net, segments from a), not {tap!r}")
             tap_net, after = tap
             if isinstance(after, bool) or not isinstance(after, int) or not 1 <= after < segments + (1 if trim else 0):
                 raise StripError(f"the tap of {name} after {after!r} segments lies outside the resistor ({segments} segments)")
@@ -175,6 +179,12 @@ def make_resistors(material, w, l, resistors, dummy_net):
                 raise StripError(f"net {net} is used by {nets[net]} and by resistor {name}")
             nets[net] = f"resistor {name}"
         records.append(Resistor(name, letter, segments, trim, mode, entry["a"], entry["b"], tap))
+
+    # Keep port names apart from the inner nodes that the schematic names NAME_1, NAME_2 and so on
+    inner = {f"{record.name}_{index}".lower(): record.name for record in records for index in range(1, record.slots)}
+    for net, owner in nets.items():
+        if net.lower() in inner:
+            raise StripError(f"net {net} of {owner} is the name of an inner node of resistor {inner[net.lower()]}")
     return records
 
 
@@ -281,6 +291,49 @@ def centroid_error(grid, pitch_x, row_centres):
     return max(centroid_errors(grid, pitch_x, row_centres).values())
 
 
+def weighted_centroid_errors(grid, resistors, pitch_x, row_bottom, body_bottom, length):
+    """Return the distance in nm of each resistor's centroid from the strip's centre, each segment weighted by
+    its body length at the body's own centre; a trim stands at the bottom of its slot."""
+    trims = {resistor.letter: resistor.trim for resistor in resistors}
+    rows = len(grid)
+    centre_x = Fraction(len(grid[0]) * pitch_x, 2)
+    centre_y = Fraction(row_bottom[0] + row_bottom[rows - 1], 2) + body_bottom + Fraction(length, 2)
+    sums = {}
+    for r, row in enumerate(grid):
+        for c, letter in enumerate(row):
+            key = letter.upper()
+            if key == DUMMY:
+                continue
+            weight = trims[key] if letter.islower() else length
+            x = Fraction(2 * c + 1, 2) * pitch_x
+            y = row_bottom[r] + body_bottom + Fraction(weight, 2)
+            total = sums.setdefault(key, [Fraction(0), Fraction(0), 0])
+            total[0] += weight * x
+            total[1] += weight * y
+            total[2] += weight
+    return {
+        key: math.hypot(float(sx / n - centre_x), float(sy / n - centre_y)) for key, (sx, sy, n) in sums.items()
+    }
+
+
+def place_trims(grid, resistors, pitch_x, row_pitch, body_bottom, length):
+    """Mark each trimmed segment at the cell of its resistor that leaves the weighted centroid nearest the centre."""
+    row_bottom = {r: r * row_pitch for r in range(len(grid))}
+    for resistor in resistors:
+        if not resistor.trim:
+            continue
+        cells = [(r, c) for r, row in enumerate(grid) for c, letter in enumerate(row) if letter == resistor.letter]
+
+        def error(cell):
+            grid[cell[0]][cell[1]] = resistor.letter.lower()
+            value = weighted_centroid_errors(grid, resistors, pitch_x, row_bottom, body_bottom, length)[resistor.letter]
+            grid[cell[0]][cell[1]] = resistor.letter
+            return (round(value, 3), cell)
+
+        r, c = min(cells, key=error)
+        grid[r][c] = resistor.letter.lower()
+
+
 def interleaved_grid(resistors, rows, pitch_x, row_pitch):
     """Return the automatic pattern (rows bottom first).
 
@@ -289,14 +342,14 @@ def interleaved_grid(resistors, rows, pitch_x, row_pitch):
     where their few segments join with no via. Other dealing orders are tried only when that one misses the
     centroid.
     """
-    counts = [(resistor.letter, resistor.slots) for resistor in resistors]
+    counts = sorted(((resistor.letter, resistor.slots) for resistor in resistors), key=lambda item: item[1])
     total = sum(count for _, count in counts)
     row_centres = [r * row_pitch for r in range(rows)]
     best = None
     odd = sum(count % 2 for _, count in counts) if rows <= 2 else 0
     first_columns = -(-(total + odd) // rows)
     for columns in (first_columns, first_columns + 1):
-        for order in itertools.permutations(counts):
+        for order in itertools.islice(itertools.permutations(counts), MOST_ORDERS):
             grid = _deal(order, rows, columns)
             if grid is None or not dummies_reach_ring(grid):
                 continue
@@ -499,6 +552,8 @@ class Geometry:
         self.row_height = by1 - by0
         self.origin_in_slot = np.array([-bx0, -by0])
         self.columns, self.rows = columns, rows
+        self.cuts, self.strap = strap_size(self.pitch_x)
+        self.track_pitch = self.strap + TRACK_SPACE
 
         # Keep every inner channel one height and both outer ones another, so the rows sit symmetrically
         inner = max([tracks.get(j, 0) for j in range(1, rows)] or [0])
@@ -524,10 +579,10 @@ class Geometry:
 
     def channel_height(self, j):
         count = self.tracks[j]
-        return 2 * CHANNEL_EDGE + (count - 1) * TRACK_PITCH + STRAP_WIDTH if count else 2 * CHANNEL_EDGE
+        return 2 * CHANNEL_EDGE + (count - 1) * self.track_pitch + self.strap if count else 2 * CHANNEL_EDGE
 
     def track_y(self, j, k):
-        return self.channel_bottom[j] + CHANNEL_EDGE + STRAP_WIDTH // 2 + k * TRACK_PITCH
+        return self.channel_bottom[j] + CHANNEL_EDGE + self.strap // 2 + k * self.track_pitch
 
     def origin(self, row, column):
         return np.asarray(self.placement[column, row]) + self.origin_in_slot
@@ -540,7 +595,7 @@ class Geometry:
 
     def pad_centre_x(self, row, column):
         (x0, _), (x1, _) = self.pad(row, column, BOTTOM)
-        return (x0 + x1) // 2
+        return (x0 + x1) // (2 * FINE_PITCH) * FINE_PITCH
 
     def row_centres(self):
         return [self.row_bottom[r] + self.row_height // 2 for r in range(self.rows)]
@@ -550,21 +605,36 @@ def _rect(layer, x0, y0, x1, y1):
     return Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]), layer=[layer, "drawing"])
 
 
-def via_array(cut_layer, x, y):
+def array_span(cuts, cut_layer="Via1"):
+    size = rule("V1.a") if cut_layer == "Via1" else rule("Vn.a")
+    space = rule("V1.b") if cut_layer == "Via1" else rule("Vn.b")
+    return cuts * size + (cuts - 1) * space
+
+
+def strap_size(pitch_x):
+    """Return the cuts per side of the via arrays and the strap width that neighbouring columns leave room for."""
+    for cuts in range(MOST_CUTS, 0, -1):
+        width = array_span(cuts) + 2 * VIA_ENCLOSURE
+        if pitch_x - width >= STRAP_SPACE:
+            return cuts, width
+    raise StripError(f"a column pitch of {pitch_x} nm leaves no room for a strap between neighbouring columns")
+
+
+def via_array(cut_layer, x, y, cuts):
     """Return the cuts of a square via array centred at (x, y); the straps and stubs are its landings."""
     size = rule("V1.a") if cut_layer == "Via1" else rule("Vn.a")
     space = rule("V1.b") if cut_layer == "Via1" else rule("Vn.b")
-    span = VIA_CUTS * size + (VIA_CUTS - 1) * space
+    span = array_span(cuts, cut_layer)
     first_x, first_y = x - span // 2, y - span // 2
     return [
         _rect(cut_layer, first_x + i * (size + space), first_y + j * (size + space),
               first_x + i * (size + space) + size, first_y + j * (size + space) + size)
-        for i in range(VIA_CUTS) for j in range(VIA_CUTS)
+        for i in range(cuts) for j in range(cuts)
     ]
 
 
-def via_array_ohm(cut_layer):
-    return VIA_OHM[cut_layer] / VIA_CUTS**2
+def via_array_ohm(cut_layer, cuts):
+    return VIA_OHM[cut_layer] / cuts**2
 
 
 class Router:
@@ -668,42 +738,44 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
     (bx0, by0), (bx1, by1) = footprint["bbox"]
     pitch_x, row_height = bx1 - bx0, by1 - by0
 
-    # Deal the segments, then mark each trim where its chain ends
-    if pattern == "interleaved":
-        grid = interleaved_grid(records, rows, pitch_x, row_height + 2 * CHANNEL_EDGE)
-    elif isinstance(pattern, str):
-        raise StripError(f"pattern must be 'interleaved' or a list of rows, not {pattern!r}")
-    else:
+    if pattern != "interleaved":
+        if isinstance(pattern, str):
+            raise StripError(f"pattern must be 'interleaved' or a list of rows, not {pattern!r}")
         if isinstance(pattern, (list, tuple)) and len(pattern) != rows:
             raise StripError(f"the pattern has {len(pattern)} rows, not the {rows} asked for")
-        grid = given_grid(pattern, records)
-    grid = add_end_dummies(grid, dummies)
-    if pattern == "interleaved":
+        given = add_end_dummies(given_grid(pattern, records), dummies)
+    else:
+        add_end_dummies([[]], dummies)
+
+    # Deal the segments and route them; deal again with the routed row pitch when the first guess misses
+    row_pitch = row_height + 2 * CHANNEL_EDGE
+    for attempt in range(3):
+        if pattern == "interleaved":
+            grid = add_end_dummies(interleaved_grid(records, rows, pitch_x, row_pitch), dummies)
+            place_trims(grid, records, pitch_x, row_pitch, by0, l)
+        else:
+            grid = [list(row) for row in given]
+        links, ends, chains = [], {}, {}
         for resistor in records:
-            if not resistor.trim:
-                continue
-            cells = {(r, c) for r, row in enumerate(grid) for c, letter in enumerate(row) if letter == resistor.letter}
-            chain = series_chain(cells)
-            r, c = chain[-1][0]
-            grid[r][c] = resistor.letter.lower()
-    columns = len(grid[0])
+            resistor_links, first, last, chain = _links(resistor, grid)
+            links += resistor_links
+            ends[resistor.name] = (first, last)
+            chains[resistor.name] = chain
+        router = Router(grid, links)
+        counts = router.plan(len(grid[0]), rows)
+        geometry = Geometry(footprint, len(grid[0]), rows, counts)
+        errors = weighted_centroid_errors(grid, records, geometry.pitch_x, geometry.row_bottom, -by0, l)
+        routed_pitch = geometry.row_bottom[1] - geometry.row_bottom[0] if rows > 1 else row_pitch
+        if max(errors.values()) <= geometry.pitch_x / 2 or pattern != "interleaved" or routed_pitch == row_pitch:
+            break
+        row_pitch = routed_pitch
 
-    # Chain every resistor and route its jumps
-    links, ends, chains = [], {}, {}
-    for resistor in records:
-        resistor_links, first, last, chain = _links(resistor, grid)
-        links += resistor_links
-        ends[resistor.name] = (first, last)
-        chains[resistor.name] = chain
-    router = Router(grid, links)
-    counts = router.plan(columns, rows)
-    geometry = Geometry(footprint, columns, rows, counts)
-
-    # Check the centroid of the drawn pattern
-    error = centroid_error(grid, geometry.pitch_x, geometry.row_centres())
+    # Check the centroid of the drawn pattern, each segment weighted by its length
+    letter, error = max(errors.items(), key=lambda item: item[1])
     if error > geometry.pitch_x / 2:
+        name = next(resistor.name for resistor in records if resistor.letter == letter)
         raise StripError(
-            f"the pattern puts a resistor's centroid {error:.0f} nm from the strip's centre, more than half a pitch "
+            f"the pattern puts the centroid of {name} {error:.0f} nm from the strip's centre, more than half a pitch "
             f"({geometry.pitch_x // 2} nm)"
         )
 
@@ -748,18 +820,19 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
             low, high = (ay0 - BRIDGE_REACH, ay1) if s0 == BOTTOM else (ay0, ay1 + BRIDGE_REACH)
             shape = _rect("Metal1", min(ax0, bx0_), low, max(ax1, bx1_), high)
             elements[f"bridge_{number}"] = shape
-            link_shapes[link.net] = ("Metal1", shape)
+            link_shapes[id(link)] = ("Metal1", shape)
             wiring[link.resistor] += SHEET_OHM["Metal1"] * geometry.pitch_x / (pad_height + BRIDGE_REACH)
         elif link.kind == "stack":
             (ax0, ay0), (ax1, ay1) = geometry.pad(r0, c0, s0)
             (_, by0_), (_, by1_) = geometry.pad(r1, c1, s1)
             shape = _rect("Metal1", ax0, min(ay0, by0_), ax1, max(ay1, by1_))
             elements[f"stack_{number}"] = shape
-            link_shapes[link.net] = ("Metal1", shape)
+            link_shapes[id(link)] = ("Metal1", shape)
             wiring[link.resistor] += SHEET_OHM["Metal1"] * (abs(by0_ - ay0)) / pad_width
 
     # Draw jumps: Metal1 stubs, Via1 arrays, Metal2 straps and Metal3 risers
-    half = STRAP_WIDTH // 2
+    half = geometry.strap // 2
+    cuts = geometry.cuts
     risers = {}
     for number, (link, index, channel, track, first, second) in enumerate(router.assigned):
         y = geometry.track_y(channel, track)
@@ -768,25 +841,28 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
             x = geometry.pad_centre_x(0, column)
             xs.append(x)
             if faces_up is None:
-                elements[f"via2_{number}"] = via_array("Via2", x, y)
+                elements[f"via2_{number}"] = via_array("Via2", x, y, cuts)
                 risers.setdefault(id(link), (link, []))[1].append((x, y))
-                wiring[link.resistor] += via_array_ohm("Via2")
+                wiring[link.resistor] += via_array_ohm("Via2", cuts)
                 continue
             row = channel - 1 if faces_up else channel
             side = TOP if faces_up else BOTTOM
             (_, py0), (_, py1) = geometry.pad(row, column, side)
             low, high = (py0, y + half) if faces_up else (y - half, py1)
             elements[f"stub_{number}_{row}_{column}"] = _rect("Metal1", x - half, low, x + half, high)
-            elements[f"via1_{number}_{row}_{column}"] = via_array("Via1", x, y)
-            wiring[link.resistor] += SHEET_OHM["Metal1"] * (high - low) / STRAP_WIDTH + via_array_ohm("Via1")
-        strap = _rect("Metal2", min(xs) - half, y - half, max(xs) + half, y + half)
+            elements[f"via1_{number}_{row}_{column}"] = via_array("Via1", x, y, cuts)
+            wiring[link.resistor] += SHEET_OHM["Metal1"] * (high - low) / geometry.strap + via_array_ohm("Via1", cuts)
+        # Stretch a short strap to the least Metal2 area
+        least = -(-rule("Mn.d") // (2 * half * 2 * FINE_PITCH)) * FINE_PITCH
+        reach = max(half, least - (max(xs) - min(xs)) // 2)
+        strap = _rect("Metal2", min(xs) - reach, y - half, max(xs) + reach, y + half)
         elements[f"strap_{number}"] = strap
-        link_shapes.setdefault(link.net, ("Metal2", strap))
-        wiring[link.resistor] += SHEET_OHM["Metal2"] * (max(xs) - min(xs)) / STRAP_WIDTH
+        link_shapes.setdefault(id(link), ("Metal2", strap))
+        wiring[link.resistor] += SHEET_OHM["Metal2"] * (max(xs) - min(xs)) / geometry.strap
     for number, (link, points) in enumerate(risers.values()):
         (x, y0), (_, y1) = points
         elements[f"metal3_{number}"] = _rect("Metal3", x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
-        wiring[link.resistor] += SHEET_OHM["Metal3"] * abs(y1 - y0) / STRAP_WIDTH
+        wiring[link.resistor] += SHEET_OHM["Metal3"] * abs(y1 - y0) / geometry.strap
     elements = _flatten(elements)
 
     # Bring every end out as a Metal1 pin just past its pad
@@ -796,7 +872,8 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
             low, high = (py0 - PIN_REACH, py1) if side == BOTTOM else (py0, py1 + PIN_REACH)
             pins[net] = Pin(xy=np.array([[px0, low], [px1, high]]), layer=["Metal1", "pin"], netname=net)
         if resistor.tap:
-            layer, shape = link_shapes[resistor.tap[0]]
+            tap_link = next(link for link in links if link.resistor == resistor.name and link.net == resistor.tap[0])
+            layer, shape = link_shapes[id(tap_link)]
             pins[resistor.tap[0]] = Pin(xy=np.array(shape.bbox), layer=[layer, "pin"], netname=resistor.tap[0])
 
     # Tie the row-end dummies to the ring on Metal1
