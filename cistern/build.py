@@ -14,9 +14,9 @@ NM_PER_UM = 1000
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def _nm(value, key):
+def _nm(value, key, error=NpnArrayError):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise NpnArrayError(f"{key} must be a length in um, not {value!r}")
+        raise error(f"{key} must be a length in um, not {value!r}")
     return int(round(value * NM_PER_UM))
 
 
@@ -49,9 +49,7 @@ def build_npn_array_cell(config, gds_path):
 
 
 def _strip_nm(value, key):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise StripError(f"{key} must be a length in um, not {value!r}")
-    return int(round(value * NM_PER_UM))
+    return _nm(value, key, StripError)
 
 
 def read_design(path):

@@ -7,7 +7,7 @@ from collections import Counter
 from pathlib import Path
 
 from .build import ROOT, strip_params
-from .primitives.resistor_strip import SHEET_OHM, VIA_OHM, StripError, draw_resistor_strip, segment_footprint, weighted_centroid_errors
+from .primitives.resistor_strip import SHEET_OHM, VIA_OHM, StripError, draw_resistor_strip
 
 
 def resistor_values(config):
@@ -24,10 +24,6 @@ def report(config):
     """Return the report lines of one strip cell."""
     drawn = draw_resistor_strip(**strip_params(config))
     geometry = drawn["geometry"]
-    params = strip_params(config)
-    body_bottom = -segment_footprint(params["material"], params["w"], params["l"])["bbox"][0][1]
-    grid = [list(row) for row in reversed(drawn["pattern"])]
-    errors = weighted_centroid_errors(grid, drawn["resistors"], geometry.pitch_x, geometry.row_bottom, body_bottom, params["l"])
     values = resistor_values(config) if "design" in config else {}
     kinds = Counter((link.resistor, link.kind) for link in drawn["links"])
     lines = [f"{config['name']}: {geometry.rows} rows of {geometry.columns} segments, pitch {geometry.pitch_x} nm, "
@@ -38,7 +34,7 @@ def report(config):
     for resistor in drawn["resistors"]:
         wiring = drawn["wiring_ohm"][resistor.name]
         line = (f"  {resistor.name} ({resistor.letter}): {resistor.segments} segments"
-                f"{' and a trim' if resistor.trim else ''}, length-weighted centroid {errors[resistor.letter]:.0f} nm from the centre, "
+                f"{' and a trim' if resistor.trim else ''}, length-weighted centroid {drawn['centroid_nm'][resistor.name]:.0f} nm from the centre, "
                 f"{kinds[(resistor.name, 'bridge')]} bridges, {kinds[(resistor.name, 'stack')]} stacks, "
                 f"{kinds[(resistor.name, 'jump')]} jumps, straps and vias {wiring:.2f} ohm")
         if resistor.name in values:

@@ -227,7 +227,7 @@ trim risers, and the same strip report prints the result.
      - 1763.23 kΩ
      - 0.0016 %
 
-Here is R3, the smallest resistor, worked by hand. A bridge is 1.4 µm long
+Here is the sum for R3, the smallest resistor, term by term. A bridge is 1.4 µm long
 between pad centres and 1.1 µm tall (the 0.3 µm pad and 0.8 µm more), so it
 is 0.110 × 1.4 / 1.1 = 0.14 Ω. The stack spans the inner channel of 4.32 µm
 and 0.66 µm of the two pads, 4.98 µm at the pad's 0.96 µm width, so it is

@@ -353,3 +353,12 @@ def test_trim_sits_where_the_weighted_centroid_is_nearest():
     row = drawn["pattern"][0]
     nearest = min(abs(c - (len(row) - 1) / 2) for c, letter in enumerate(row) if letter in "Aa")
     assert abs(row.index("a") - (len(row) - 1) / 2) == nearest
+
+
+def test_pcell_lengths_keep_every_nm():
+    print("strip: PCell lengths are written in um without rounding, also past six digits")
+    from cistern.primitives.resistor_strip import pcell_params
+
+    assert pcell_params(1000, 17565) == {"w": "1u", "l": "17.565u", "b": 0}
+    assert pcell_params(1005, 1234565)["l"] == "1234.565u"
+    assert pcell_params(500, 4750)["w"] == "0.5u"

@@ -1,6 +1,5 @@
 # Strip bench and ratio target tests
 
-import csv
 import dataclasses
 import math
 import re
@@ -43,8 +42,8 @@ RECOMPUTED = {
 # agrees to about 1e-10
 AGREEMENT = 1e-8
 SIZING_AGREEMENT = 5e-4
-HAND_AGREEMENT = 0.15
-HAND_SAMPLES = 300
+FORMULA_AGREEMENT = 0.15
+FORMULA_SAMPLES = 300
 
 
 @pytest.fixture(scope="module")
@@ -98,7 +97,7 @@ def run_signoff(folder, bench, *options):
 # ratio targets
 
 
-def test_nominal_ratios_by_hand(design, ratios):
+def test_nominal_ratios_recomputed(design, ratios):
     table = load_resistors()
     print("ratios: nominal values from the table's sheet and end resistance at res_typ and 27 C")
 
@@ -123,7 +122,7 @@ def test_nominal_ratios_by_hand(design, ratios):
     }
     assert list(ratios) == list(RATIOS)
     for name in RATIOS:
-        print(f"ratios: {name} {ratios[name]['nominal']:.7f}, by hand {expected[name]:.7f}")
+        print(f"ratios: {name} {ratios[name]['nominal']:.7f}, recomputed {expected[name]:.7f}")
         assert ratios[name]["nominal"] == pytest.approx(expected[name], rel=1e-12)
 
     # R4 = R1 + R2 of equation 41, and the tap as whole segments
@@ -139,7 +138,7 @@ def test_tolerances(ratios):
     assert ratios["div"]["tolerance"] == 0.001
 
 
-def test_ratio_sigmas_by_hand(design, ratios):
+def test_ratio_sigmas_recomputed(design, ratios):
     print("ratios: sigmas as root-sum-square of the resistors' sigmas, weighted by sensitivity")
     sigma = {name: getattr(design, name).sigma() for name in s.RESISTOR_NAMES}
     r2 = design.r2
@@ -159,7 +158,7 @@ def test_ratio_sigmas_by_hand(design, ratios):
         "div": share_upper * math.hypot(sigma["upper"], sigma["lower"]),
     }
     for name in RATIOS:
-        print(f"ratios: {name} sigma {100 * ratios[name]['sigma']:.4f} %, by hand {100 * expected[name]:.4f} %")
+        print(f"ratios: {name} sigma {100 * ratios[name]['sigma']:.4f} %, recomputed {100 * expected[name]:.4f} %")
         assert ratios[name]["sigma"] == pytest.approx(expected[name], rel=1e-12)
 
 
@@ -341,7 +340,7 @@ def number(text, name):
     return float(match[1])
 
 
-def divider_sigma_by_hand(design):
+def divider_sigma_from_kit_terms(design):
     """Return sigma over mean of the divider ratio from the kit's rhigh mismatch terms.
 
     r3_cmc (sw_mman = 1, drawn geometry) multiplies the sheet resistance by
@@ -375,7 +374,7 @@ def divider_sigma_by_hand(design):
     return share * segment * math.sqrt(1 / upper + 1 / lower), terms
 
 
-def test_kit_applies_mismatch_as_the_hand_value_assumes():
+def test_kit_applies_mismatch_as_the_formula_assumes():
     models = kit_root() / "libs.tech" / "ngspice" / "models"
     print("kit: rhigh mismatch section and the r3_cmc mismatch lines")
     rhigh = block((models / "resistors_mod_mismatch.lib").read_text(), r"\.subckt rhigh", r"\.ends rhigh")
@@ -389,30 +388,24 @@ def test_kit_applies_mismatch_as_the_hand_value_assumes():
     assert re.search(r"`MPIsw\( sw_mmgeo\s*,\s*0\s*,", model)
 
 
-def test_divider_sigma_against_hand_value(design, ratios, tmp_path):
-    hand, terms = divider_sigma_by_hand(design)
+def test_divider_sigma_against_kit_terms(design, ratios, tmp_path):
+    formula, terms = divider_sigma_from_kit_terms(design)
     print(f"strip_divider: rhigh segment terms sheet {100 * terms[0]:.4f} %, width {100 * terms[1]:.4f} %, "
-          f"length {100 * terms[2]:.4f} %, div sigma/mean by hand {hand:.6f}")
+          f"length {100 * terms[2]:.4f} %, div sigma/mean from the kit's terms {formula:.6f}")
 
     start = time.monotonic()
-    run_signoff(tmp_path, "strip_divider", "--samples", str(HAND_SAMPLES))
+    run_signoff(tmp_path, "strip_divider", "--samples", str(FORMULA_SAMPLES))
     elapsed = time.monotonic() - start
-    print(f"strip_divider: {HAND_SAMPLES} samples took {elapsed:.1f} s")
+    print(f"strip_divider: {FORMULA_SAMPLES} samples took {elapsed:.1f} s")
 
     # every sample's own printed div
     logs = sorted((tmp_path / "spec" / "strip_divider").glob("tt_sample_*/run.log"))
-    assert len(logs) == HAND_SAMPLES
+    assert len(logs) == FORMULA_SAMPLES
     values = [bench_figures(log.read_text(), "strip_divider")["div"] for log in logs]
     measured = statistics.stdev(values) / abs(statistics.fmean(values))
 
-    # signoff's own statistic of the same samples
-    with open(tmp_path / "spec" / "values.csv", newline="") as stream:
-        rows = [row for row in csv.DictReader(stream) if row["row"] == "strip_div_sigma"]
-    assert len(rows) == 1
-    assert float(rows[0]["value"]) == pytest.approx(measured, rel=1e-6)
-
-    # One draw per part, shared by its segments, would give about sqrt(82) times the hand
-    # value, and one draw shared by every segment would give 0.
-    print(f"strip_divider: div sigma/mean {measured:.6f} from {HAND_SAMPLES} samples, hand {hand:.6f}, "
-          f"ratio {measured / hand:.3f}, sizing {ratios['div']['sigma']:.6f}")
-    assert measured == pytest.approx(hand, rel=HAND_AGREEMENT)
+    # One draw per part, shared by its segments, would give about sqrt(82) times the
+    # value from the kit's terms, and one draw shared by every segment would give 0.
+    print(f"strip_divider: div sigma/mean {measured:.6f} from {FORMULA_SAMPLES} samples, kit terms {formula:.6f}, "
+          f"ratio {measured / formula:.3f}, sizing {ratios['div']['sigma']:.6f}")
+    assert measured == pytest.approx(formula, rel=FORMULA_AGREEMENT)

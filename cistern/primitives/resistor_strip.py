@@ -71,7 +71,8 @@ class Resistor:
 
 
 def _um(nm):
-    return f"{nm / 1000:g}u"
+    """Write a length of whole nm in um with no rounding, as the PCell parameters want it."""
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
 
 
 def pcell_params(w, l):
@@ -166,8 +167,6 @@ def make_resistors(material, w, l, resistors, dummy_net):
             tap_net, after = tap
             if isinstance(after, bool) or not isinstance(after, int) or not 1 <= after < segments + (1 if trim else 0):
                 raise StripError(f"the tap of {name} after {after!r} segments lies outside the resistor ({segments} segments)")
-            if after > segments:
-                raise StripError(f"the tap of {name} cannot sit after the trim segment")
             tap = (tap_net, after)
         if mode == "parallel" and trim:
             raise StripError(f"resistor {name} is parallel and cannot have a trim segment")
@@ -261,43 +260,16 @@ def dummies_reach_ring(grid):
     return True
 
 
-def slot_centroids(grid, pitch_x, row_centres):
-    """Return each letter's centroid (x, y) in nm as exact fractions; grid rows bottom first."""
-    sums = {}
-    for r, row in enumerate(grid):
-        for c, letter in enumerate(row):
-            if letter.upper() == DUMMY:
-                continue
-            key = letter.upper()
-            x = Fraction(2 * c + 1, 2) * pitch_x
-            total = sums.setdefault(key, [Fraction(0), Fraction(0), 0])
-            total[0] += x
-            total[1] += Fraction(row_centres[r])
-            total[2] += 1
-    return {key: (sx / n, sy / n) for key, (sx, sy, n) in sums.items()}
+def centroid_errors(grid, resistors, pitch_x, row_bottom, length):
+    """Return the distance in nm of each resistor's centroid from the strip's centre.
 
-
-def centroid_errors(grid, pitch_x, row_centres):
-    """Return the distance in nm of each resistor's centroid from the grid's centre."""
-    centre = (Fraction(len(grid[0]) * pitch_x, 2), Fraction(row_centres[0] + row_centres[-1], 2))
-    return {
-        letter: math.hypot(float(x - centre[0]), float(y - centre[1]))
-        for letter, (x, y) in slot_centroids(grid, pitch_x, row_centres).items()
-    }
-
-
-def centroid_error(grid, pitch_x, row_centres):
-    """Return the largest distance in nm of a resistor's centroid from the grid's centre."""
-    return max(centroid_errors(grid, pitch_x, row_centres).values())
-
-
-def weighted_centroid_errors(grid, resistors, pitch_x, row_bottom, body_bottom, length):
-    """Return the distance in nm of each resistor's centroid from the strip's centre, each segment weighted by
-    its body length at the body's own centre; a trim stands at the bottom of its slot."""
+    Each segment counts with its body length at the centre of its body, and a trim stands at the bottom of its
+    slot. The bodies' common offset inside a slot drops out of the distance, so rows are given by their bottoms.
+    """
     trims = {resistor.letter: resistor.trim for resistor in resistors}
     rows = len(grid)
     centre_x = Fraction(len(grid[0]) * pitch_x, 2)
-    centre_y = Fraction(row_bottom[0] + row_bottom[rows - 1], 2) + body_bottom + Fraction(length, 2)
+    centre_y = Fraction(row_bottom[0] + row_bottom[rows - 1], 2) + Fraction(length, 2)
     sums = {}
     for r, row in enumerate(grid):
         for c, letter in enumerate(row):
@@ -306,7 +278,7 @@ def weighted_centroid_errors(grid, resistors, pitch_x, row_bottom, body_bottom, 
                 continue
             weight = trims[key] if letter.islower() else length
             x = Fraction(2 * c + 1, 2) * pitch_x
-            y = row_bottom[r] + body_bottom + Fraction(weight, 2)
+            y = row_bottom[r] + Fraction(weight, 2)
             total = sums.setdefault(key, [Fraction(0), Fraction(0), 0])
             total[0] += weight * x
             total[1] += weight * y
@@ -316,7 +288,7 @@ def weighted_centroid_errors(grid, resistors, pitch_x, row_bottom, body_bottom, 
     }
 
 
-def place_trims(grid, resistors, pitch_x, row_pitch, body_bottom, length):
+def place_trims(grid, resistors, pitch_x, row_pitch, length):
     """Mark each trimmed segment at the cell of its resistor that leaves the weighted centroid nearest the centre."""
     row_bottom = {r: r * row_pitch for r in range(len(grid))}
     for resistor in resistors:
@@ -326,7 +298,7 @@ def place_trims(grid, resistors, pitch_x, row_pitch, body_bottom, length):
 
         def error(cell):
             grid[cell[0]][cell[1]] = resistor.letter.lower()
-            value = weighted_centroid_errors(grid, resistors, pitch_x, row_bottom, body_bottom, length)[resistor.letter]
+            value = centroid_errors(grid, resistors, pitch_x, row_bottom, length)[resistor.letter]
             grid[cell[0]][cell[1]] = resistor.letter
             return (round(value, 3), cell)
 
@@ -344,7 +316,7 @@ def interleaved_grid(resistors, rows, pitch_x, row_pitch):
     """
     counts = sorted(((resistor.letter, resistor.slots) for resistor in resistors), key=lambda item: item[1])
     total = sum(count for _, count in counts)
-    row_centres = [r * row_pitch for r in range(rows)]
+    row_bottom = {r: r * row_pitch for r in range(rows)}
     best = None
     odd = sum(count % 2 for _, count in counts) if rows <= 2 else 0
     first_columns = -(-(total + odd) // rows)
@@ -353,7 +325,7 @@ def interleaved_grid(resistors, rows, pitch_x, row_pitch):
             grid = _deal(order, rows, columns)
             if grid is None or not dummies_reach_ring(grid):
                 continue
-            error = centroid_error(grid, pitch_x, row_centres)
+            error = max(centroid_errors(grid, resistors, pitch_x, row_bottom, 1).values())
             rank = [count for _, count in order]
             key = (error > pitch_x / 2, rank != sorted(rank), columns, round(error, 3), [letter for letter, _ in order])
             if best is None or key < best[0]:
@@ -503,7 +475,7 @@ def parallel_chain(cells):
 
 @dataclass
 class Link:
-    """One connection between two segment pads, or a pad and a pin."""
+    """One connection between the pads of two segments of a resistor."""
     kind: str                # bridge, stack or jump
     net: str
     ends: tuple              # ((row, column, side), (row, column, side))
@@ -597,17 +569,20 @@ class Geometry:
         (x0, _), (x1, _) = self.pad(row, column, BOTTOM)
         return (x0 + x1) // (2 * FINE_PITCH) * FINE_PITCH
 
-    def row_centres(self):
-        return [self.row_bottom[r] + self.row_height // 2 for r in range(self.rows)]
-
 
 def _rect(layer, x0, y0, x1, y1):
     return Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]), layer=[layer, "drawing"])
 
 
+def cut_size(cut_layer):
+    """Return the width and the space of one via cut."""
+    if cut_layer == "Via1":
+        return rule("V1.a"), rule("V1.b")
+    return rule("Vn.a"), rule("Vn.b")
+
+
 def array_span(cuts, cut_layer="Via1"):
-    size = rule("V1.a") if cut_layer == "Via1" else rule("Vn.a")
-    space = rule("V1.b") if cut_layer == "Via1" else rule("Vn.b")
+    size, space = cut_size(cut_layer)
     return cuts * size + (cuts - 1) * space
 
 
@@ -622,8 +597,7 @@ def strap_size(pitch_x):
 
 def via_array(cut_layer, x, y, cuts):
     """Return the cuts of a square via array centred at (x, y); the straps and stubs are its landings."""
-    size = rule("V1.a") if cut_layer == "Via1" else rule("Vn.a")
-    space = rule("V1.b") if cut_layer == "Via1" else rule("Vn.b")
+    size, space = cut_size(cut_layer)
     span = array_span(cuts, cut_layer)
     first_x, first_y = x - span // 2, y - span // 2
     return [
@@ -638,16 +612,15 @@ def via_array_ohm(cut_layer, cuts):
 
 
 class Router:
-    """Assign tracks and Metal3 risers to the jumps of a strip, then draw every link."""
+    """Assign tracks and Metal3 risers to the jumps of a strip."""
 
-    def __init__(self, grid, links):
-        self.grid = grid
+    def __init__(self, links):
         self.links = links
 
     def plan(self, columns, rows):
-        """Return the track count of each channel and each jump's (channel, track) legs."""
+        """Return the track count of each channel; self.assigned then holds every leg with its channel and track."""
         self.vertical = {}       # column -> [(channel low, channel high)]
-        self.legs = []           # (link, [(channel, x-column low, x-column high, ends)], riser column or None)
+        self.legs = []           # (link, [(channel, (column, faces up), (column, faces up))], riser column or None)
         for link in self.links:
             if link.kind != "jump":
                 continue
@@ -752,7 +725,7 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
     for attempt in range(3):
         if pattern == "interleaved":
             grid = add_end_dummies(interleaved_grid(records, rows, pitch_x, row_pitch), dummies)
-            place_trims(grid, records, pitch_x, row_pitch, by0, l)
+            place_trims(grid, records, pitch_x, row_pitch, l)
         else:
             grid = [list(row) for row in given]
         links, ends, chains = [], {}, {}
@@ -761,10 +734,10 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
             links += resistor_links
             ends[resistor.name] = (first, last)
             chains[resistor.name] = chain
-        router = Router(grid, links)
+        router = Router(links)
         counts = router.plan(len(grid[0]), rows)
         geometry = Geometry(footprint, len(grid[0]), rows, counts)
-        errors = weighted_centroid_errors(grid, records, geometry.pitch_x, geometry.row_bottom, -by0, l)
+        errors = centroid_errors(grid, records, geometry.pitch_x, geometry.row_bottom, l)
         routed_pitch = geometry.row_bottom[1] - geometry.row_bottom[0] if rows > 1 else row_pitch
         if max(errors.values()) <= geometry.pitch_x / 2 or pattern != "interleaved" or routed_pitch == row_pitch:
             break
@@ -876,7 +849,8 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
             layer, shape = link_shapes[id(tap_link)]
             pins[resistor.tap[0]] = Pin(xy=np.array(shape.bbox), layer=[layer, "pin"], netname=resistor.tap[0])
 
-    # Tie the row-end dummies to the ring on Metal1
+    # Tie the row-end dummies to the ring on Metal1 at both pads, and a dummy inside the bottom or top row through
+    # its outer channel with its two pads joined over its body
     ring_box = np.array([[-RING_CLEARANCE, -RING_CLEARANCE], [geometry.width + RING_CLEARANCE, geometry.height + RING_CLEARANCE]])
     for r, row in enumerate(grid):
         line = "".join(row)
@@ -889,12 +863,6 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
             if right:
                 (px0, py0), (_, py1) = geometry.pad(r, len(line) - right, side)
                 elements[f"dummy_tie_{r}_right_{side}"] = _rect("Metal1", px0, py0, ring_box[1][0], py1)
-
-    # Tie a dummy inside the bottom or top row through its outer channel, its two pads joined over its body
-    for r, row in enumerate(grid):
-        line = "".join(row)
-        left = len(line) - len(line.lstrip(DUMMY))
-        right = len(line) - len(line.rstrip(DUMMY))
         for c in range(left, len(line) - right):
             if line[c] != DUMMY:
                 continue
@@ -922,6 +890,7 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
         "links": links,
         "ends": ends,
         "wiring_ohm": wiring,
+        "centroid_nm": {resistor.name: errors[resistor.letter] for resistor in records},
         "geometry": geometry,
         "resistors": records,
     }
