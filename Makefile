@@ -16,7 +16,8 @@ SOURCES := $(shell find cistern -name '*.py' 2>/dev/null)
 # Sample cells, each drawn from its parameter file cells/CELL.toml
 NPN_CELLS = npn_1to8 npn_16to128
 STRIP_CELLS = rppd_strip rhigh_strip rppd_narrow
-CELLS = $(NPN_CELLS) $(STRIP_CELLS)
+MOS_CELLS = hvp_mirror hvn_group
+CELLS = $(NPN_CELLS) $(STRIP_CELLS) $(MOS_CELLS)
 CELL_SPICE = $(CELLS:%=cells/%.spice)
 CELL_GDS = $(CELLS:%=build/gds/%.gds)
 
@@ -52,6 +53,9 @@ $(NPN_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/npn_array_schema
 
 $(STRIP_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/bandgap_design.toml cells/resistor_strip_schematic.py $(STAMP)
 	$(PY) cells/resistor_strip_schematic.py $< $@
+
+$(MOS_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/bandgap_design.toml cells/mos_row_schematic.py $(STAMP)
+	$(PY) cells/mos_row_schematic.py $< $@
 
 build/gds/%.gds: cells/%.toml cells/bandgap_design.toml $(SOURCES) $(STAMP)
 	mkdir -p $(dir $@)

@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 from .klayout_writer import write_gds
+from .primitives.mos_row import MosRowError, mos_row_template
 from .primitives.npn_array import NpnArrayError, npn_array_template
 from .primitives.resistor_strip import StripError, resistor_strip_template
 from .primitives.substrate_ring import RingError
@@ -129,6 +130,95 @@ def build_strip_cell(config, gds_path):
     return strip
 
 
+def _mos_nm(value, key):
+    return _nm(value, key, MosRowError)
+
+
+def _count(value, key):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise MosRowError(f"{key} must be a positive whole number, not {value!r}")
+    return value
+
+
+MOS_CELL_KEYS = {"name", "device", "design", "section", "w_um", "l_um", "ng", "rows", "pattern", "dummies", "ring_net",
+                 "ring_width", "ring_contact_pitch", "transistor"}
+MOS_TRANSISTOR_KEYS = {"name", "d", "g", "s", "units"}
+
+
+def mos_row_params(config):
+    """Return the MOS row template parameters of a cell's TOML parameters."""
+    unknown = sorted(set(config) - MOS_CELL_KEYS)
+    if unknown:
+        raise MosRowError(f"the cell parameters have unknown keys {', '.join(unknown)}")
+    for key in ("name", "device", "transistor"):
+        if key not in config:
+            raise MosRowError(f"the cell parameters have no '{key}'")
+    entries = config["transistor"]
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise MosRowError("the cell parameters must list each transistor in a [[transistor]] table")
+    for entry in entries:
+        unknown = sorted(set(entry) - MOS_TRANSISTOR_KEYS)
+        if unknown:
+            raise MosRowError(f"transistor {entry.get('name')} has unknown keys {', '.join(unknown)}")
+
+    # Read the finger size from the design file's section, or from the cell itself
+    if "design" in config:
+        if "section" not in config:
+            raise MosRowError("a cell that names a design file must name its section too")
+        try:
+            design = tomllib.loads((ROOT / config["design"]).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise MosRowError(f"cannot read the design file {config['design']}: {error}") from None
+        section = design.get(config["section"])
+        if not isinstance(section, dict):
+            raise MosRowError(f"the design file {config['design']} has no [{config['section']}] table")
+        for key in ("w_um", "l_um", "ng"):
+            if key in config:
+                raise MosRowError(f"'{key}' comes from the design file's [{config['section']}], not from the cell")
+    else:
+        section = config
+    for key in ("w_um", "l_um", "ng"):
+        if key not in section:
+            raise MosRowError(f"the finger size has no '{key}'")
+    fingers_per_unit = _count(section["ng"], "ng")
+    unit_width = _mos_nm(section["w_um"], "w_um")
+    if unit_width % fingers_per_unit:
+        raise MosRowError(f"a unit {unit_width} nm wide does not split into {fingers_per_unit} equal whole-nm fingers")
+
+    transistors = []
+    for entry in entries:
+        units = entry.get("units")
+        if isinstance(units, str):
+            if units not in section:
+                raise MosRowError(f"transistor {entry.get('name')} takes its units from '{units}', which is not in the design")
+            units = section[units]
+        units = _count(units, f"the units of transistor {entry.get('name')}")
+        item = {key: entry[key] for key in ("name", "d", "g", "s") if key in entry}
+        transistors.append(dict(item, fingers=units * fingers_per_unit))
+    params = {
+        "device": config["device"],
+        "w": unit_width // fingers_per_unit,
+        "l": _mos_nm(section["l_um"], "l_um"),
+        "transistors": transistors,
+        "rows": config.get("rows", 1),
+        "pattern": config.get("pattern", "centroid"),
+        "dummies": config.get("dummies", 1),
+        "ring_net": config.get("ring_net", "sub"),
+    }
+    if "ring_width" in config:
+        params["ring_width"] = _mos_nm(config["ring_width"], "ring_width")
+    if "ring_contact_pitch" in config:
+        params["ring_contact_pitch"] = _mos_nm(config["ring_contact_pitch"], "ring_contact_pitch")
+    return params
+
+
+def build_mos_row_cell(config, gds_path):
+    """Draw a MOS row sample cell into a GDS file and return the row instance."""
+    row = mos_row_template().generate(name="row", params=mos_row_params(config))
+    write_gds(config.get("name"), [row, list(row.pins.values())], gds_path)
+    return row
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw a sample cell from its parameter file.")
     parser.add_argument("parameters", type=Path, help="the cell's TOML parameter file")
@@ -143,11 +233,13 @@ def main(argv=None):
     args.gds.parent.mkdir(parents=True, exist_ok=True)
     partial = args.gds.with_suffix(".partial.gds")
     try:
-        if "material" in config:
+        if "device" in config:
+            build_mos_row_cell(config, partial)
+        elif "material" in config:
             build_strip_cell(config, partial)
         else:
             build_npn_array_cell(config, partial)
-    except (NpnArrayError, RingError, StripError) as error:
+    except (MosRowError, NpnArrayError, RingError, StripError) as error:
         partial.unlink(missing_ok=True)
         print(f"error: {args.parameters}: {error}", file=sys.stderr)
         return 1

@@ -104,9 +104,15 @@ Design review of the first architecture
      - The feed is a wide-swing cascode or a single device with L of at
        least 10 µm. Its output resistance must be at least 180 times the
        impedance at z at the lowest current of Q3.
-     - Not built yet. The HV PMOS mirror is built in step 3 (pending
-       ``unbuilt:hv-pmos-mirror``), and row psrr at all 18 conditions comes with
-       step 4 (pending ``bandgap:spec:psrr``).
+     - Built in part. The feed mirror is a plain pair of sg13_hv_pmos units
+       of 4/10 µm, one unit in and 26 out, drawn as the sample cell
+       hvp_mirror (``doc/mos_row.rst``). Its mirror bench, on the extracted
+       netlist at the replica's three currents, gave a least output
+       resistance of 36.68 MΩ at tt, 26.86 MΩ at ss_cold and 45.82 MΩ at
+       ff_hot, against 2.736 MΩ, which is 180 times the 15.2 kΩ of U3
+       (row mirror_rout of ``signoff run signoff/primitives.toml``).
+       Row psrr at all 18 conditions comes with step 4 (pending
+       ``bandgap:spec:psrr``).
    * - R5
      - The cascode did not keep Q3 out of saturation.
      - With the gate of MN1 on x, c3 sat at 0.02 to 0.56 V. At ss, wcs and
@@ -122,9 +128,17 @@ Design review of the first architecture
        and temperature.
        With MN1 at 20/1 µm and 2 fingers the kit check gives a Q3 VCE of
        0.834 to 0.977 V over the three corners and −40 to 125 °C
-       (``doc/derivation.rst``). Step 3 builds the HV NMOS group (pending
-       ``unbuilt:hv-nmos-group``) and step 4 adds the figures of Q3 to the dc
-       bench at every corner (pending ``unbuilt:bandgap-schematic``). The
+       (``doc/derivation.rst``). MN1 and MN2 are drawn at 20/1 µm with two
+       fingers each, in common centroid with MN1's gate on t, as the sample
+       cell hvn_group, which passes drc, lvs and pex in
+       ``signoff run signoff/primitives.toml``. The mirror bench holds the
+       feed within 1 % of 26 times its input down to a VSD of 0.22 to 0.29 V
+       over the three corners, at least 0.62 V less than the 0.917 V that
+       ss_cold leaves between the supply and z, so the feed keeps its ratio
+       at the VZ of every corner and MN1 finds z where the sizing put it.
+       Step 4 adds the figures of Q3 to the dc bench at every corner (pending
+       ``unbuilt:bandgap-schematic``), and the start-up devices of the
+       group are still to come (pending ``unbuilt:hv-nmos-group``). The
        datasheet comes with step 6 (pending ``unbuilt:datasheet``).
    * - R6
      - The start-up row could pass a reference that never starts.
@@ -383,8 +397,12 @@ below.
        high 48.1 ppm/°C at ss_cold.
      - medium
      - The feed mirror holds the whole error of k, systematic plus three
-       sigma, within ±3 % (see U6). Carried in the pending row
-       ``unbuilt:hv-pmos-mirror``.
+       sigma, within ±3 % (see U6). The rows of the mirror bench allow 0.5 %
+       of systematic error and a sigma of 0.833 %. On the extracted
+       hvp_mirror the error was +0.077 % at tt, −0.031 % at ss_cold and
+       +0.169 % at ff_hot (the largest of the replica's three currents), and
+       40 samples at tt gave a sigma of 0.464 % (rows mirror_ratio and
+       mirror_k_sigma of ``signoff run signoff/primitives.toml``).
    * - U3
      - A plain long-channel sg13_hv_pmos mirror at the replica's 0.39 µA.
      - With 4/10 µm and 10/20 µm units, k stayed within 0.15 % of 26 over

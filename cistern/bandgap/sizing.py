@@ -35,6 +35,12 @@ CASCODE_WIDTH = 20e-6
 CASCODE_LENGTH = 1e-6
 CASCODE_FINGERS = 2
 
+# Feed mirror (sg13_hv_pmos), a plain pair of long units; the output has feed_ratio times the input's units
+MIRROR_WIDTH = 4e-6
+MIRROR_LENGTH = 10e-6
+MIRROR_FINGERS = 1
+MIRROR_INPUT_UNITS = 1
+
 # Corners of the specification as (HBT section, resistor section)
 CORNERS = {
     "tt": ("hbt_typ", "res_typ"),
@@ -771,6 +777,13 @@ def design_text(design, variants=()):
         f"w_um = {number(CASCODE_WIDTH * 1e6)}",
         f"l_um = {number(CASCODE_LENGTH * 1e6)}",
         f"ng = {CASCODE_FINGERS}",
+        "",
+        "[mirror]            # feed mirror, sg13_hv_pmos units of w_um over ng fingers",
+        f"w_um = {number(MIRROR_WIDTH * 1e6)}",
+        f"l_um = {number(MIRROR_LENGTH * 1e6)}",
+        f"ng = {MIRROR_FINGERS}",
+        f"input_units = {MIRROR_INPUT_UNITS}",
+        f"output_units = {MIRROR_INPUT_UNITS * design.feed_ratio}   # feed_ratio times the input's",
     ]
     for name in RESISTOR_NAMES:
         resistor = getattr(design, name)

@@ -32,6 +32,22 @@ def grid_size(total, needs_centre):
     return best[1], best[2]
 
 
+def check_counts(counts):
+    """Fail unless every device has one letter and a positive unit count; return the devices with odd counts."""
+    for letter, count in counts.items():
+        if len(letter) != 1 or not letter.isalpha() or letter == DUMMY:
+            raise PatternError(f"device letter '{letter}' must be one letter other than {DUMMY}")
+        if isinstance(count, bool) or not isinstance(count, int) or count <= 0:
+            raise PatternError(f"device {letter} needs a positive whole number of units, not {count!r}")
+    odd = [letter for letter, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise PatternError(
+            f"devices {' and '.join(odd)} both have odd unit counts ({', '.join(str(counts[x]) for x in odd)}), "
+            "and only one device can take the centre cell, so the pattern cannot be centred"
+        )
+    return odd
+
+
 def centroid_pattern(counts):
     """Place the units of each device so that every device has its centroid at the centre.
 
@@ -42,19 +58,25 @@ def centroid_pattern(counts):
     spread over the whole array. Rows are returned top row first; cells that no
     device takes are dummies.
     """
-    for letter, count in counts.items():
-        if len(letter) != 1 or not letter.isalpha() or letter == DUMMY:
-            raise PatternError(f"device letter '{letter}' must be one letter other than {DUMMY}")
-        if not isinstance(count, int) or count <= 0:
-            raise PatternError(f"device {letter} needs a positive whole number of units, not {count!r}")
-    odd = [letter for letter, count in counts.items() if count % 2]
-    if len(odd) > 1:
+    odd = check_counts(counts)
+    rows, columns = grid_size(sum(counts.values()), needs_centre=bool(odd))
+    return deal_centred(counts, rows, columns)
+
+
+def deal_centred(counts, rows, columns):
+    """Deal point-symmetric pairs of a rows x columns grid to the devices, from the centre out.
+
+    A device with an odd count takes the centre cell, which needs odd rows and
+    columns. Rows are returned top row first; cells left over are dummies.
+    """
+    odd = check_counts(counts)
+    if odd and (rows % 2 == 0 or columns % 2 == 0):
         raise PatternError(
-            f"devices {' and '.join(odd)} both have odd unit counts ({', '.join(str(counts[x]) for x in odd)}), "
-            "and only one device can take the centre cell, so the pattern cannot be centred"
+            f"device {odd[0]} has an odd unit count, so it needs the centre cell, and a grid of {rows} x {columns} "
+            "has none"
         )
-    total = sum(counts.values())
-    rows, columns = grid_size(total, needs_centre=bool(odd))
+    if sum(counts.values()) > rows * columns:
+        raise PatternError(f"{sum(counts.values())} units do not fit a grid of {rows} x {columns}")
     cells = [[DUMMY] * columns for _ in range(rows)]
 
     # Order cells by distance from the centre, then by angle, in mirrored pairs.

@@ -52,8 +52,11 @@ def _contacts(start, stop, fixed, pitch, horizontal):
     return boxes
 
 
-def ring_elements(box, width, contact_pitch, net="sub"):
-    """Return the native elements and the pin of a closed ptap ring around box."""
+def ring_elements(box, width, contact_pitch, net="sub", implant="pSD"):
+    """Return the native elements and the pin of a closed tie ring around box.
+
+    The ring is a ptap with implant "pSD"; with implant None its Activ stays N+ for an n-well tie.
+    """
     check_ring(box, width, contact_pitch)
     (x0, y0), (x1, y1) = np.asarray(box, dtype=int)
     outer = [[x0 - width, y0 - width], [x1 + width, y1 + width]]
@@ -68,8 +71,9 @@ def ring_elements(box, width, contact_pitch, net="sub"):
         corners = np.array(corners)
         elements[f"activ_{side}"] = Rect(xy=corners, layer=["Activ", "drawing"])
         elements[f"metal1_{side}"] = Rect(xy=corners, layer=["Metal1", "drawing"])
-        grown = corners + np.array([[-PSD_MARGIN, -PSD_MARGIN], [PSD_MARGIN, PSD_MARGIN]])
-        elements[f"psd_{side}"] = Rect(xy=grown, layer=["pSD", "drawing"])
+        if implant:
+            grown = corners + np.array([[-PSD_MARGIN, -PSD_MARGIN], [PSD_MARGIN, PSD_MARGIN]])
+            elements[f"psd_{side}"] = Rect(xy=grown, layer=[implant, "drawing"])
 
     # Place one contact row on each side; top and bottom rows run over the corners.
     half = width // 2

@@ -18,6 +18,7 @@ DRAWING = {
     "EmWind": (33, 0),
     "EXTBlock": (111, 0),
     "Substrate": (40, 0),
+    "ThickGateOx": (44, 0),
     "Via3": (49, 0),
     "Metal4": (50, 0),
     "Via4": (66, 0),

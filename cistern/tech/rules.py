@@ -11,6 +11,15 @@ RULES = {
     "Cnt.a": 160,      # Cont width, exact
     "Cnt.b": 180,      # min Cont space
     "Cnt.c": 70,       # min Activ enclosure of Cont
+    "Cnt.d": 70,       # min GatPoly enclosure of Cont
+    "Cnt.e": 140,      # min Cont on GatPoly space to Activ
+    # Wells, buried layer and thick gate oxide (sections NWell, nBuLay, ThickGateOx, GatPoly)
+    "NW.c1": 620,      # min NWell enclosure of P+Activ inside ThickGateOx
+    "NW.e": 240,       # min NWell enclosure of an NWell tie in N+Activ not inside ThickGateOx
+    "NBL.a": 1000,     # min nBuLay width, the least width of an n-well tie (as the kit's ntap1 draws it)
+    "TGO.a": 270,      # min ThickGateOx extension over Activ
+    "pSD.i1": 400,     # min pSD enclosure of a PFET gate inside ThickGateOx
+    "Gat.c": 180,      # min GatPoly extension over Activ (end cap)
     # Metal1 and Via1
     "M1.a": 160,       # min Metal1 width
     "M1.b": 180,       # min Metal1 space
@@ -34,6 +43,7 @@ RULES = {
     # npn13G2 (section 6.1.3)
     "npnG2.e": 270,    # min unrelated Cont space to TRANS
     # latch-up
+    "LU.a": 20000,     # max space from P+Activ inside NWell to an n-well tie
     "LU.b": 20000,     # max space from N+Activ in PWell to a substrate tie
 }
 

@@ -1,0 +1,291 @@
+# MOS row schematic generator
+
+import math
+import re
+import sys
+import tomllib
+from decimal import Decimal
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Least drawn gate length of each device, um, from the kit's PCell parameters
+LEAST_LENGTH_UM = {"sg13_hv_pmos": Decimal("0.4"), "sg13_hv_nmos": Decimal("0.45")}
+LEAST_FINGER_UM = Decimal("0.3")
+GRID_UM = Decimal("0.005")
+
+# Keep every finger on a 10 nm step, because the kit's PCell draws an off-step finger without contacts
+FINGER_STEP_UM = Decimal("0.01")
+
+PLAIN_NAME = re.compile(r"[A-Za-z0-9_]+")
+ABSENT = object()
+TERMINALS = {"d": "drain", "g": "gate", "s": "source"}
+SIZE_KEYS = ("w_um", "l_um", "ng")
+
+# Keys of the layout, read by the templates and passed over here
+LAYOUT_KEYS = ("rows", "pattern", "dummies", "ring_width", "ring_contact_pitch")
+CELL_KEYS = ("name", "device", "ring_net", "design", "section", "transistor", *SIZE_KEYS, *LAYOUT_KEYS)
+TRANSISTOR_KEYS = ("name", *TERMINALS, "units")
+
+
+class CellFileError(ValueError):
+    pass
+
+
+def project_path(path):
+    path = Path(path).resolve()
+    if path.is_relative_to(ROOT):
+        return path.relative_to(ROOT).as_posix()
+    return path.name
+
+
+def load(path, label):
+    try:
+        with open(path, "rb") as stream:
+            return tomllib.load(stream)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CellFileError(f"{label}: not a readable TOML file ({error})") from error
+    except OSError as error:
+        raise CellFileError(f"{label}: cannot be read ({error.strerror})") from error
+
+
+def take(table, key, kind, where, default=ABSENT):
+    if key not in table:
+        if default is ABSENT:
+            raise CellFileError(f"{where}: key '{key}' is missing")
+        return default
+    value = table[key]
+
+    # check the type, with booleans refused as numbers
+    if kind == "name":
+        good = isinstance(value, str) and PLAIN_NAME.fullmatch(value) is not None
+        wanted = "a name of letters, digits and underscores"
+    elif kind == "whole":
+        good = isinstance(value, int) and not isinstance(value, bool)
+        wanted = "a whole number"
+    elif kind == "length":
+        good = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+        wanted = "a finite number of um"
+    elif kind == "text":
+        good = isinstance(value, str)
+        wanted = "a string"
+    elif kind == "table":
+        good = isinstance(value, dict)
+        wanted = "a table"
+    else:
+        good = isinstance(value, list) and bool(value) and all(isinstance(entry, dict) for entry in value)
+        wanted = "a non-empty array of tables"
+    if not good:
+        raise CellFileError(f"{where}: key '{key}' must be {wanted}, not {value!r}")
+
+    # keep lengths exact so that grid checks and printing see the written digits
+    if kind == "length":
+        return Decimal(repr(value)) if isinstance(value, float) else Decimal(value)
+    return value
+
+
+def take_count(table, key, where):
+    value = take(table, key, "whole", where)
+    if value <= 0:
+        raise CellFileError(f"{where}: key '{key}' must be positive, not {value}")
+    return value
+
+
+def refuse_unknown(table, known, where):
+    for key in table:
+        if key not in known:
+            raise CellFileError(f"{where}: key '{key}' is not known")
+
+
+def read_size(table, device, where):
+    size = {
+        "w_um": take(table, "w_um", "length", where),
+        "l_um": take(table, "l_um", "length", where),
+        "ng": take_count(table, "ng", where),
+    }
+
+    # check the finger width against the kit
+    finger = size["w_um"] / size["ng"]
+    if finger < LEAST_FINGER_UM:
+        raise CellFileError(
+            f"{where}: finger width w_um / ng = {size['w_um']} / {size['ng']} is below the kit minimum of "
+            f"{LEAST_FINGER_UM} um"
+        )
+    if finger % FINGER_STEP_UM:
+        raise CellFileError(
+            f"{where}: finger width w_um / ng = {size['w_um']} / {size['ng']} is not a multiple of {FINGER_STEP_UM} um"
+        )
+
+    # check the gate length against the kit
+    least = LEAST_LENGTH_UM[device]
+    if size["l_um"] < least:
+        raise CellFileError(f"{where}: key 'l_um' = {size['l_um']} is below the {device} minimum of {least} um")
+    if size["l_um"] % GRID_UM:
+        raise CellFileError(f"{where}: key 'l_um' = {size['l_um']} is off the 5 nm grid")
+    return size
+
+
+def read_design(cell, path, device):
+    design_path = ROOT / take(cell, "design", "text", path)
+    label = project_path(design_path)
+    for key in SIZE_KEYS:
+        if key in cell:
+            raise CellFileError(f"{path}: key '{key}' must come from the design file {label}")
+    section = take(cell, "section", "name", path)
+    if not design_path.is_file():
+        raise CellFileError(f"{path}: key 'design' names {label}, which is not a file")
+
+    # find the section, which holds the size and the unit counts
+    data = load(design_path, label)
+    if section not in data:
+        raise CellFileError(f"{label}: section [{section}] named by {path} is missing")
+    where = f"{label}: [{section}]"
+    table = take(data, section, "table", label)
+    return {"path": design_path, "where": where, "table": table, "size": read_size(table, device, where)}
+
+
+def read_units(entry, design, where):
+    units = entry.get("units", ABSENT)
+    if not isinstance(units, str):
+        return take_count(entry, "units", where)
+
+    # look a named count up in the design section
+    if design is None:
+        raise CellFileError(f"{where}: key 'units' = '{units}' names a design key, but the cell names no design file")
+    if units not in design["table"]:
+        raise CellFileError(f"{design['where']}: key '{units}' is missing (named by key 'units' of {where})")
+    return take_count(design["table"], units, design["where"])
+
+
+def read_transistor(entry, number, design, path):
+    where = f"{path}: transistor {number}"
+    name = take(entry, "name", "name", where)
+    where = f"{path}: transistor '{name}'"
+    refuse_unknown(entry, TRANSISTOR_KEYS, where)
+    transistor = {"name": name}
+    for key in TERMINALS:
+        transistor[key] = take(entry, key, "name", where)
+    if transistor["d"].casefold() == transistor["s"].casefold():
+        raise CellFileError(f"{where}: drain '{transistor['d']}' and source '{transistor['s']}' are one net")
+    transistor["units"] = read_units(entry, design, where)
+    return transistor
+
+
+def check_nets(row, path):
+    spelled = {row["ring_net"].casefold(): (row["ring_net"], "the ring net (key 'ring_net')")}
+    names = {}
+    terminals = {}
+    for transistor in row["transistors"]:
+        name = transistor["name"]
+
+        # refuse a repeated name, compared without case as SPICE does
+        folded = name.casefold()
+        if folded in names:
+            raise CellFileError(f"{path}: key 'name' = '{name}' is already the name of transistor '{names[folded]}'")
+        names[folded] = name
+
+        # refuse a net written in two cases, which SPICE would join
+        for key, label in TERMINALS.items():
+            net = transistor[key]
+            first = spelled.setdefault(net.casefold(), (net, f"the {label} of transistor '{name}'"))
+            if first[0] != net:
+                raise CellFileError(
+                    f"{path}: net '{net}' (the {label} of transistor '{name}') differs only in case from "
+                    f"'{first[0]}', {first[1]}"
+                )
+
+        # refuse a transistor in parallel with another, with drain and source either way round
+        drain, gate, source = (transistor[key].casefold() for key in TERMINALS)
+        for key in ((drain, gate, source), (source, gate, drain)):
+            if key in terminals:
+                raise CellFileError(
+                    f"{path}: transistor '{name}' has the drain, gate and source of transistor '{terminals[key]}', "
+                    f"so LVS would merge the two"
+                )
+        terminals[(drain, gate, source)] = name
+
+
+def read_cell(path):
+    path = Path(path)
+    cell = load(path, path)
+    refuse_unknown(cell, CELL_KEYS, path)
+
+    # check row keys
+    row = {
+        "name": take(cell, "name", "name", path),
+        "device": take(cell, "device", "text", path),
+        "ring_net": take(cell, "ring_net", "name", path),
+        "sources": [path],
+    }
+    if row["device"] not in LEAST_LENGTH_UM:
+        raise CellFileError(f"{path}: key 'device' must be sg13_hv_pmos or sg13_hv_nmos, not '{row['device']}'")
+    entries = take(cell, "transistor", "entries", path)
+
+    # take the unit size from the design file or from the cell itself
+    design = None
+    if "design" in cell:
+        design = read_design(cell, path, row["device"])
+        row["size"] = design["size"]
+        row["sources"].append(design["path"])
+    elif "section" in cell:
+        raise CellFileError(f"{path}: key 'section' is given without key 'design'")
+    else:
+        row["size"] = read_size(cell, row["device"], path)
+
+    row["transistors"] = [read_transistor(entry, number, design, path) for number, entry in enumerate(entries, start=1)]
+    check_nets(row, path)
+    return row
+
+
+def micrometres(value):
+    text = format(value.normalize(), "f")
+    return f"{text}u"
+
+
+def schematic(row):
+    sources = " and ".join(project_path(source) for source in row["sources"])
+    ports = []
+    for transistor in row["transistors"]:
+        for key in TERMINALS:
+            if transistor[key] not in ports:
+                ports.append(transistor[key])
+    if row["ring_net"] not in ports:
+        ports.append(row["ring_net"])
+    lines = [
+        f"* Generated by {project_path(__file__)} from {sources}. Do not edit this file.",
+        f".subckt {row['name']} {' '.join(ports)}",
+    ]
+
+    # place one instance per unit, repeated rather than multiplied so that LVS sees every unit
+    size = row["size"]
+    parameters = f"w={micrometres(size['w_um'])} l={micrometres(size['l_um'])} ng={size['ng']}"
+    for transistor in row["transistors"]:
+        prefix = f"X{transistor['name'].upper()}"
+        nets = " ".join(transistor[key] for key in TERMINALS)
+        for index in range(1, transistor["units"] + 1):
+            lines.append(f"{prefix}_{index} {nets} {row['ring_net']} {row['device']} {parameters}")
+
+    lines.append(f".ends {row['name']}")
+    return "\n".join(lines) + "\n"
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        print("usage: python cells/mos_row_schematic.py CELL.toml CELL.spice", file=sys.stderr)
+        return 2
+    source, target = arguments
+
+    # build the whole text before writing anything
+    try:
+        text = schematic(read_cell(source))
+    except CellFileError as error:
+        print(f"mos_row_schematic: {error}", file=sys.stderr)
+        return 1
+
+    Path(target).write_text(text)
+    print(f"mos_row_schematic: wrote {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,251 @@
+============================
+MOS rows and the n-well ring
+============================
+
+The MOS row template draws transistors whose currents must track as rows of
+identical sg13_hv_pmos or sg13_hv_nmos fingers, each finger its own kit PCell
+instance, shared among the named transistors in common centroid or
+interdigitated. Every finger draws its own mismatch in the kit's model, so a
+transistor of many fingers averages over them, as the matched devices of a
+hand-drawn mirror do. You get it from
+``cistern.primitives.mos_row.mos_row_template()`` as a laygo2 template, and
+``python -m cistern.build CELL.toml CELL.gds`` draws a sample cell from its
+parameter file. A PMOS row sits in an n-well ring from
+``cistern.primitives.nwell_ring``, and an NMOS row in the substrate ring.
+
+Layout
+======
+
+The fingers stand side by side in each row with 0.5 µm between their Activ
+areas, and the rows are stacked, each over its own channel of Metal2 tracks.
+The source and drain of every finger are the kit PCell's Metal1 strips. Each
+strip runs down into the channel below its row and lands with a Via1 on the
+track of its net, so every net of a row has a track of its own, and the ring
+net's track lies nearest the row. The gate poly is extended above the Activ
+into a head with up to eight contacts under a Metal1 pad, and a Metal1 stub
+takes the pad up to the gate track of its net in the channel above the row.
+
+A dummy finger stands at each end of every row. Its gate pad is joined on
+Metal1 to its source and drain strips, and both strips go down to the ring
+net's track, so the dummy's gate, source and drain all sit on the ring net,
+which is its source rail. The ring net's tracks end on the ring itself with a
+Via1. Every other net has one vertical Metal3 spine left of the rows, which
+joins its tracks in every row through Via2 and carries the net's pin. The
+ring net's pin is on the ring's Metal1.
+
+One ThickGateOx box covers all rows, and a PMOS row also gets one pSD box
+that holds the gate heads, so the gaps between the PCells' own implant boxes
+leave no notch. A PMOS row is enclosed by a closed N+ ring with one n-well
+over the ring and everything inside it, so the well of every finger is tied
+inside that one well (the kit's LU.a and NW.b1 rules fail when a separate
+ntap1 sits in a well of its own). An NMOS row is enclosed by the project's
+substrate ring. The template refuses a layout in which any finger's Activ
+lies more than 20 µm from the ring's Activ (rule LU.a for PMOS, LU.b for
+NMOS).
+
+Pattern
+=======
+
+With ``pattern = "centroid"`` the cells of a grid of the given number of rows
+are dealt in point-symmetric pairs from the centre out, each pair to the
+transistor furthest behind its share, so every transistor has its centroid at
+the centre and is spread over the whole grid. A transistor with an odd finger
+count takes the centre cell, so at most one transistor may have an odd count,
+and then the rows and the columns must be odd. Cells left over at the outer
+edge become dummies. ``pattern = "interdigitated"`` fills the rows cell by
+cell, each cell to the transistor furthest behind its share (ABAB for two
+equal transistors), with no claim on the centroid. A given pattern is a list
+of rows of letters, top row first, with A for the first transistor, B for the
+second and D for a dummy. It is checked for its shape and for the finger
+count of every transistor.
+
+Parameters
+==========
+
+The template takes these parameters. The builder reads them from a cell's
+parameter file, where lengths are in µm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - ``device``
+     - (none)
+     - ``sg13_hv_pmos`` or ``sg13_hv_nmos``.
+   * - ``w``, ``l``
+     - (none)
+     - Width of one finger and channel length, in nm. The width must be at
+       least 300 nm and on the 10 nm grid, because the kit's PCell draws a
+       finger under 0.3 µm that is no multiple of 10 nm without contacts. The
+       length must be at least the kit's 400 nm (PMOS) or 450 nm (NMOS) and
+       on the 5 nm grid.
+   * - ``transistors``
+     - (none)
+     - A list of tables with ``name``, the nets ``d``, ``g`` and ``s``, and
+       ``fingers``. The body of every finger is the ring net.
+   * - ``rows``
+     - 1
+     - Number of rows.
+   * - ``pattern``
+     - ``"centroid"``
+     - ``"centroid"``, ``"interdigitated"`` or a list of rows of letters.
+   * - ``dummies``
+     - 1
+     - Dummy fingers at each row end, at least 1.
+   * - ``ring_net``
+     - ``"sub"``
+     - Net of the ring, the bodies and the dummies.
+   * - ``ring_width``
+     - 1000 (PMOS), 780 (NMOS)
+     - Width of the ring in nm. An n-well ring must be at least 1 µm wide,
+       the least width of an n-well tie as the kit's ntap1 draws it (rule
+       NBL.a).
+   * - ``ring_contact_pitch``
+     - 360
+     - Pitch of the ring's contacts in nm.
+
+In a cell's parameter file, ``design`` and ``section`` name a table of the
+sizing's design file (``cells/bandgap_design.toml``) that gives ``w_um``,
+``l_um`` and ``ng`` of one unit, and each ``[[transistor]]`` gives its
+``units`` either as a whole number or as the name of a key of that table. A
+unit is ``ng`` fingers of ``w_um / ng`` each. A cell without ``design`` gives
+``w_um``, ``l_um`` and ``ng`` itself.
+
+Bad input raises ``MosRowError`` with a message that names the fault, and the
+builder then writes no GDS. The template refuses a finger width or length
+outside the limits above, a pattern that does not hold the finger counts or
+cannot be centred, two transistors with one name, two transistors on one
+gate, source and drain (source and drain may be swapped), since lvs would
+merge them into one device, a transistor whose drain and source are one net,
+two net names that differ only in case, and a finger beyond the latch-up
+distance of its ring.
+
+Schematic
+=========
+
+``cells/mos_row_schematic.py`` writes a cell's SPICE subcircuit from the same
+parameter file and design file, with no code shared with the layout. Every
+unit is its own instance (``XMO_1`` to ``XMO_26`` in the mirror), and the
+dummies are left out, because lvs drops shorted dummies. The ports are the
+transistors' nets in the order they first appear, then the ring net.
+
+Sample cells
+============
+
+Both cells take their sizes from the design file, and
+``signoff run signoff/primitives.toml`` signs them off by drc, lvs and pex.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 22 22
+
+   * - Cell
+     - Contents
+     - Pattern
+     - Ports
+   * - hvp_mirror
+     - The feed mirror: input ``mi`` (1 unit, diode-connected) and output
+       ``mo`` (26 units), sg13_hv_pmos 4/10 µm fingers, in an n-well ring on
+       ``vdd``. 3307.1 µm².
+     - 3 rows of 9 with the input at the centre, one dummy at each row end
+     - ``mi vdd mo``
+   * - hvn_group
+     - The cascodes MN1 (drain ``z``, source ``c3``) and MN2 (drain ``mi``,
+       source ``cr``), gates on the tap ``t``, sg13_hv_nmos 20/1 µm with two
+       fingers each, in the substrate ring on ``sub``. 370.03 µm².
+     - D B A A B D (A is MN1)
+     - ``z t c3 mi cr sub``
+
+The areas are those of the lvs check of ``signoff run
+signoff/primitives.toml``.
+
+The feed mirror
+===============
+
+The band-gap core is fed k = 26 times the replica's collector current, which
+is 0.385 µA at tt and 27 °C, 0.272 µA at ss_cold and −40 °C and 0.567 µA at
+ff_hot and 125 °C (the sizing's solution of the committed design). The plan
+allows a wide-swing cascode or a single pair with L of at least 10 µm. The
+single pair was chosen, because the mirror bench below, which simulates the
+pair alone at these currents, meets every figure with a wide margin, and a
+cascode would add a bias branch and take headroom for nothing. The unit is
+one 4/10 µm finger, the size that the design review had tried (finding U3).
+A longer unit would match better, since the model draws the threshold of
+each finger with 4.5 mV·µm over the root of its area, but it would also raise
+VSG and so take room from MN2 under the mirror input, and 4/10 µm already
+fits the budget for k. The sizes are in
+``[mirror]`` of the design file (``MIRROR_WIDTH``, ``MIRROR_LENGTH``,
+``MIRROR_FINGERS`` and ``MIRROR_INPUT_UNITS`` in ``cistern/bandgap/sizing.py``),
+and the output has ``feed_ratio`` times the input's units.
+
+Mirror bench
+============
+
+``benches/mirror.sp`` pulls the input current out of ``mi`` and holds ``mo``
+with a voltage source. It cannot tell the corners apart, so at every corner
+it runs each of the replica's three currents and prints the worst. At each
+current it gives k at 2.07 V (about VZ), its error against 26, the output
+resistance from the two points 2.02 and 2.12 V, and the least headroom: the
+smallest VSD from which k stays within 1 % of 26 all the way up to 1.3 V, in
+5 mV steps. It prints the error at every 50 mV of VSD, so that the tests can
+recompute every figure. The deck sets ``reltol`` to 1e-6, because the
+default left the currents near the knee up to 0.1 % off.
+
+The rows of ``signoff/primitives.toml`` hold these figures on the extracted
+netlist at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 13 13 13 13
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Reason
+   * - ``mirror_rout``
+     - at least 2.736 MΩ
+     - 36.68 MΩ
+     - 26.86 MΩ
+     - 45.82 MΩ
+     - 180 times the 15.2 kΩ at z at Q3's least current
+   * - ``mirror_ratio``
+     - −0.5 to 0.5 %
+     - +0.077 %
+     - −0.031 %
+     - +0.169 %
+     - 0.5 % of the 3 % budget for k
+   * - ``mirror_headroom``
+     - at most 0.9166 V
+     - 0.25 V
+     - 0.22 V
+     - 0.29 V
+     - the 3.0 V − 2.0834 V that ss_cold leaves
+   * - ``mirror_k_sigma``
+     - at most 0.833 %
+     - 0.464 %
+     -
+     -
+     - three sigma plus 0.5 % within 3 %
+
+The figures come from ``signoff run signoff/primitives.toml`` on a copy of
+the working tree at 17:33 UTC on 25 December 2026, and the sigma is that of
+40 samples at tt and 0.3854 µA. The same deck on the schematic gave the same
+figures to the digits shown, and a sigma of 0.476 %, since the extraction
+adds only capacitance. The impedance at z of 15.2 kΩ is the largest that the
+design review found (finding U3); the sizing's own 1.65 VT / IQ3 at Q3's
+least current, 2.222 µA at ss_cold and −40 °C, gives 14.92 kΩ.
+
+The output resistance from the two DC points is compared in
+``tests/test_mirror_bench.py`` with the value from an ac run of the same
+extracted netlist, which the test makes with ``signoff extract``. At tt,
+27 °C and 0.3854 µA they gave 55.51 MΩ and 55.55 MΩ, 0.07 % apart.
+
+Note that the headroom figure measures the nominal mirror. With mismatch the
+error of a single part may stay above 1 % at every VSD (in 4 of the 40 samples
+the bench read the 1.305 V that says so), because the ratio sigma is half the
+1 % margin. The headroom row is therefore judged at the corners only.

@@ -1,0 +1,3 @@
+# cell file that is not TOML
+name = "garbled
+device = sg13_hv_nmos

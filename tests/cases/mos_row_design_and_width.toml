@@ -1,0 +1,21 @@
+# Bad row: width in the cell beside a design file
+name = "mos_row_bad"
+device = "sg13_hv_pmos"
+ring_net = "vdd"
+design = "tests/cases/mos_row_design.toml"
+section = "mirror"
+w_um = 4
+
+[[transistor]]
+name = "mi"
+d = "mi"
+g = "mi"
+s = "vdd"
+units = 1
+
+[[transistor]]
+name = "mo"
+d = "mo"
+g = "mi"
+s = "vdd"
+units = 2

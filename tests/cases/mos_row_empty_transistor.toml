@@ -1,0 +1,8 @@
+# Bad row: empty transistor array
+name = "mos_row_bad"
+device = "sg13_hv_pmos"
+ring_net = "vdd"
+w_um = 4
+l_um = 10
+ng = 1
+transistor = []

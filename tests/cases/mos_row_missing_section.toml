@@ -1,0 +1,19 @@
+# Bad row: design file without a section
+name = "mos_row_bad"
+device = "sg13_hv_pmos"
+ring_net = "vdd"
+design = "tests/cases/mos_row_design.toml"
+
+[[transistor]]
+name = "mi"
+d = "mi"
+g = "mi"
+s = "vdd"
+units = 1
+
+[[transistor]]
+name = "mo"
+d = "mo"
+g = "mi"
+s = "vdd"
+units = 2

@@ -1,0 +1,21 @@
+# Bad row: device that is not in the kit
+name = "mos_row_bad"
+device = "nokit"
+ring_net = "vdd"
+w_um = 4
+l_um = 10
+ng = 1
+
+[[transistor]]
+name = "mi"
+d = "mi"
+g = "mi"
+s = "vdd"
+units = 1
+
+[[transistor]]
+name = "mo"
+d = "mo"
+g = "mi"
+s = "vdd"
+units = 2

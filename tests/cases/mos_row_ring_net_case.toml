@@ -1,0 +1,14 @@
+# Bad row: ring net vdd also written VDD
+name = "mos_row_bad"
+device = "sg13_hv_pmos"
+ring_net = "vdd"
+w_um = 4
+l_um = 10
+ng = 1
+
+[[transistor]]
+name = "mi"
+d = "mi"
+g = "mi"
+s = "VDD"
+units = 1

@@ -5,13 +5,13 @@ cistern is a Python library of laygo2 templates and grids for IHP SG13G2. It dra
 | Primitive | Device | State |
 |---|---|---|
 | Emitter array at 1:N in common centroid with dummies | npn13G2 | Built, drawn in the sample cells npn_1to8 and npn_16to128 |
-| Substrate guard ring | p-substrate tap | Built, drawn in the sample cell npn_1to8 |
-| Ratio strip with interleaved segments | rppd | Planned |
-| Ratio strip with interleaved segments | rhigh | Planned |
-| Current mirror | sg13_hv_pmos | Planned |
-| Cascode and start-up group with a substrate ring | sg13_hv_nmos | Planned |
+| Substrate guard ring | p-substrate tap | Built, drawn around every npn array, resistor strip and NMOS row |
+| Ratio strip with interleaved segments | rppd | Built, drawn in the sample cells rppd_strip and rppd_narrow |
+| Ratio strip with interleaved segments | rhigh | Built, drawn in the sample cell rhigh_strip |
+| Row of fingers shared among devices, for mirrors and cascode pairs | sg13_hv_pmos, sg13_hv_nmos | Built, drawn in the sample cells hvp_mirror (the feed mirror) and hvn_group (the cascodes MN1 and MN2) |
+| Start-up devices of the NMOS group | sg13_hv_nmos | Planned |
 | Decoupling tile | cap_cmim | Planned |
-| N-well guard ring | n-well tap | Planned |
+| N-well guard ring | n-well tap | Built, drawn around the PMOS rows of hvp_mirror |
 
 ## Building
 
@@ -22,7 +22,7 @@ make        # builds every view and signs it off
 make test   # runs the tests
 ```
 
-The first run of either command creates the virtual environment `.venv` in the checkout and installs the package with its test extra. The build writes the schematic netlist `cells/CELL.spice` and the layout `build/gds/CELL.gds` of every sample cell from its parameter file `cells/CELL.toml`. Each schematic comes from its own short generator, `cells/npn_array_schematic.py` for the npn arrays and `cells/resistor_strip_schematic.py` for the resistor strips, and neither shares code with the layout, so that lvs can catch a layout fault. The strips take their resistor values from the sizing's design file `cells/bandgap_design.toml`, and `.venv/bin/python -m cistern.strip_report cells/rppd_strip.toml` prints a strip's pattern, centroids and strap resistance. `make png` draws every sample cell with the kit's layer colours into `build/png/`, and `make clean` removes `build/`.
+The first run of either command creates the virtual environment `.venv` in the checkout and installs the package with its test extra. The build writes the schematic netlist `cells/CELL.spice` and the layout `build/gds/CELL.gds` of every sample cell from its parameter file `cells/CELL.toml`. Each schematic comes from its own short generator, `cells/npn_array_schematic.py` for the npn arrays, `cells/resistor_strip_schematic.py` for the resistor strips and `cells/mos_row_schematic.py` for the MOS rows, and none shares code with the layout, so that lvs can catch a layout fault. The strips take their resistor values, and the MOS rows their finger sizes and unit counts, from the sizing's design file `cells/bandgap_design.toml`, and `.venv/bin/python -m cistern.strip_report cells/rppd_strip.toml` prints a strip's pattern, centroids and strap resistance. `make png` draws every sample cell with the kit's layer colours into `build/png/`, and `make clean` removes `build/`.
 
 The Makefile sets `PDK=ihp-sg13g2` for its recipes and stops at once when `PDK_ROOT` is not set or `$PDK_ROOT/ihp-sg13g2` is missing.
 
@@ -64,6 +64,7 @@ Every figure, cell and fault of the specification that is not yet met is listed 
 |---|---|
 | `doc/npn_array.rst` | The npn13G2 array template, its parameters and its sample cells |
 | `doc/resistor_strip.rst` | The rppd and rhigh ratio strip template, its sample cells, their strap resistance and their bench |
+| `doc/mos_row.rst` | The MOS row and n-well ring templates, the feed mirror and the cascode pair, and the mirror bench |
 | `doc/derivation.rst` | The notes' derivation in code, the Gummel-Poon study, the npn13G2 and resistor model data, and the sizing of the band-gap core |
 | `doc/design_review.rst` | The findings of the reviews of the plan, each with the test or run that covers it |
 | `DEVELOPERS.md` | How the project is worked on |
