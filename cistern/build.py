@@ -21,6 +21,18 @@ def _nm(value, key, error=NpnArrayError):
     return int(round(value * NM_PER_UM))
 
 
+def ring_params(config, convert):
+    """Return the ring width and contact pitch of a cell's parameters in nm, where it gives them."""
+    return {key: convert(config[key], key) for key in ("ring_width", "ring_contact_pitch") if key in config}
+
+
+def build_cell(template, params, config, gds_path):
+    """Draw one template instance and its pins, as the cell's ports, into a GDS file and return the instance."""
+    instance = template.generate(name="cell", params=params)
+    write_gds(config.get("name"), [instance, list(instance.pins.values())], gds_path)
+    return instance
+
+
 def npn_array_params(config):
     """Return the npn array template parameters of a cell's TOML parameters."""
     for key in ("name", "units", "pattern", "dummy_rings", "model", "le", "we"):
@@ -33,20 +45,12 @@ def npn_array_params(config):
         "pattern": config["pattern"],
         "dummy_rings": config["dummy_rings"],
     }
-    if "ring_width" in config:
-        params["ring_width"] = _nm(config["ring_width"], "ring_width")
-    if "ring_contact_pitch" in config:
-        params["ring_contact_pitch"] = _nm(config["ring_contact_pitch"], "ring_contact_pitch")
-    return params
+    return params | ring_params(config, _nm)
 
 
 def build_npn_array_cell(config, gds_path):
     """Draw an npn array sample cell into a GDS file and return the array instance."""
-    array = npn_array_template().generate(name="array", params=npn_array_params(config))
-
-    # Draw the array's pins as the cell's ports
-    write_gds(config.get("name"), [array, list(array.pins.values())], gds_path)
-    return array
+    return build_cell(npn_array_template(), npn_array_params(config), config, gds_path)
 
 
 def _strip_nm(value, key):
@@ -116,22 +120,20 @@ def strip_params(config):
         "dummies": config.get("dummies", 1),
         "dummy_net": config.get("dummy_net", "sub"),
     }
-    if "ring_width" in config:
-        params["ring_width"] = _strip_nm(config["ring_width"], "ring_width")
-    if "ring_contact_pitch" in config:
-        params["ring_contact_pitch"] = _strip_nm(config["ring_contact_pitch"], "ring_contact_pitch")
-    return params
+    return params | ring_params(config, _strip_nm)
 
 
 def build_strip_cell(config, gds_path):
     """Draw a resistor strip sample cell into a GDS file and return the strip instance."""
-    strip = resistor_strip_template().generate(name="strip", params=strip_params(config))
-    write_gds(config.get("name"), [strip, list(strip.pins.values())], gds_path)
-    return strip
+    return build_cell(resistor_strip_template(), strip_params(config), config, gds_path)
 
 
 def _mos_nm(value, key):
-    return _nm(value, key, MosRowError)
+    """Return a length in um as whole nm, or fail on a length finer than 1 nm, which rounding would change."""
+    nm = _nm(value, key, MosRowError)
+    if abs(value * NM_PER_UM - nm) > 1e-6:
+        raise MosRowError(f"{key} = {value} um is not a whole number of nm")
+    return nm
 
 
 def _count(value, key):
@@ -150,7 +152,7 @@ def mos_row_params(config):
     unknown = sorted(set(config) - MOS_CELL_KEYS)
     if unknown:
         raise MosRowError(f"the cell parameters have unknown keys {', '.join(unknown)}")
-    for key in ("name", "device", "transistor"):
+    for key in ("name", "device", "transistor", "ring_net"):
         if key not in config:
             raise MosRowError(f"the cell parameters have no '{key}'")
     entries = config["transistor"]
@@ -203,20 +205,14 @@ def mos_row_params(config):
         "rows": config.get("rows", 1),
         "pattern": config.get("pattern", "centroid"),
         "dummies": config.get("dummies", 1),
-        "ring_net": config.get("ring_net", "sub"),
+        "ring_net": config["ring_net"],
     }
-    if "ring_width" in config:
-        params["ring_width"] = _mos_nm(config["ring_width"], "ring_width")
-    if "ring_contact_pitch" in config:
-        params["ring_contact_pitch"] = _mos_nm(config["ring_contact_pitch"], "ring_contact_pitch")
-    return params
+    return params | ring_params(config, _mos_nm)
 
 
 def build_mos_row_cell(config, gds_path):
     """Draw a MOS row sample cell into a GDS file and return the row instance."""
-    row = mos_row_template().generate(name="row", params=mos_row_params(config))
-    write_gds(config.get("name"), [row, list(row.pins.values())], gds_path)
-    return row
+    return build_cell(mos_row_template(), mos_row_params(config), config, gds_path)
 
 
 def main(argv=None):

@@ -401,7 +401,7 @@ below.
        of systematic error and a sigma of 0.833 %. On the extracted
        hvp_mirror the error was +0.077 % at tt, −0.031 % at ss_cold and
        +0.169 % at ff_hot (the largest of the replica's three currents), and
-       40 samples at tt gave a sigma of 0.464 % (rows mirror_ratio and
+       40 samples at tt gave a sigma of 0.514 % (rows mirror_ratio and
        mirror_k_sigma of ``signoff run signoff/primitives.toml``).
    * - U3
      - A plain long-channel sg13_hv_pmos mirror at the replica's 0.39 µA.

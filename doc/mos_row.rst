@@ -18,6 +18,9 @@ Layout
 
 The fingers stand side by side in each row with 0.5 µm between their Activ
 areas, and the rows are stacked, each over its own channel of Metal2 tracks.
+Every channel below a row is as high as the fullest of them, and so is every
+channel above, so all rows share one pitch and a pattern that is centred in
+cells is centred in nm too.
 The source and drain of every finger are the kit PCell's Metal1 strips. Each
 strip runs down into the channel below its row and lands with a Via1 on the
 track of its net, so every net of a row has a track of its own, and the ring
@@ -52,12 +55,15 @@ transistor furthest behind its share, so every transistor has its centroid at
 the centre and is spread over the whole grid. A transistor with an odd finger
 count takes the centre cell, so at most one transistor may have an odd count,
 and then the rows and the columns must be odd. Cells left over at the outer
-edge become dummies. ``pattern = "interdigitated"`` fills the rows cell by
+edge become dummies, and a row left with no transistor finger is refused.
+``pattern = "interdigitated"`` fills the rows cell by
 cell, each cell to the transistor furthest behind its share (ABAB for two
 equal transistors), with no claim on the centroid. A given pattern is a list
-of rows of letters, top row first, with A for the first transistor, B for the
-second and D for a dummy. It is checked for its shape and for the finger
-count of every transistor.
+of rows of letters, top row first, with A, B, C, E and so on for the
+transistors in the order they are listed and D for a dummy. It is checked for
+its shape and for the finger count of every transistor. The template reports
+each transistor's centroid distance from the centre of the fingers, measured
+on the drawn Activ areas (``centroid_nm`` in the instance's parameters).
 
 Parameters
 ==========
@@ -96,23 +102,28 @@ parameter file, where lengths are in µm.
      - 1
      - Dummy fingers at each row end, at least 1.
    * - ``ring_net``
-     - ``"sub"``
+     - (none)
      - Net of the ring, the bodies and the dummies.
    * - ``ring_width``
      - 1000 (PMOS), 780 (NMOS)
-     - Width of the ring in nm. An n-well ring must be at least 1 µm wide,
-       the least width of an n-well tie as the kit's ntap1 draws it (rule
-       NBL.a).
+     - Width of the ring in nm, a multiple of 10 nm so that the contact rows
+       sit on the 5 nm grid, and at most 4 µm. An n-well ring must be at
+       least 1 µm wide, the least width that the signoff manual gives for the
+       kit's ntap1 (rule NBL.a). This ring draws no nBuLay, and the kit's
+       deck also passed rings of 0.3 to 0.78 µm in a probe of the template,
+       but the 1 µm is kept.
    * - ``ring_contact_pitch``
      - 360
-     - Pitch of the ring's contacts in nm.
+     - Pitch of the ring's contacts in nm, from 340 nm to 6 µm, so that no
+       tie Activ lies more than 6 µm from a contact (rules LU.d and LU.d1).
 
 In a cell's parameter file, ``design`` and ``section`` name a table of the
 sizing's design file (``cells/bandgap_design.toml``) that gives ``w_um``,
 ``l_um`` and ``ng`` of one unit, and each ``[[transistor]]`` gives its
 ``units`` either as a whole number or as the name of a key of that table. A
 unit is ``ng`` fingers of ``w_um / ng`` each. A cell without ``design`` gives
-``w_um``, ``l_um`` and ``ng`` itself.
+``w_um``, ``l_um`` and ``ng`` itself. The builder refuses unknown keys and
+lengths that are not whole nm.
 
 Bad input raises ``MosRowError`` with a message that names the fault, and the
 builder then writes no GDS. The template refuses a finger width or length
@@ -149,7 +160,7 @@ Both cells take their sizes from the design file, and
    * - hvp_mirror
      - The feed mirror: input ``mi`` (1 unit, diode-connected) and output
        ``mo`` (26 units), sg13_hv_pmos 4/10 µm fingers, in an n-well ring on
-       ``vdd``. 3307.1 µm².
+       ``vdd``. 3447.7 µm².
      - 3 rows of 9 with the input at the centre, one dummy at each row end
      - ``mi vdd mo``
    * - hvn_group
@@ -227,18 +238,23 @@ netlist at the three corners.
      - the 3.0 V − 2.0834 V that ss_cold leaves
    * - ``mirror_k_sigma``
      - at most 0.833 %
-     - 0.464 %
+     - 0.514 %
      -
      -
      - three sigma plus 0.5 % within 3 %
 
 The figures come from ``signoff run signoff/primitives.toml`` on a copy of
-the working tree at 17:33 UTC on 25 December 2026, and the sigma is that of
+the working tree at 17:50 UTC on 25 December 2026, and the sigma is that of
 40 samples at tt and 0.3854 µA. The same deck on the schematic gave the same
-figures to the digits shown, and a sigma of 0.476 %, since the extraction
-adds only capacitance. The impedance at z of 15.2 kΩ is the largest that the
-design review found (finding U3); the sizing's own 1.65 VT / IQ3 at Q3's
-least current, 2.222 µA at ss_cold and −40 °C, gives 14.92 kΩ.
+corner figures to the digits shown, since the extraction adds only
+capacitance, and a sigma of 0.476 %. An earlier layout of the same mirror,
+whose rows were not yet at one pitch, gave 0.464 %. A sigma from 40 samples
+is itself uncertain by about 11 % (one over the root of 78), so the three
+figures are consistent.
+
+The impedance at z of 15.2 kΩ is the largest that the design review found
+(finding U3). The sizing's own 1.65 VT / IQ3 at Q3's least current, 2.222 µA
+at ss_cold and −40 °C, gives 14.92 kΩ.
 
 The output resistance from the two DC points is compared in
 ``tests/test_mirror_bench.py`` with the value from an ac run of the same

@@ -50,8 +50,9 @@ Parameters
      - Rings of dummies around the units.
    * - ``ring_width``, ``ring_contact_pitch``
      - 780 nm, 360 nm
-     - Width of the substrate ring's Activ and Metal1, and the pitch of its
-       single row of contacts.
+     - Width of the substrate ring's Activ and Metal1 (a multiple of 10 nm,
+       at most 4 µm), and the pitch of its single row of contacts (at most
+       6 µm, rule LU.d1).
    * - ``nets``
      - ``c1 b1 e1``, ``c2 b2 e2``, ``sub``
      - Port names of the collector, base and emitter of each device, and of

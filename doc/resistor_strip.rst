@@ -104,7 +104,8 @@ Parameters
      - Net of the dummies and of the substrate ring.
    * - ``ring_width``, ``ring_contact_pitch``
      - 780 nm, 360 nm
-     - Width of the substrate ring and the pitch of its contacts.
+     - Width of the substrate ring (a multiple of 10 nm, at most 4 µm) and
+       the pitch of its contacts (at most 6 µm, rule LU.d1).
 
 A parallel resistor bridges the bottoms of its segments to ``a`` and their
 tops to ``b``, and can have neither a tap nor a trim. A bad parameter raises

@@ -329,6 +329,7 @@ def _fits(transistors, width):
     ("layout_mos_bad_section.toml", "has no \\[nokit\\] table"),
     ("layout_mos_bad_split.toml", "does not split into 3 equal"),
     ("layout_mos_bad_unknown_key.toml", "unknown keys dumies"),
+    ("layout_mos_bad_fine_length.toml", "w_um = 0.3004 um is not a whole number of nm"),
     ("layout_mos_bad_transistor_key.toml", "transistor m1 has unknown keys m"),
 ])
 def test_bad_cell_files_write_nothing(case, message, tmp_path, capsys):
@@ -344,3 +345,57 @@ def test_garbled_cell_file_writes_nothing(tmp_path):
     gds = tmp_path / "cell.gds"
     assert main([str(CASES / "layout_mos_bad_garbled.toml"), str(gds)]) == 1
     assert not gds.exists()
+
+
+# Rings, names and rows found by the probe of the template
+
+
+@pytest.mark.parametrize("width, pitch, good", [
+    (780, 360, True), (785, 360, False), (790, 360, True),
+    (780, 6000, True), (780, 6005, False),
+    (4000, 360, True), (4010, 360, False),
+])
+def test_ring_width_and_pitch_limits(width, pitch, good):
+    arguments = {"device": "sg13_hv_nmos", "w": 1000, "l": 1000, "ring_net": "sub", "ring_width": width,
+                 "ring_contact_pitch": pitch, "transistors": [{"name": "a", "d": "x", "g": "g", "s": "y", "fingers": 2}]}
+    print("ring", width, "nm wide, contacts every", pitch, "nm")
+    if good:
+        draw_mos_row(**arguments)
+    else:
+        with raises("multiple of 10 nm|more than 6 um from a contact"):
+            draw_mos_row(**arguments)
+
+
+def test_net_names_like_element_keys_keep_their_shapes():
+    transistors = [{"name": "a", "d": "via_0_bottom_x", "g": "g", "s": "x", "fingers": 1},
+                   {"name": "b", "d": "spine_x", "g": "g", "s": "x", "fingers": 1}]
+    drawn = draw_mos_row(device="sg13_hv_nmos", w=1000, l=1000, transistors=transistors, ring_net="sub",
+                         pattern="interdigitated")
+    keys = drawn["elements"]
+    spines = sorted(key for key in keys if key.startswith("spine:"))
+    vias = [key for key in keys if key.startswith("spine_via:")]
+    print("spines", spines, len(vias), "spine vias")
+    assert spines == ["spine:g", "spine:spine_x", "spine:via_0_bottom_x", "spine:x"]
+    assert len(vias) == 4
+
+
+def test_ring_net_is_needed():
+    with raises("needs the net of its ring"):
+        draw_mos_row(device="sg13_hv_pmos", w=1000, l=1000, transistors=MIRROR)
+
+
+def test_rows_of_only_dummies_refused():
+    pair = [{"name": "a", "d": "x", "g": "g", "s": "y", "fingers": 2}, {"name": "b", "d": "z", "g": "g", "s": "y", "fingers": 2}]
+    with raises("holds no transistor finger; use fewer rows"):
+        pmos(transistors=pair, rows=5, pattern="interdigitated")
+    with raises("holds no transistor finger"):
+        pmos(transistors=pair, rows=2, pattern=["ABBA", "DDDD"])
+
+
+def test_rows_share_one_pitch_so_the_centroid_holds_in_nm():
+    drawn = pmos(transistors=[{"name": "mi", "d": "mi", "g": "mi", "s": "vdd", "fingers": 1},
+                              {"name": "mo", "d": "mo", "g": "mi", "s": "vdd", "fingers": 8}], rows=3)
+    origins = drawn["layout"].row_origin_y
+    print("row origins", origins, "centroids", drawn["centroid_nm"])
+    assert origins[1] - origins[0] == origins[2] - origins[1]
+    assert drawn["centroid_nm"] == {"mi": 0, "mo": 0}

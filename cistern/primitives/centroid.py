@@ -41,8 +41,9 @@ def check_counts(counts):
             raise PatternError(f"device {letter} needs a positive whole number of units, not {count!r}")
     odd = [letter for letter, count in counts.items() if count % 2]
     if len(odd) > 1:
+        names = ", ".join(odd[:-1]) + f" and {odd[-1]}"
         raise PatternError(
-            f"devices {' and '.join(odd)} both have odd unit counts ({', '.join(str(counts[x]) for x in odd)}), "
+            f"devices {names} have odd unit counts ({', '.join(str(counts[x]) for x in odd)}), "
             "and only one device can take the centre cell, so the pattern cannot be centred"
         )
     return odd

@@ -9,14 +9,15 @@ from functools import lru_cache
 import numpy as np
 
 from laygo2.object.grid import OneDimGrid, PlacementGrid
-from laygo2.object.physical import Pin, Rect, VirtualInstance
-from laygo2.object.template import ParameterizedInstanceTemplate, UserDefinedTemplate
+from laygo2.object.physical import Pin, Rect
+from laygo2.object.template import ParameterizedInstanceTemplate
 
-from ..tech.devices import KIT_LIBRARY
+from ..tech.devices import KIT_LIBRARY, kit_cell, pcell_length
 from ..tech.grids import FINE_PITCH
 from ..tech.rules import rule
 from ..tech.vias import via_template
 from .centroid import DUMMY, PatternError, check_counts, deal_centred
+from .drawn import drawn_template
 from .nwell_ring import nwell_ring_elements
 from .substrate_ring import RingError, ring_elements
 
@@ -65,13 +66,8 @@ class Transistor:
 # Kit footprint
 
 
-def _um(nm):
-    """Write a length of whole nm in um with no rounding, as the PCell parameters want it."""
-    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
-
-
 def pcell_params(w, l):
-    return {"w": _um(w), "l": _um(l), "ng": 1}
+    return {"w": pcell_length(w), "l": pcell_length(l), "ng": 1}
 
 
 @lru_cache(maxsize=None)
@@ -82,14 +78,8 @@ def finger_footprint(device, w, l):
     """
     import klayout.db as db
 
-    from ..kit import sg13_dev_library
-
     pcell = DEVICES[device]["pcell"]
-    library = sg13_dev_library()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    cell = layout.cell(layout.add_pcell_variant(library, library.layout().pcell_id(pcell), pcell_params(w, l)))
+    layout, cell = kit_cell(pcell, pcell_params(w, l))
 
     def boxes(layer, datatype):
         index = layout.find_layer(layer, datatype)
@@ -143,11 +133,13 @@ def check_size(device, w, l):
 
 
 def make_transistors(transistors, ring_net):
-    """Check the transistor entries and return them with a pattern letter each, A for the first."""
+    """Check the transistor entries and return them with a pattern letter each, from A and skipping D."""
     if not isinstance(transistors, (list, tuple)) or not transistors:
         raise MosRowError("a MOS row needs a list of transistors")
     if len(transistors) > 25:
         raise MosRowError(f"a MOS row holds at most 25 transistors, not {len(transistors)}")
+    if ring_net is None:
+        raise MosRowError("a MOS row needs the net of its ring, which is also the body of every finger")
     if not isinstance(ring_net, str) or not PLAIN_NAME.match(ring_net):
         raise MosRowError(f"the ring net must be a plain name, not {ring_net!r}")
     records, names, terminals = [], {}, {}
@@ -242,15 +234,21 @@ def given_grid(pattern, counts, rows):
     return list(pattern)
 
 
-def centroid_offsets(pattern, counts, pitch_x, row_pitch):
-    """Return each device's centroid distance from the pattern's centre in nm."""
-    rows, columns = len(pattern), len(pattern[0])
+def centroid_offsets(layout, drawn_grid, counts):
+    """Return each device's centroid distance in nm from the centre of all fingers, from the drawn Activ boxes."""
+    centres = {}
+    for r, row in enumerate(drawn_grid):
+        for c, letter in enumerate(row):
+            (x0, y0), (x1, y1) = layout.box(r, c, "activ")
+            centres.setdefault(letter, []).append(((x0 + x1) / 2, (y0 + y1) / 2))
+    every = [point for points in centres.values() for point in points]
+    middle = ((min(x for x, _ in every) + max(x for x, _ in every)) / 2, (min(y for _, y in every) + max(y for _, y in every)) / 2)
     offsets = {}
     for letter in counts:
-        cells = [(c, r) for r, row in enumerate(pattern) for c, x in enumerate(row) if x == letter]
-        dx = (sum(c for c, _ in cells) / len(cells) - (columns - 1) / 2) * pitch_x
-        dy = (sum(r for _, r in cells) / len(cells) - (rows - 1) / 2) * row_pitch
-        offsets[letter] = math.hypot(dx, dy)
+        points = centres[letter]
+        x = sum(point[0] for point in points) / len(points)
+        y = sum(point[1] for point in points) / len(points)
+        offsets[letter] = math.hypot(x - middle[0], y - middle[1])
     return offsets
 
 
@@ -294,31 +292,30 @@ class Layout:
         self.bottom_nets, self.top_nets = bottom_nets, top_nets
         pad_top = ay1 + GATE_CONTACT_GAP + rule("Cnt.a") + rule("M1.c1")
 
-        # Stack each row over its source and drain channel, with its gate channel above
+        # Stack each row over its source and drain channel, with its gate channel above. Every channel of a kind
+        # has the height of the fullest one, so all rows share one pitch and the pattern's centroid holds in nm.
+        bottom_count = max(len(nets) for nets in bottom_nets)
+        top_count = max(len(nets) for nets in top_nets)
+        below = max((bottom_count - 1) * TRACK_PITCH + TRACK_WIDTH if bottom_count else 0, 0) + BOTTOM_EDGE - ay0
+        above = pad_top + (TOP_EDGE + (top_count - 1) * TRACK_PITCH + TRACK_WIDTH if top_count else 0)
+        self.row_pitch = max(below, -by0) + max(above, by1) + ROW_GAP
         self.row_origin_y, self.track_y = [], {}
-        y = 0
         for r in range(len(grid)):
-            count = len(bottom_nets[r])
-            first = y + (count - 1) * TRACK_PITCH + TRACK_WIDTH // 2 if count else y
-            origin_y = first + TRACK_WIDTH // 2 + BOTTOM_EDGE - ay0 if count else y + BOTTOM_EDGE - ay0
-            origin_y = max(origin_y, y - by0)
+            origin_y = r * self.row_pitch + max(below, -by0)
+            self.row_origin_y.append(origin_y)
             for k, net in enumerate(bottom_nets[r]):
                 self.track_y[(r, "bottom", net)] = origin_y + ay0 - BOTTOM_EDGE - TRACK_WIDTH // 2 - k * TRACK_PITCH
-            self.row_origin_y.append(origin_y)
-            top = origin_y + pad_top + TOP_EDGE + TRACK_WIDTH // 2
             for k, net in enumerate(top_nets[r]):
-                self.track_y[(r, "top", net)] = top + k * TRACK_PITCH
-            y = max(top + (len(top_nets[r]) - 1) * TRACK_PITCH + TRACK_WIDTH // 2 if top_nets[r] else origin_y + pad_top,
-                    origin_y + by1) + ROW_GAP
-        self.height = y - ROW_GAP
+                self.track_y[(r, "top", net)] = origin_y + pad_top + TOP_EDGE + TRACK_WIDTH // 2 + k * TRACK_PITCH
+        self.height = len(grid) * self.row_pitch - ROW_GAP
         self.columns = len(grid[0])
         self.origin_x = -bx0
 
-        # Place fingers on a laygo2 grid of one finger pitch and the rows' own heights
+        # Place fingers on a laygo2 grid of one finger pitch and one row pitch
         self.placement = PlacementGrid(
             name="mos_row",
             vgrid=OneDimGrid(name="mos_row_x", scope=[0, self.pitch_x], elements=[0]),
-            hgrid=OneDimGrid(name="mos_row_y", scope=[0, self.height + 1], elements=self.row_origin_y),
+            hgrid=OneDimGrid(name="mos_row_y", scope=[0, self.row_pitch], elements=[self.row_origin_y[0]]),
         )
 
     def origin(self, row, column):
@@ -334,7 +331,7 @@ class Layout:
 # Drawing
 
 
-def draw_mos_row(device, w, l, transistors, rows=1, pattern="centroid", dummies=1, ring_net="sub",
+def draw_mos_row(device, w, l, transistors, rows=1, pattern="centroid", dummies=1, ring_net=None,
                  ring_width=None, ring_contact_pitch=360):
     """Draw the row and return a dict of elements, pins, bbox, pattern and centroid offsets."""
     check_size(device, w, l)
@@ -358,6 +355,9 @@ def draw_mos_row(device, w, l, transistors, rows=1, pattern="centroid", dummies=
             grid = given_grid(pattern, counts, rows)
     except PatternError as error:
         raise MosRowError(str(error)) from None
+    empty = [index + 1 for index, row in enumerate(grid) if not row.strip(DUMMY)]
+    if empty:
+        raise MosRowError(f"row {empty[0]} of the pattern (from the top) holds no transistor finger; use fewer rows")
     grid = [DUMMY * dummies + row + DUMMY * dummies for row in grid]
     owner = {record.letter: record for record in records}
 
@@ -452,12 +452,12 @@ def draw_mos_row(device, w, l, transistors, rows=1, pattern="centroid", dummies=
         y = layout.track_y[(r, side, net)]
         if net == ring_net:
             start = ring_x
-            elements[f"ring_via_{r}_{side}"] = _via("Via1", "h", "h", ring_x, y, f"ring_via_{r}_{side}")
+            elements[f"ring_via:{r}:{side}"] = _via("Via1", "h", "h", ring_x, y, f"ring_via_{r}_{side}")
         else:
             start = spine_x[net]
-            elements[f"spine_via_{r}_{side}_{net}"] = _via("Via2", "h", "v", start, y, f"spine_via_{r}_{side}_{net}")
+            elements[f"spine_via:{r}:{side}:{net}"] = _via("Via2", "h", "v", start, y, f"spine_via_{r}_{side}")
             spine_ys.setdefault(net, []).append(y)
-        elements[f"track_{r}_{side}_{net}"] = _rect("Metal2", start - half - rule("Mn.c1"), y - half,
+        elements[f"track:{r}:{side}:{net}"] = _rect("Metal2", start - half - rule("Mn.c1"), y - half,
                                                      max(xs) + half, y + half)
     for net in spine_nets:
         x, ys = spine_x[net], spine_ys[net]
@@ -466,7 +466,7 @@ def draw_mos_row(device, w, l, transistors, rows=1, pattern="centroid", dummies=
             middle = (low + high) // 2
             low, high = middle - SPINE_LEAST_LENGTH // 2, middle + SPINE_LEAST_LENGTH // 2
         spine = np.array([[x - SPINE_WIDTH // 2, low], [x + SPINE_WIDTH // 2, high]])
-        elements[f"spine_{net}"] = Rect(xy=spine, layer=["Metal3", "drawing"])
+        elements[f"spine:{net}"] = Rect(xy=spine, layer=["Metal3", "drawing"])
         pins[net] = Pin(xy=spine, layer=["Metal3", "pin"], netname=net)
 
     # Cover the rows with one thick-oxide box, and the PMOS rows with one pSD box that holds the gate heads
@@ -505,8 +505,7 @@ def draw_mos_row(device, w, l, transistors, rows=1, pattern="centroid", dummies=
     elements.update({f"ring_{key}": value for key, value in ring.items()})
     pins.update(ring_pins)
 
-    pitch_y = layout.row_origin_y[1] - layout.row_origin_y[0] if rows > 1 else 0
-    offsets = centroid_offsets(grid, counts, layout.pitch_x, pitch_y)
+    offsets = centroid_offsets(layout, drawn_grid, counts)
     return {
         "elements": elements,
         "pins": pins,
@@ -522,46 +521,17 @@ def draw_mos_row(device, w, l, transistors, rows=1, pattern="centroid", dummies=
 # Template
 
 
-def _arguments(params):
-    if params is None:
-        raise MosRowError("a MOS row needs its parameters (device, w, l and transistors at least)")
-    known = {"device", "w", "l", "transistors", "rows", "pattern", "dummies", "ring_net", "ring_width",
-             "ring_contact_pitch"}
-    unknown = sorted(set(params) - known)
-    if unknown:
-        raise MosRowError(f"unknown MOS row parameters: {', '.join(unknown)}")
-    for key in ("device", "w", "l", "transistors"):
-        if key not in params:
-            raise MosRowError(f"a MOS row needs '{key}'")
-    return {key: params[key] for key in known if key in params}
+ROW_PARAMETERS = ("device", "w", "l", "transistors", "rows", "pattern", "dummies", "ring_net", "ring_width",
+                  "ring_contact_pitch")
 
 
 def mos_row_template():
     """Return the laygo2 template of rows of sg13_hv_pmos or sg13_hv_nmos fingers in their ring.
 
     Parameters: device, finger w and l (nm), transistors (name, nets d, g and s, fingers), rows, pattern
-    ("centroid", "interdigitated" or rows of letters, top first, A for the first transistor), dummies at each
-    row end, ring_net (the body and the dummies' net), ring_width and ring_contact_pitch (nm).
+    ("centroid", "interdigitated" or rows of letters, top first, with A, B, C, E and on for the transistors in
+    their order and D for a dummy), dummies at each row end, ring_net (the body and the dummies' net),
+    ring_width and ring_contact_pitch (nm).
     """
-
-    def bbox(params=None):
-        return draw_mos_row(**_arguments(params))["bbox"]
-
-    def pins(params=None):
-        return draw_mos_row(**_arguments(params))["pins"]
-
-    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-        drawn = draw_mos_row(**_arguments(params))
-        return VirtualInstance(
-            name=name,
-            libname="cistern",
-            cellname="mos_row",
-            xy=np.array([0, 0]),
-            native_elements=drawn["elements"],
-            transform=transform,
-            pins=drawn["pins"],
-            params=dict(params, full_pattern=drawn["pattern"], centroid_nm=drawn["centroid_nm"]),
-        )
-
-    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name="mos_row")
-
+    return drawn_template("mos_row", draw_mos_row, ROW_PARAMETERS, ("device", "w", "l", "transistors", "ring_net"),
+                          MosRowError, "a MOS row", {"full_pattern": "pattern", "centroid_nm": "centroid_nm"})

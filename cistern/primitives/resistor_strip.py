@@ -9,12 +9,13 @@ from functools import lru_cache
 import numpy as np
 
 from laygo2.object.grid import OneDimGrid, PlacementGrid
-from laygo2.object.physical import Pin, Rect, VirtualInstance
-from laygo2.object.template import ParameterizedInstanceTemplate, UserDefinedTemplate
+from laygo2.object.physical import Pin, Rect
+from laygo2.object.template import ParameterizedInstanceTemplate
 
-from ..tech.devices import KIT_LIBRARY
+from ..tech.devices import KIT_LIBRARY, kit_cell, pcell_length
 from ..tech.grids import FINE_PITCH
 from ..tech.rules import rule
+from .drawn import drawn_template
 from .substrate_ring import RingError, ring_elements
 
 DUMMY = "D"
@@ -70,13 +71,8 @@ class Resistor:
 # Kit footprint
 
 
-def _um(nm):
-    """Write a length of whole nm in um with no rounding, as the PCell parameters want it."""
-    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
-
-
 def pcell_params(w, l):
-    return {"w": _um(w), "l": _um(l), "b": 0}
+    return {"w": pcell_length(w), "l": pcell_length(l), "b": 0}
 
 
 @lru_cache(maxsize=None)
@@ -87,14 +83,7 @@ def segment_footprint(material, w, l):
     """
     import klayout.db as db
 
-    from ..kit import sg13_dev_library
-
-    library = sg13_dev_library()
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    index = layout.add_pcell_variant(library, library.layout().pcell_id(material), pcell_params(w, l))
-    cell = layout.cell(index)
+    layout, cell = kit_cell(material, pcell_params(w, l))
     box = cell.bbox()
     pin_layer = layout.find_layer(8, 2)
     if pin_layer is None:
@@ -910,17 +899,8 @@ def _flatten(elements):
 # Template
 
 
-def _arguments(params):
-    if params is None:
-        raise StripError("a resistor strip needs its parameters (material, w, l and resistors at least)")
-    known = {"material", "w", "l", "resistors", "rows", "pattern", "dummies", "dummy_net", "ring_width", "ring_contact_pitch"}
-    unknown = sorted(set(params) - known)
-    if unknown:
-        raise StripError(f"unknown resistor strip parameters: {', '.join(unknown)}")
-    for key in ("material", "w", "l", "resistors"):
-        if key not in params:
-            raise StripError(f"a resistor strip needs '{key}'")
-    return {key: params[key] for key in known if key in params}
+STRIP_PARAMETERS = ("material", "w", "l", "resistors", "rows", "pattern", "dummies", "dummy_net", "ring_width",
+                    "ring_contact_pitch")
 
 
 def resistor_strip_template():
@@ -930,24 +910,5 @@ def resistor_strip_template():
     (net, segments from a)), rows, pattern ("interleaved" or rows of letters, top first, a trim in lower case),
     dummies at each row end, dummy_net, ring_width and ring_contact_pitch (nm).
     """
-
-    def bbox(params=None):
-        return draw_resistor_strip(**_arguments(params))["bbox"]
-
-    def pins(params=None):
-        return draw_resistor_strip(**_arguments(params))["pins"]
-
-    def generate(name=None, shape=None, pitch=None, transform="R0", params=None):
-        drawn = draw_resistor_strip(**_arguments(params))
-        return VirtualInstance(
-            name=name,
-            libname="cistern",
-            cellname="resistor_strip",
-            xy=np.array([0, 0]),
-            native_elements=drawn["elements"],
-            transform=transform,
-            pins=drawn["pins"],
-            params=dict(params, full_pattern=drawn["pattern"], wiring_ohm=drawn["wiring_ohm"]),
-        )
-
-    return UserDefinedTemplate(bbox_func=bbox, pins_func=pins, generate_func=generate, name="resistor_strip")
+    return drawn_template("resistor_strip", draw_resistor_strip, STRIP_PARAMETERS, ("material", "w", "l", "resistors"),
+                          StripError, "a resistor strip", {"full_pattern": "pattern", "wiring_ohm": "wiring_ohm"})

@@ -11,6 +11,10 @@ from ..tech.rules import rule
 # pSD margin beyond the ring's Activ; more than pSD.c1 asks, on the fine grid
 PSD_MARGIN = 100
 
+# Widest ring and longest contact pitch, which keep the farthest tie Activ 3.6 um from a contact
+MOST_WIDTH = 4000
+MOST_CONTACT_PITCH = 6000
+
 
 class RingError(ValueError):
     """A substrate ring that cannot be drawn as asked."""
@@ -31,8 +35,18 @@ def check_ring(box, width, contact_pitch):
     least_pitch = rule("Cnt.a") + rule("Cnt.b")
     if contact_pitch < least_pitch:
         raise RingError(f"contact pitch {contact_pitch} nm is under {least_pitch} nm (rules Cnt.a and Cnt.b)")
-    if width % FINE_PITCH or contact_pitch % FINE_PITCH:
-        raise RingError(f"ring width and contact pitch must be multiples of {FINE_PITCH} nm")
+    if width % (2 * FINE_PITCH) or contact_pitch % FINE_PITCH:
+        raise RingError(
+            f"ring width must be a multiple of {2 * FINE_PITCH} nm, so that its contact rows sit on the "
+            f"{FINE_PITCH} nm grid, and contact pitch a multiple of {FINE_PITCH} nm"
+        )
+
+    # Keep every point of the tie within 6 um of a contact (rules LU.d and LU.d1)
+    if width > MOST_WIDTH or contact_pitch > MOST_CONTACT_PITCH:
+        raise RingError(
+            f"ring width {width} nm and contact pitch {contact_pitch} nm must stay within {MOST_WIDTH} and "
+            f"{MOST_CONTACT_PITCH} nm, so that no tie Activ lies more than 6 um from a contact (rules LU.d and LU.d1)"
+        )
 
 
 def _contacts(start, stop, fixed, pitch, horizontal):

@@ -7,6 +7,24 @@ from laygo2.object.template import ParameterizedInstanceTemplate
 
 KIT_LIBRARY = "SG13_dev"
 
+
+def pcell_length(nm):
+    """Write a length of whole nm in um with no rounding, as the PCell parameters want it."""
+    return f"{nm / 1000:.3f}".rstrip("0").rstrip(".") + "u"
+
+
+def kit_cell(pcell, params):
+    """Evaluate one of the kit's PCells in a layout of its own and return the layout and the cell."""
+    import klayout.db as db
+
+    from ..kit import sg13_dev_library
+
+    library = sg13_dev_library()
+    layout = db.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout, layout.cell(layout.add_pcell_variant(library, library.layout().pcell_id(pcell), params))
+
 # npn13G2 with Nx = 1, le = 0.9 um, we = 0.07 um, in nm about the PCell origin.
 # These boxes were read off the kit's PCell; tests/test_klayout_writer.py
 # evaluates the PCell again and fails when the kit draws something else.
