@@ -51,10 +51,10 @@ build: $(CELL_SPICE) $(CELL_GDS)
 $(NPN_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/npn_array_schematic.py $(STAMP)
 	$(PY) cells/npn_array_schematic.py $< $@
 
-$(STRIP_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/bandgap_design.toml cells/resistor_strip_schematic.py $(STAMP)
+$(STRIP_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/bandgap_design.toml cells/resistor_strip_schematic.py cells/cell_file.py $(STAMP)
 	$(PY) cells/resistor_strip_schematic.py $< $@
 
-$(MOS_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/bandgap_design.toml cells/mos_row_schematic.py $(STAMP)
+$(MOS_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/bandgap_design.toml cells/mos_row_schematic.py cells/cell_file.py $(STAMP)
 	$(PY) cells/mos_row_schematic.py $< $@
 
 build/gds/%.gds: cells/%.toml cells/bandgap_design.toml $(SOURCES) $(STAMP)

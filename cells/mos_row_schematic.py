@@ -1,13 +1,13 @@
 # MOS row schematic generator
 
-import math
-import re
 import sys
-import tomllib
 from decimal import Decimal
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+# Read cell files with the reader beside this script, also when a test loads it by path
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cell_file import ABSENT, ROOT, CellFileError, load, project_path, take  # noqa: E402
+
 
 # Least drawn gate length of each device, um, from the kit's PCell parameters
 LEAST_LENGTH_UM = {"sg13_hv_pmos": Decimal("0.4"), "sg13_hv_nmos": Decimal("0.45")}
@@ -17,8 +17,6 @@ GRID_UM = Decimal("0.005")
 # Keep every finger on a 10 nm step, because the kit's PCell draws an off-step finger without contacts
 FINGER_STEP_UM = Decimal("0.01")
 
-PLAIN_NAME = re.compile(r"[A-Za-z0-9_]+")
-ABSENT = object()
 TERMINALS = {"d": "drain", "g": "gate", "s": "source"}
 SIZE_KEYS = ("w_um", "l_um", "ng")
 
@@ -26,62 +24,6 @@ SIZE_KEYS = ("w_um", "l_um", "ng")
 LAYOUT_KEYS = ("rows", "pattern", "dummies", "ring_width", "ring_contact_pitch")
 CELL_KEYS = ("name", "device", "ring_net", "design", "section", "transistor", *SIZE_KEYS, *LAYOUT_KEYS)
 TRANSISTOR_KEYS = ("name", *TERMINALS, "units")
-
-
-class CellFileError(ValueError):
-    pass
-
-
-def project_path(path):
-    path = Path(path).resolve()
-    if path.is_relative_to(ROOT):
-        return path.relative_to(ROOT).as_posix()
-    return path.name
-
-
-def load(path, label):
-    try:
-        with open(path, "rb") as stream:
-            return tomllib.load(stream)
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CellFileError(f"{label}: not a readable TOML file ({error})") from error
-    except OSError as error:
-        raise CellFileError(f"{label}: cannot be read ({error.strerror})") from error
-
-
-def take(table, key, kind, where, default=ABSENT):
-    if key not in table:
-        if default is ABSENT:
-            raise CellFileError(f"{where}: key '{key}' is missing")
-        return default
-    value = table[key]
-
-    # check the type, with booleans refused as numbers
-    if kind == "name":
-        good = isinstance(value, str) and PLAIN_NAME.fullmatch(value) is not None
-        wanted = "a name of letters, digits and underscores"
-    elif kind == "whole":
-        good = isinstance(value, int) and not isinstance(value, bool)
-        wanted = "a whole number"
-    elif kind == "length":
-        good = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-        wanted = "a finite number of um"
-    elif kind == "text":
-        good = isinstance(value, str)
-        wanted = "a string"
-    elif kind == "table":
-        good = isinstance(value, dict)
-        wanted = "a table"
-    else:
-        good = isinstance(value, list) and bool(value) and all(isinstance(entry, dict) for entry in value)
-        wanted = "a non-empty array of tables"
-    if not good:
-        raise CellFileError(f"{where}: key '{key}' must be {wanted}, not {value!r}")
-
-    # keep lengths exact so that grid checks and printing see the written digits
-    if kind == "length":
-        return Decimal(repr(value)) if isinstance(value, float) else Decimal(value)
-    return value
 
 
 def take_count(table, key, where):
