@@ -244,8 +244,9 @@ netlist at the three corners.
      - three sigma plus 0.5 % within 3 %
 
 The figures come from ``signoff run signoff/primitives.toml`` on a copy of
-the working tree at 17:50 UTC on 25 December 2026, and the sigma is that of
-40 samples at tt and 0.3854 µA. The same deck on the schematic gave the same
+the working tree at 17:50 UTC on 25 December 2026, and the CI run of the
+same layout on a clean clone at 18:11 UTC gave every one of them again. The
+sigma is that of 40 samples at tt and 0.3854 µA. The same deck on the schematic gave the same
 corner figures to the digits shown, since the extraction adds only
 capacitance, and a sigma of 0.476 %. An earlier layout of the same mirror,
 whose rows were not yet at one pitch, gave 0.464 %. A sigma from 40 samples
