@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 import tomllib
 from decimal import Decimal
 from pathlib import Path
@@ -65,3 +66,23 @@ def take(table, key, kind, where, default=ABSENT):
     if kind == "length":
         return Decimal(repr(value)) if isinstance(value, float) else Decimal(value)
     return value
+
+
+def run(arguments, script, read_cell, schematic):
+    """Write the schematic of one cell file, or print why not and leave the old file as it was."""
+    name = Path(script).stem
+    if len(arguments) != 2:
+        print(f"usage: python {project_path(script)} CELL.toml CELL.spice", file=sys.stderr)
+        return 2
+    source, target = arguments
+
+    # build the whole text before writing anything
+    try:
+        text = schematic(read_cell(source))
+    except CellFileError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+
+    Path(target).write_text(text)
+    print(f"{name}: wrote {target}")
+    return 0

@@ -6,7 +6,7 @@ from pathlib import Path
 
 # Read cell files with the reader beside this script, also when a test loads it by path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cell_file import ABSENT, ROOT, CellFileError, load, project_path, take  # noqa: E402
+from cell_file import ABSENT, ROOT, CellFileError, load, project_path, run, take  # noqa: E402
 
 
 # Least drawn gate length of each device, um, from the kit's PCell parameters
@@ -212,21 +212,7 @@ def schematic(row):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: python cells/mos_row_schematic.py CELL.toml CELL.spice", file=sys.stderr)
-        return 2
-    source, target = arguments
-
-    # build the whole text before writing anything
-    try:
-        text = schematic(read_cell(source))
-    except CellFileError as error:
-        print(f"mos_row_schematic: {error}", file=sys.stderr)
-        return 1
-
-    Path(target).write_text(text)
-    print(f"mos_row_schematic: wrote {target}")
-    return 0
+    return run(arguments, __file__, read_cell, schematic)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 # Read cell files with the reader beside this script, also when a test loads it by path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from cell_file import ROOT, CellFileError, load, project_path, take  # noqa: E402
+from cell_file import ROOT, CellFileError, load, project_path, run, take  # noqa: E402
 
 
 # Smallest drawn width and length of each material, um, from the kit's PCell parameters
@@ -242,21 +242,7 @@ def schematic(strip):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        print("usage: python cells/resistor_strip_schematic.py CELL.toml CELL.spice", file=sys.stderr)
-        return 2
-    source, target = arguments
-
-    # build the whole text before writing anything
-    try:
-        text = schematic(read_cell(source))
-    except CellFileError as error:
-        print(f"resistor_strip_schematic: {error}", file=sys.stderr)
-        return 1
-
-    Path(target).write_text(text)
-    print(f"resistor_strip_schematic: wrote {target}")
-    return 0
+    return run(arguments, __file__, read_cell, schematic)
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 # Sample cell builder
 
 import argparse
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -16,9 +17,13 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def _nm(value, key, error=NpnArrayError):
-    if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise error(f"{key} must be a length in um, not {value!r}")
-    return int(round(value * NM_PER_UM))
+    """Return a length in um as whole nm, or fail on a length that rounding to 1 nm would change."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise error(f"{key} must be a finite length in um, not {value!r}")
+    nm = int(round(value * NM_PER_UM))
+    if abs(value * NM_PER_UM - nm) > 1e-6:
+        raise error(f"{key} = {value} um is not a whole number of nm")
+    return nm
 
 
 def ring_params(config, convert):
@@ -57,15 +62,15 @@ def _strip_nm(value, key):
     return _nm(value, key, StripError)
 
 
-def read_design(path):
-    """Return the resistor tables of the sizing's design-parameter file."""
+def read_design(path, section, error):
+    """Return one table of the sizing's design-parameter file, or fail with the template's error."""
     try:
         design = tomllib.loads((ROOT / path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise StripError(f"cannot read the design file {path}: {error}") from None
-    if not isinstance(design.get("resistors"), dict):
-        raise StripError(f"the design file {path} has no [resistors] tables")
-    return design["resistors"]
+    except (OSError, tomllib.TOMLDecodeError) as problem:
+        raise error(f"cannot read the design file {path}: {problem}") from None
+    if not isinstance(design.get(section), dict):
+        raise error(f"the design file {path} has no [{section}] table")
+    return design[section]
 
 
 def strip_params(config):
@@ -76,7 +81,7 @@ def strip_params(config):
     entries = config["resistor"]
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise StripError("the cell parameters must list each resistor in a [[resistor]] table")
-    design = read_design(config["design"]) if "design" in config else None
+    design = read_design(config["design"], "resistors", StripError) if "design" in config else None
     sizes = set()
     resistors = []
     for entry in entries:
@@ -129,11 +134,7 @@ def build_strip_cell(config, gds_path):
 
 
 def _mos_nm(value, key):
-    """Return a length in um as whole nm, or fail on a length finer than 1 nm, which rounding would change."""
-    nm = _nm(value, key, MosRowError)
-    if abs(value * NM_PER_UM - nm) > 1e-6:
-        raise MosRowError(f"{key} = {value} um is not a whole number of nm")
-    return nm
+    return _nm(value, key, MosRowError)
 
 
 def _count(value, key):
@@ -167,13 +168,7 @@ def mos_row_params(config):
     if "design" in config:
         if "section" not in config:
             raise MosRowError("a cell that names a design file must name its section too")
-        try:
-            design = tomllib.loads((ROOT / config["design"]).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise MosRowError(f"cannot read the design file {config['design']}: {error}") from None
-        section = design.get(config["section"])
-        if not isinstance(section, dict):
-            raise MosRowError(f"the design file {config['design']} has no [{config['section']}] table")
+        section = read_design(config["design"], config["section"], MosRowError)
         for key in ("w_um", "l_um", "ng"):
             if key in config:
                 raise MosRowError(f"'{key}' comes from the design file's [{config['section']}], not from the cell")

@@ -330,6 +330,7 @@ def _fits(transistors, width):
     ("layout_mos_bad_split.toml", "does not split into 3 equal"),
     ("layout_mos_bad_unknown_key.toml", "unknown keys dumies"),
     ("layout_mos_bad_fine_length.toml", "w_um = 0.3004 um is not a whole number of nm"),
+    ("layout_mos_bad_infinite_length.toml", "l_um must be a finite length in um, not inf"),
     ("layout_mos_bad_transistor_key.toml", "transistor m1 has unknown keys m"),
 ])
 def test_bad_cell_files_write_nothing(case, message, tmp_path, capsys):

@@ -2,8 +2,20 @@
 
 import numpy as np
 
-from laygo2.object.physical import VirtualInstance
+from laygo2.object.physical import Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
+
+from ..tech.grids import FINE_PITCH
+
+
+def rect(layer, x0, y0, x1, y1):
+    """Return a drawing rectangle on layer between two corners given in any order."""
+    return Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]), layer=[layer, "drawing"])
+
+
+def snap(value):
+    """Return value on the nearest point of the fine grid."""
+    return int(round(value / FINE_PITCH)) * FINE_PITCH
 
 
 def checked_arguments(params, known, required, error, what):

@@ -13,11 +13,10 @@ from laygo2.object.physical import Pin, Rect
 from laygo2.object.template import ParameterizedInstanceTemplate
 
 from ..tech.devices import KIT_LIBRARY, kit_cell, pcell_length
-from ..tech.grids import FINE_PITCH
 from ..tech.rules import rule
 from ..tech.vias import via_template
 from .centroid import DUMMY, PatternError, check_counts, deal_centred
-from .drawn import drawn_template
+from .drawn import drawn_template, rect, snap
 from .nwell_ring import nwell_ring_elements
 from .substrate_ring import RingError, ring_elements
 
@@ -255,12 +254,6 @@ def centroid_offsets(layout, drawn_grid, counts):
 # Drawing helpers
 
 
-def _rect(layer, x0, y0, x1, y1):
-    return Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]), layer=[layer, "drawing"])
-
-
-def _snap(value):
-    return int(round(value / FINE_PITCH)) * FINE_PITCH
 
 
 def _via(cut_layer, bottom, top, x, y, name):
@@ -275,7 +268,7 @@ def gate_contacts(poly, activ_top):
     size = rule("Cnt.a")
     span = px1 - px0 - 2 * rule("Cnt.d")
     count = min(MOST_GATE_CONTACTS, (span - size) // GATE_CONTACT_PITCH + 1)
-    first = _snap((px0 + px1) / 2 - ((count - 1) * GATE_CONTACT_PITCH + size) / 2)
+    first = snap((px0 + px1) / 2 - ((count - 1) * GATE_CONTACT_PITCH + size) / 2)
     y0 = activ_top + GATE_CONTACT_GAP
     return [((first + k * GATE_CONTACT_PITCH, y0), (first + k * GATE_CONTACT_PITCH + size, y0 + size)) for k in range(count)]
 
@@ -288,7 +281,6 @@ class Layout:
         (ax0, ay0), (ax1, ay1) = footprint["activ"]
         self.footprint = footprint
         self.pitch_x = ax1 - ax0 + FINGER_GAP
-        self.activ_height = ay1 - ay0
         self.bottom_nets, self.top_nets = bottom_nets, top_nets
         pad_top = ay1 + GATE_CONTACT_GAP + rule("Cnt.a") + rule("M1.c1")
 
@@ -395,36 +387,36 @@ def draw_mos_row(device, w, l, transistors, rows=1, pattern="centroid", dummies=
             contacts = gate_contacts(poly, activ_top)
             (px0, _), (px1, _) = poly
             head_top = contacts[0][1][1] + rule("Cnt.d")
-            elements[f"gate_head_{r}_{c}"] = _rect("GatPoly", px0, activ_top, px1, head_top)
+            elements[f"gate_head_{r}_{c}"] = rect("GatPoly", px0, activ_top, px1, head_top)
             for k, ((x0, y0), (x1, y1)) in enumerate(contacts):
-                elements[f"gate_cont_{r}_{c}_{k}"] = _rect("Cont", x0, y0, x1, y1)
+                elements[f"gate_cont_{r}_{c}_{k}"] = rect("Cont", x0, y0, x1, y1)
             pad_x0 = contacts[0][0][0] - rule("M1.c1")
             pad_x1 = contacts[-1][1][0] + rule("M1.c1")
             pad_y0 = contacts[0][0][1] - rule("M1.c1")
             pad_y1 = contacts[0][1][1] + rule("M1.c1")
-            elements[f"gate_pad_{r}_{c}"] = _rect("Metal1", pad_x0, pad_y0, pad_x1, pad_y1)
+            elements[f"gate_pad_{r}_{c}"] = rect("Metal1", pad_x0, pad_y0, pad_x1, pad_y1)
 
             # Tie a dummy's gate to its source and drain over its top
             (sx0, _), (sx1, _) = layout.box(r, c, "source")
             (dx0, _), (dx1, _) = layout.box(r, c, "drain")
             if record is None:
-                elements[f"dummy_cap_{r}_{c}"] = _rect("Metal1", sx0, activ_top - rule("M1.a"), dx1, pad_y1)
+                elements[f"dummy_cap_{r}_{c}"] = rect("Metal1", sx0, activ_top - rule("M1.a"), dx1, pad_y1)
                 terminals = ((ring_net, "source"), (ring_net, "drain"))
             else:
                 terminals = ((record.s, "source"), (record.d, "drain"))
-                gate_x = _snap((px0 + px1) / 2)
+                gate_x = snap((px0 + px1) / 2)
                 y = layout.track_y[(r, "top", record.g)]
                 half = rule("M1.a") // 2
-                elements[f"gate_stub_{r}_{c}"] = _rect("Metal1", gate_x - half, pad_y1 - rule("M1.a"), gate_x + half, y)
+                elements[f"gate_stub_{r}_{c}"] = rect("Metal1", gate_x - half, pad_y1 - rule("M1.a"), gate_x + half, y)
                 elements[f"gate_via_{r}_{c}"] = _via("Via1", "v", "h", gate_x, y, f"gate_via_{r}_{c}")
                 stubs.setdefault((r, "top", record.g), []).append(gate_x)
 
             # Run each source and drain strip down to its net's track
             for net, part in terminals:
                 (x0, y0), (x1, _) = layout.box(r, c, part)
-                x = _snap((x0 + x1) / 2)
+                x = snap((x0 + x1) / 2)
                 y = layout.track_y[(r, "bottom", net)]
-                elements[f"{part}_stub_{r}_{c}"] = _rect("Metal1", x0, y, x1, y0 + rule("M1.a"))
+                elements[f"{part}_stub_{r}_{c}"] = rect("Metal1", x0, y, x1, y0 + rule("M1.a"))
                 elements[f"{part}_via_{r}_{c}"] = _via("Via1", "v", "h", x, y, f"{part}_via_{r}_{c}")
                 stubs.setdefault((r, "bottom", net), []).append(x)
 
@@ -457,7 +449,7 @@ def draw_mos_row(device, w, l, transistors, rows=1, pattern="centroid", dummies=
             start = spine_x[net]
             elements[f"spine_via:{r}:{side}:{net}"] = _via("Via2", "h", "v", start, y, f"spine_via_{r}_{side}")
             spine_ys.setdefault(net, []).append(y)
-        elements[f"track:{r}:{side}:{net}"] = _rect("Metal2", start - half - rule("Mn.c1"), y - half,
+        elements[f"track:{r}:{side}:{net}"] = rect("Metal2", start - half - rule("Mn.c1"), y - half,
                                                      max(xs) + half, y + half)
     for net in spine_nets:
         x, ys = spine_x[net], spine_ys[net]
@@ -474,11 +466,11 @@ def draw_mos_row(device, w, l, transistors, rows=1, pattern="centroid", dummies=
     last_activ = layout.box(len(drawn_grid) - 1, layout.columns - 1, "activ")
     lowest, highest = first_activ[0][1], last_activ[1][1]
     tgo = rule("NW.c1")
-    elements["thick_oxide"] = _rect("ThickGateOx", first_activ[0][0] - tgo, lowest - tgo, last_activ[1][0] + tgo, highest + tgo)
+    elements["thick_oxide"] = rect("ThickGateOx", first_activ[0][0] - tgo, lowest - tgo, last_activ[1][0] + tgo, highest + tgo)
     if well:
         psd = rule("pSD.i1")
         head = highest + GATE_CONTACT_GAP + rule("Cnt.a") + rule("Cnt.d") + PSD_HEAD_MARGIN
-        elements["psd"] = _rect("pSD", first_activ[0][0] - psd, lowest - psd, last_activ[1][0] + psd, max(head, highest + psd))
+        elements["psd"] = rect("pSD", first_activ[0][0] - psd, lowest - psd, last_activ[1][0] + psd, max(head, highest + psd))
 
     # Keep every finger's Activ within the latch-up distance of the ring
     limit = rule(DEVICES[device]["latch_up"])

@@ -9,13 +9,13 @@ from functools import lru_cache
 import numpy as np
 
 from laygo2.object.grid import OneDimGrid, PlacementGrid
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Pin
 from laygo2.object.template import ParameterizedInstanceTemplate
 
 from ..tech.devices import KIT_LIBRARY, kit_cell, pcell_length
 from ..tech.grids import FINE_PITCH
 from ..tech.rules import rule
-from .drawn import drawn_template
+from .drawn import drawn_template, rect
 from .substrate_ring import RingError, ring_elements
 
 DUMMY = "D"
@@ -559,9 +559,6 @@ class Geometry:
         return (x0 + x1) // (2 * FINE_PITCH) * FINE_PITCH
 
 
-def _rect(layer, x0, y0, x1, y1):
-    return Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]), layer=[layer, "drawing"])
-
 
 def cut_size(cut_layer):
     """Return the width and the space of one via cut."""
@@ -590,7 +587,7 @@ def via_array(cut_layer, x, y, cuts):
     span = array_span(cuts, cut_layer)
     first_x, first_y = x - span // 2, y - span // 2
     return [
-        _rect(cut_layer, first_x + i * (size + space), first_y + j * (size + space),
+        rect(cut_layer, first_x + i * (size + space), first_y + j * (size + space),
               first_x + i * (size + space) + size, first_y + j * (size + space) + size)
         for i in range(cuts) for j in range(cuts)
     ]
@@ -760,15 +757,15 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
                 (tx0, ty0), (tx1, _) = trim_pad
                 ox, oy = geometry.origin(r, c)
                 (_, _), (_, top_y1) = geometry.pad(r, c, TOP)
-                elements[f"trim_riser_{r}_{c}"] = _rect("Metal1", ox + tx0, oy + ty0, ox + tx1, top_y1)
+                elements[f"trim_riser_{r}_{c}"] = rect("Metal1", ox + tx0, oy + ty0, ox + tx1, top_y1)
                 wiring[owner.name] += SHEET_OHM["Metal1"] * (top_y1 - oy - ty0) / (tx1 - tx0)
 
     # Cover each row with one implant and EXTBlock box to fill the notches between segments
     for r in range(rows):
         low, high = geometry.row_bottom[r], geometry.row_bottom[r] + geometry.row_height
         for implant in MATERIALS[material]["implants"]:
-            elements[f"{implant}_row_{r}"] = _rect(implant, IMPLANT_INSET, low, geometry.width - IMPLANT_INSET, high)
-        elements[f"extblock_row_{r}"] = _rect("EXTBlock", 0, low, geometry.width, high)
+            elements[f"{implant}_row_{r}"] = rect(implant, IMPLANT_INSET, low, geometry.width - IMPLANT_INSET, high)
+        elements[f"extblock_row_{r}"] = rect("EXTBlock", 0, low, geometry.width, high)
 
     # Draw bridges and stacks on Metal1
     pad_height = footprint[BOTTOM][1][1] - footprint[BOTTOM][0][1]
@@ -780,14 +777,14 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
             (ax0, ay0), (ax1, ay1) = geometry.pad(r0, c0, s0)
             (bx0_, _), (bx1_, _) = geometry.pad(r1, c1, s1)
             low, high = (ay0 - BRIDGE_REACH, ay1) if s0 == BOTTOM else (ay0, ay1 + BRIDGE_REACH)
-            shape = _rect("Metal1", min(ax0, bx0_), low, max(ax1, bx1_), high)
+            shape = rect("Metal1", min(ax0, bx0_), low, max(ax1, bx1_), high)
             elements[f"bridge_{number}"] = shape
             link_shapes[id(link)] = ("Metal1", shape)
             wiring[link.resistor] += SHEET_OHM["Metal1"] * geometry.pitch_x / (pad_height + BRIDGE_REACH)
         elif link.kind == "stack":
             (ax0, ay0), (ax1, ay1) = geometry.pad(r0, c0, s0)
             (_, by0_), (_, by1_) = geometry.pad(r1, c1, s1)
-            shape = _rect("Metal1", ax0, min(ay0, by0_), ax1, max(ay1, by1_))
+            shape = rect("Metal1", ax0, min(ay0, by0_), ax1, max(ay1, by1_))
             elements[f"stack_{number}"] = shape
             link_shapes[id(link)] = ("Metal1", shape)
             wiring[link.resistor] += SHEET_OHM["Metal1"] * (abs(by0_ - ay0)) / pad_width
@@ -811,19 +808,19 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
             side = TOP if faces_up else BOTTOM
             (_, py0), (_, py1) = geometry.pad(row, column, side)
             low, high = (py0, y + half) if faces_up else (y - half, py1)
-            elements[f"stub_{number}_{row}_{column}"] = _rect("Metal1", x - half, low, x + half, high)
+            elements[f"stub_{number}_{row}_{column}"] = rect("Metal1", x - half, low, x + half, high)
             elements[f"via1_{number}_{row}_{column}"] = via_array("Via1", x, y, cuts)
             wiring[link.resistor] += SHEET_OHM["Metal1"] * (high - low) / geometry.strap + via_array_ohm("Via1", cuts)
         # Stretch a short strap to the least Metal2 area
         least = -(-rule("Mn.d") // (2 * half * 2 * FINE_PITCH)) * FINE_PITCH
         reach = max(half, least - (max(xs) - min(xs)) // 2)
-        strap = _rect("Metal2", min(xs) - reach, y - half, max(xs) + reach, y + half)
+        strap = rect("Metal2", min(xs) - reach, y - half, max(xs) + reach, y + half)
         elements[f"strap_{number}"] = strap
         link_shapes.setdefault(id(link), ("Metal2", strap))
         wiring[link.resistor] += SHEET_OHM["Metal2"] * (max(xs) - min(xs)) / geometry.strap
     for number, (link, points) in enumerate(risers.values()):
         (x, y0), (_, y1) = points
-        elements[f"metal3_{number}"] = _rect("Metal3", x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
+        elements[f"metal3_{number}"] = rect("Metal3", x - half, min(y0, y1) - half, x + half, max(y0, y1) + half)
         wiring[link.resistor] += SHEET_OHM["Metal3"] * abs(y1 - y0) / geometry.strap
     elements = _flatten(elements)
 
@@ -848,10 +845,10 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
         for side in (BOTTOM, TOP):
             if left:
                 (_, py0), (px1, py1) = geometry.pad(r, left - 1, side)
-                elements[f"dummy_tie_{r}_left_{side}"] = _rect("Metal1", ring_box[0][0], py0, px1, py1)
+                elements[f"dummy_tie_{r}_left_{side}"] = rect("Metal1", ring_box[0][0], py0, px1, py1)
             if right:
                 (px0, py0), (_, py1) = geometry.pad(r, len(line) - right, side)
-                elements[f"dummy_tie_{r}_right_{side}"] = _rect("Metal1", px0, py0, ring_box[1][0], py1)
+                elements[f"dummy_tie_{r}_right_{side}"] = rect("Metal1", px0, py0, ring_box[1][0], py1)
         for c in range(left, len(line) - right):
             if line[c] != DUMMY:
                 continue
@@ -859,7 +856,7 @@ def draw_resistor_strip(material, w, l, resistors, rows=2, pattern="interleaved"
             (_, bottom_y0), _ = geometry.pad(r, c, BOTTOM)
             low = ring_box[0][1] if r == 0 else bottom_y0
             high = ring_box[1][1] if r == rows - 1 else top_y1
-            elements[f"dummy_tie_{r}_{c}"] = _rect("Metal1", px0, low, px1, high)
+            elements[f"dummy_tie_{r}_{c}"] = rect("Metal1", px0, low, px1, high)
 
     # Close the substrate ring around the strip
     try:

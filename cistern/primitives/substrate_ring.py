@@ -7,6 +7,7 @@ from laygo2.object.template import UserDefinedTemplate
 
 from ..tech.grids import FINE_PITCH
 from ..tech.rules import rule
+from .drawn import snap
 
 # pSD margin beyond the ring's Activ; more than pSD.c1 asks, on the fine grid
 PSD_MARGIN = 100
@@ -19,9 +20,6 @@ MOST_CONTACT_PITCH = 6000
 class RingError(ValueError):
     """A substrate ring that cannot be drawn as asked."""
 
-
-def _snap(value):
-    return int(round(value / FINE_PITCH)) * FINE_PITCH
 
 
 def check_ring(box, width, contact_pitch):
@@ -55,7 +53,7 @@ def _contacts(start, stop, fixed, pitch, horizontal):
     margin = rule("Cnt.c")
     span = stop - start - 2 * margin - size
     count = span // pitch + 1 if span >= 0 else 0
-    first = _snap(start + (stop - start - (count - 1) * pitch - size) / 2)
+    first = snap(start + (stop - start - (count - 1) * pitch - size) / 2)
     boxes = []
     for k in range(count):
         low = first + k * pitch
