@@ -110,7 +110,9 @@ Design review of the first architecture
        netlist at the replica's three currents, gave a least output
        resistance of 36.68 MΩ at tt, 26.86 MΩ at ss_cold and 45.82 MΩ at
        ff_hot, against 2.736 MΩ, which is 180 times the 15.2 kΩ of U3
-       (row mirror_rout of ``signoff run signoff/primitives.toml``).
+       (row mirror_rout of ``signoff run signoff/primitives.toml`` at
+       17:50 UTC on 25 December 2026, repeated by CI at 18:11 UTC; see
+       ``doc/mos_row.rst``).
        Row psrr at all 18 conditions comes with step 4 (pending
        ``bandgap:spec:psrr``).
    * - R5
@@ -131,11 +133,13 @@ Design review of the first architecture
        (``doc/derivation.rst``). MN1 and MN2 are drawn at 20/1 µm with two
        fingers each, in common centroid with MN1's gate on t, as the sample
        cell hvn_group, which passes drc, lvs and pex in
-       ``signoff run signoff/primitives.toml``. The mirror bench holds the
-       feed within 1 % of 26 times its input down to a VSD of 0.22 to 0.29 V
-       over the three corners, at least 0.62 V less than the 0.917 V that
-       ss_cold leaves between the supply and z, so the feed keeps its ratio
-       at the VZ of every corner and MN1 finds z where the sizing put it.
+       ``signoff run signoff/primitives.toml`` (17:50 UTC on 25 December
+       2026). The mirror bench holds the feed within 1 % of 26 times its
+       input down to a VSD of 0.22 to 0.29 V over the three corners (row
+       mirror_headroom of the same run), at least 0.62 V less than the
+       0.917 V that ss_cold leaves between the supply and z, so the feed
+       keeps its ratio at the VZ of every corner and MN1 finds z where the
+       sizing put it.
        Step 4 adds the figures of Q3 to the dc bench at every corner (pending
        ``unbuilt:bandgap-schematic``), and the start-up devices of the
        group are still to come (pending ``unbuilt:hv-nmos-group``). The
@@ -402,7 +406,8 @@ below.
        hvp_mirror the error was +0.077 % at tt, −0.031 % at ss_cold and
        +0.169 % at ff_hot (the largest of the replica's three currents), and
        40 samples at tt gave a sigma of 0.514 % (rows mirror_ratio and
-       mirror_k_sigma of ``signoff run signoff/primitives.toml``).
+       mirror_k_sigma of ``signoff run signoff/primitives.toml`` at 17:50 UTC
+       on 25 December 2026, repeated by CI at 18:11 UTC).
    * - U3
      - A plain long-channel sg13_hv_pmos mirror at the replica's 0.39 µA.
      - With 4/10 µm and 10/20 µm units, k stayed within 0.15 % of 26 over

@@ -110,8 +110,9 @@ parameter file, where lengths are in µm.
        sit on the 5 nm grid, and at most 4 µm. An n-well ring must be at
        least 1 µm wide, the least width that the signoff manual gives for the
        kit's ntap1 (rule NBL.a). This ring draws no nBuLay, and the kit's
-       deck also passed rings of 0.3 to 0.78 µm in a probe of the template,
-       but the 1 µm is kept.
+       deck also passed rings of 0.3 to 0.78 µm (``signoff run --only
+       drc,lvs`` on a scratch copy with the check lifted, not kept), but the
+       1 µm is kept.
    * - ``ring_contact_pitch``
      - 360
      - Pitch of the ring's contacts in nm, from 340 nm to 6 µm, so that no
