@@ -1,4 +1,4 @@
-# npn13G2 and resistor characterisation
+# npn13G2, resistor and cascode characterisation
 
 import math
 import os
@@ -576,41 +576,45 @@ def test_generator_matches_committed_tables(tmp_path):
     print(f"characterise: a fresh run into {tmp_path} against the committed tables")
     code = c.main(["--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out")])
     assert code == 0
-    for committed in (c.NPN_TABLE, c.RESISTOR_TABLE):
+    for committed in (c.NPN_TABLE, c.RESISTOR_TABLE, c.HVNMOS_TABLE):
         fresh = tmp_path / "out" / committed.name
         stale = f"{committed} is stale, rerun python -m cistern.bandgap.characterise"
         assert fresh.read_bytes() == committed.read_bytes(), stale
 
 
+TABLE_NAMES = (c.NPN_TABLE.name, c.RESISTOR_TABLE.name, c.HVNMOS_TABLE.name)
+
+
 def seed_out(folder):
     folder.mkdir()
-    for name in (c.NPN_TABLE.name, c.RESISTOR_TABLE.name):
+    for name in TABLE_NAMES:
         (folder / name).write_text(f"old {name}\n")
 
 
 def assert_out_untouched(folder):
-    assert sorted(path.name for path in folder.iterdir()) == sorted([c.NPN_TABLE.name, c.RESISTOR_TABLE.name])
-    for name in (c.NPN_TABLE.name, c.RESISTOR_TABLE.name):
+    assert sorted(path.name for path in folder.iterdir()) == sorted(TABLE_NAMES)
+    for name in TABLE_NAMES:
         assert (folder / name).read_text() == f"old {name}\n"
 
 
 def test_failing_section_leaves_out_untouched(tmp_path, monkeypatch, capsys):
-    print("characterise: res_wcs raises after every other section has run")
+    print("characterise: mos_ff raises after every other section has run")
     out = tmp_path / "out"
     seed_out(out)
-    real = c.characterise_resistors
+    real = c.characterise_hvnmos
 
     def failing(section, folder):
-        if section == "res_wcs":
-            raise c.CharacteriseError("res_wcs made to fail by the test")
+        if section == "mos_ff":
+            raise c.CharacteriseError("mos_ff made to fail by the test")
         return real(section, folder)
 
-    monkeypatch.setattr(c, "characterise_resistors", failing)
+    monkeypatch.setattr(c, "characterise_hvnmos", failing)
     code = c.main(["--runs", str(tmp_path / "runs"), "--out", str(out)])
     assert code != 0
-    assert "res_wcs made to fail by the test" in capsys.readouterr().err
+    assert "mos_ff made to fail by the test" in capsys.readouterr().err
     assert_out_untouched(out)
-    assert (tmp_path / "runs" / "npn_hbt_wcs" / "npn.log").is_file()
+    for run in ("npn_hbt_wcs/npn.log", "resistors_res_wcs/resistors.log", "hvnmos_mos_ss/hvnmos.log"):
+        assert (tmp_path / "runs" / run).is_file()
 
 
 def test_command_without_ngspice_exits_non_zero(tmp_path):
@@ -683,3 +687,328 @@ def test_substrate_leak_against_a_cut_off_device(tmp_path, npn):
     assert leak > 0
     assert table == pytest.approx(leak, rel=0.05)
     assert npn.isub("hbt_typ", "diode", 27, 100e-9) < 1e-3 * table
+
+
+# sg13_hv_nmos size
+
+
+def test_hvnmos_size_is_the_cascode_of_the_sizing():
+    from cistern.bandgap import sizing
+
+    print("characterise: the characterised sg13_hv_nmos is the sizing's cascode")
+    assert c.HVNMOS_WIDTH == sizing.CASCODE_WIDTH
+    assert c.HVNMOS_LENGTH == sizing.CASCODE_LENGTH
+    assert c.HVNMOS_FINGERS == sizing.CASCODE_FINGERS
+    assert c.hvnmos_size() == "w=20u l=1u ng=2"
+    assert f"sg13_hv_nmos {c.hvnmos_size()}" in c.hvnmos_deck("mos_tt")
+
+
+# drain_crossing
+
+SLOPE_FACTOR = 1.4
+
+
+def subthreshold_sweep(points=201):
+    """Return VGS and ID of an ideal subthreshold device, 1 decade per n VT ln 10, 10 nA to 100 uA at 27 C."""
+    vgs = np.linspace(0.4, 0.4 + SLOPE_FACTOR * VT_27 * math.log(1e4), points)
+    return vgs, 10e-9 * np.exp((vgs - 0.4) / (SLOPE_FACTOR * VT_27))
+
+
+def test_drain_crossing_of_exponential_sweep():
+    print("characterise: VGS of an ideal subthreshold device at 0.1, 2.2 and 10 uA")
+    vgs, drain = subthreshold_sweep()
+    for target in (0.1e-6, 2.2e-6, 10e-6):
+        value, error = c.drain_crossing(vgs, drain, target)
+        assert value == pytest.approx(0.4 + SLOPE_FACTOR * VT_27 * math.log(target / 10e-9), abs=1e-9)
+        assert abs(error) < 1e-9
+
+
+def test_drain_crossing_current_error_on_square_law():
+    # ID = K (VGS - VT)^2 on a coarse 20 mV sweep: the VGS error of the linear reading in ln ID
+    # becomes a current error through d ln ID / d VGS = 2 / (VGS - VT)
+    print("characterise: current error of a square-law sweep against the true current")
+    vgs = np.arange(0.70, 1.30, 0.02)
+    drain = 100e-6 * (vgs - 0.6) ** 2
+    target = 4.321e-6
+    value, error = c.drain_crossing(vgs, drain, target)
+    true_error = 100e-6 * (value - 0.6) ** 2 / target - 1
+    print(f"characterise: true current error {true_error:.3e}, estimate {error:.3e}")
+    assert abs(true_error) > 1e-4
+    assert abs(error) == pytest.approx(abs(true_error), rel=0.2)
+
+
+def test_drain_crossing_at_the_ends_of_the_range():
+    print("characterise: targets at and just beyond the second and last-but-one sweep points")
+    vgs, drain = subthreshold_sweep()
+    assert c.drain_crossing(vgs, drain, drain[1])[0] == pytest.approx(vgs[1], abs=1e-12)
+    assert c.drain_crossing(vgs, drain, drain[-2])[0] == pytest.approx(vgs[-2], abs=1e-12)
+    for target in (drain[1] * (1 - 1e-9), drain[-2] * (1 + 1e-9), drain[0], drain[-1] * 2):
+        with raises("outside the swept"):
+            c.drain_crossing(vgs, drain, target)
+
+
+def test_drain_crossing_refuses_bad_sweeps():
+    print("characterise: a drain current that falls, stays flat or is not positive, nan, unequal and short sweeps")
+    vgs, drain = subthreshold_sweep()
+    swapped = drain.copy()
+    swapped[[60, 61]] = swapped[[61, 60]]
+    flat = drain.copy()
+    flat[61] = flat[60]
+    negative = drain.copy()
+    negative[0] = -1e-15
+    for sweep in (swapped, flat, negative, drain[::-1]):
+        with raises("not positive and rising"):
+            c.drain_crossing(vgs, sweep, 1e-6)
+    for column in range(2):
+        sweep = [vgs.copy(), drain.copy()]
+        sweep[column][100] = math.nan
+        with raises("not finite"):
+            c.drain_crossing(*sweep, 1e-6)
+    with raises("the sweep has 201 VGS points and 200 currents"):
+        c.drain_crossing(vgs, drain[:-1], 1e-6)
+    short = subthreshold_sweep(points=4)
+    c.drain_crossing(*short, short[1][1])
+    with raises("the sweep has 3"):
+        c.drain_crossing(short[0][:3], short[1][:3], short[1][1])
+
+
+def test_drain_and_source_current_limits():
+    print("characterise: drain and source current errors just inside and just past 0.1 %")
+    for terminal in ("drain", "source"):
+        c.check_current_error(0.999e-3, terminal=terminal)
+        c.check_current_error(-0.999e-3, terminal=terminal)
+        for error in (1.001e-3, -1.001e-3, math.nan):
+            with raises(f"the {terminal} current is off by"):
+                c.check_current_error(error, terminal=terminal)
+
+
+def test_source_error_reads_the_leak():
+    print("characterise: the drain-source difference at a VGS between sweep points, in both signs")
+    vgs = [0.80, 0.81, 0.82, 0.83]
+    drain = [1e-6, 2e-6, 3e-6, 4e-6]
+    assert c.source_error(vgs, drain, [0.999e-6, 1.998e-6, 2.997e-6, 3.996e-6], 0.815) == pytest.approx(1e-3)
+    assert c.source_error(vgs, drain, [1.001e-6, 2.002e-6, 3.003e-6, 4.004e-6], 0.815) == pytest.approx(-1e-3)
+    with raises("missing or not finite"):
+        c.source_error(vgs, drain, [1e-6, math.nan, 3e-6, 4e-6], 0.815)
+    with raises("missing or not finite"):
+        c.source_error(vgs, drain, drain[:3], 0.815)
+    with raises("outside the sweep"):
+        c.source_error(vgs, drain, drain, 0.8301)
+
+
+# committed sg13_hv_nmos table
+
+
+@pytest.fixture(scope="module")
+def hvnmos():
+    return c.load_hvnmos()
+
+
+def committed_hvnmos_rows():
+    rows = c.read_rows(c.HVNMOS_TABLE, c.HVNMOS_COLUMNS)
+    return [
+        (row["section"], float(row["temp_c"]), float(row["vsb_v"]), float(row["id_na"]) * 1e-9, float(row["vgs_v"]))
+        for _, row in rows
+    ]
+
+
+def test_committed_hvnmos_table(hvnmos):
+    print("characterise: the committed sg13_hv_nmos table holds the full grid under its generated header")
+    lines = c.HVNMOS_TABLE.read_text().splitlines()
+    assert lines[0] == c.GENERATED
+    assert lines[1] == "# sg13_hv_nmos w=20u l=1u ng=2 from cornerMOShv.lib at forced drain current id_na, VDS = 1 V"
+    assert hvnmos.sections == sorted(c.HVNMOS_SECTIONS)
+    for section in c.HVNMOS_SECTIONS:
+        temps, logs, vsbs, values = hvnmos.grid(section)
+        assert list(temps) == list(c.HVNMOS_TEMPERATURES)
+        assert np.exp(logs) == pytest.approx(c.HVNMOS_CURRENTS, rel=1e-9)
+        assert list(vsbs) == list(c.HVNMOS_VSB)
+        assert values.shape == (len(c.HVNMOS_VSB), len(c.HVNMOS_TEMPERATURES), len(c.HVNMOS_CURRENTS))
+        assert np.all(np.diff(values, axis=2) > 0)
+    assert len(committed_hvnmos_rows()) == 600
+
+
+def test_vgs_window_holds_the_table_with_spare(hvnmos):
+    print("characterise: every VGS of the table lies 50 mV inside its sweep window")
+    for section in c.HVNMOS_SECTIONS:
+        for temp_c in c.HVNMOS_TEMPERATURES:
+            for vsb in c.HVNMOS_VSB:
+                low, high = c.vgs_window(temp_c, vsb)
+                assert hvnmos.vgs(section, temp_c, c.HVNMOS_CURRENTS[0], vsb) > low + 0.05
+                assert hvnmos.vgs(section, temp_c, c.HVNMOS_CURRENTS[-1], vsb) < high - 0.05
+
+
+def test_hvnmos_at_grid_points_equals_the_rows(hvnmos):
+    print("characterise: every row of the committed table back from the loader")
+    for section, temp_c, vsb, current, vgs in committed_hvnmos_rows():
+        assert hvnmos.vgs(section, temp_c, current, vsb) == pytest.approx(vgs, abs=1e-12)
+
+
+def test_hvnmos_between_points_lies_between_neighbours(hvnmos):
+    print("characterise: cell centres and edge midpoints lie between their corner rows")
+    for section in c.HVNMOS_SECTIONS:
+        temps, logs, vsbs, values = hvnmos.grid(section)
+        for k in range(len(vsbs) - 1):
+            for i in range(len(temps) - 1):
+                for j in range(len(logs) - 1):
+                    corners = values[k:k + 2, i:i + 2, j:j + 2]
+                    temp_c = (temps[i] + temps[i + 1]) / 2
+                    current = math.exp((logs[j] + logs[j + 1]) / 2)
+                    vsb = (vsbs[k] + vsbs[k + 1]) / 2
+                    value = hvnmos.vgs(section, temp_c, current, vsb)
+                    assert corners.min() < value < corners.max()
+                    assert value == pytest.approx(corners.mean(), abs=1e-12)
+
+                    # check the midpoint of one edge on each axis
+                    edges = ((temp_c, math.exp(logs[j]), vsbs[k]), (temps[i], current, vsbs[k]), (temps[i], math.exp(logs[j]), vsb))
+                    for edge in edges:
+                        assert corners.min() < hvnmos.vgs(section, *edge) < corners.max()
+
+
+def test_hvnmos_corners_body_effect_and_temperature(hvnmos):
+    print("characterise: mos_ss above mos_tt above mos_ff, VGS rising with VSB, falling with temperature at 0.1 and 0.3 uA")
+    grids = {section: hvnmos.grid(section)[3] for section in c.HVNMOS_SECTIONS}
+    assert np.all(grids["mos_ss"] > grids["mos_tt"])
+    assert np.all(grids["mos_tt"] > grids["mos_ff"])
+    for section, values in grids.items():
+        assert np.all(np.diff(values, axis=0) > 0)
+        assert np.all(np.diff(values[:, :, :2], axis=1) < 0)
+        print(f"characterise: {section} VGS {values.min():.4f} to {values.max():.4f} V over the table")
+
+
+def test_hvnmos_queries_outside_the_table(hvnmos):
+    print("characterise: unknown section, temperature, current and VSB at and past the table's edges")
+    for temp_c, current, vsb in ((-40, 0.1e-6, 0.4), (125, 10e-6, 2.0), (27, 1e-6, 1.2)):
+        hvnmos.vgs("mos_tt", temp_c, current, vsb)
+    with raises("unknown MOS section 'mos_sf', the table has mos_ff, mos_ss, mos_tt"):
+        hvnmos.vgs("mos_sf", 27, 1e-6, 1.2)
+    for temp_c in (-40.01, 125.01, math.nan):
+        with raises("C lies outside the table"):
+            hvnmos.vgs("mos_tt", temp_c, 1e-6, 1.2)
+    for current in (0.0999e-6, 10.01e-6, 0.0, -1e-6, math.nan):
+        with raises("A lies outside the table"):
+            hvnmos.vgs("mos_ss", 27, current, 1.2)
+    for vsb in (0.399, 2.001, -1.2, math.nan):
+        with raises("lies outside the table's 0.4 to 2 V"):
+            hvnmos.vgs("mos_ff", 27, 1e-6, vsb)
+
+
+# sg13_hv_nmos tables of tests/cases
+
+
+def test_small_hvnmos_table_interpolates_both_orders():
+    # mos_tt rises with VSB and ID and falls with temperature, mos_ss does the opposite
+    print("characterise: trilinear interpolation of the small sg13_hv_nmos table")
+    table = c.load_hvnmos(CASES / "hvnmos_small.csv")
+    middle = math.sqrt(100e-9 * 1000e-9)
+    assert table.vgs("mos_tt", 20, 100e-9, 0.8) == pytest.approx(0.7)
+    assert table.vgs("mos_ss", 30, 1000e-9, 0.4) == pytest.approx(0.76)
+    assert table.vgs("mos_tt", 25, 100e-9, 0.4) == pytest.approx(0.59)
+    assert table.vgs("mos_ss", 25, 100e-9, 0.4) == pytest.approx(0.81)
+    assert table.vgs("mos_tt", 20, 100e-9, 0.6) == pytest.approx(0.65)
+    assert table.vgs("mos_ss", 20, 100e-9, 0.6) == pytest.approx(0.76)
+    assert table.vgs("mos_tt", 20, middle, 0.4) == pytest.approx(0.63)
+    assert table.vgs("mos_ss", 20, middle, 0.4) == pytest.approx(0.77)
+    assert table.vgs("mos_tt", 20, 100e-9 * 10**0.25, 0.4) == pytest.approx(0.615)
+    assert table.vgs("mos_tt", 25, middle, 0.6) == pytest.approx(0.675)
+    assert table.vgs("mos_ss", 25, middle, 0.6) == pytest.approx(0.7375)
+
+
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("missing", "is missing"),
+        ("comments_only", "has no header line"),
+        ("no_header", "has no column section, temp_c, vsb_v, id_na, vgs_v"),
+        ("no_vgs", "has no column vgs_v"),
+        ("not_number", "vgs_v is not a number: '0.65O0000'"),
+        ("empty_value", "vgs_v is not a number: ''"),
+        ("short_row", "4 fields where the header has 5"),
+        ("not_finite", "vgs_v is not finite"),
+        ("vgs_range", "vsb_v, id_na or vgs_v is out of range"),
+        ("duplicate", "duplicate of line 6"),
+        ("hole", "mos_ss at VSB 0.8 V has no row at 30, 1e-06"),
+        ("hole_vsb", "there are no mos_ss 0.8 rows"),
+        ("hole_temperature", "mos_tt 0.4 has other temperatures or currents than mos_ss 0.4"),
+        ("one_vsb", "mos_ss needs two or more VSB points"),
+    ],
+)
+def test_hvnmos_table_refuses_case(name, message):
+    print(f"characterise: tests/cases/hvnmos_{name}.csv")
+    path = CASES / f"hvnmos_{name}.csv"
+    assert path.is_file() == (name != "missing")
+    with raises(message):
+        c.load_hvnmos(path)
+
+
+# sg13_hv_nmos operating points of their own
+
+# temperature, drain current and VSB of mos_tt points off the table's grid in every axis
+FORCED_POINTS = {"room": (27, 2.2e-6, 1.05), "hot": (110, 0.5e-6, 1.7)}
+
+
+def forced_deck():
+    lines = [
+        "sg13_hv_nmos at forced drain currents, mos_tt",
+        "",
+        "* models",
+        ".lib cornerMOShv.lib mos_tt",
+        "",
+        "* options",
+        f".options gmin={c.GMIN:g} abstol={c.ABSTOL:g} reltol={c.RELTOL:g} vntol={c.VNTOL:g}",
+        "",
+        "* device under test, its gate driven from a node that integrates the forced current minus ID",
+        "vd supply 0 1",
+        "vsense supply d 0",
+        "vs s 0 1",
+        "iforce 0 ctl 1u",
+        "fforce ctl 0 vsense 1",
+        "egate g s ctl 0 1",
+        f"xmn d g s 0 sg13_hv_nmos {c.hvnmos_size()}",
+        ".nodeset v(ctl)=0.9",
+        "",
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+    ]
+    for name, (temp_c, current, vsb) in FORCED_POINTS.items():
+        lines += [
+            f"option temp={temp_c}",
+            f"alter vs dc={vsb:g}",
+            f"alter vd dc={vsb + c.HVNMOS_VDS:g}",
+            f"alter iforce dc={current:g}",
+            "op",
+            f"wrdata forced_{name}.txt v(ctl) v(g) v(s) v(d) i(vsense)",
+        ]
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def test_hvnmos_table_against_a_forced_current(tmp_path, hvnmos):
+    print(f"characterise: sg13_hv_nmos mos_tt at forced drain currents in {tmp_path}")
+    c.run_deck(forced_deck(), tmp_path, "forced.sp")
+    for name, (temp_c, current, vsb) in FORCED_POINTS.items():
+        table = read_table(tmp_path / f"forced_{name}.txt", ["v(ctl)", "v(g)", "v(s)", "v(d)", "i(vsense)"])
+        point = {key: float(values[0]) for key, values in table.items()}
+
+        # refuse an operating point that missed its bias
+        assert point["i(vsense)"] == pytest.approx(current, rel=1e-6)
+        assert point["v(s)"] == pytest.approx(vsb, abs=1e-9)
+        assert point["v(d)"] - point["v(s)"] == pytest.approx(c.HVNMOS_VDS, abs=1e-9)
+        assert point["v(g)"] - point["v(s)"] == pytest.approx(point["v(ctl)"], abs=1e-6)
+
+        vgs = point["v(g)"] - point["v(s)"]
+        value = hvnmos.vgs("mos_tt", temp_c, current, vsb)
+        print(f"characterise: {temp_c} C, {current * 1e6:g} uA, VSB {vsb:g} V: VGS {vgs:.5f} V, table {value:.5f} V")
+        assert value == pytest.approx(vgs, abs=3e-3)
+
+        # check that the limit catches a factor of 2 in current and a reversed VSB axis
+        mirrored = c.HVNMOS_VSB[0] + c.HVNMOS_VSB[-1] - vsb
+        wrongs = {
+            "2 x ID": hvnmos.vgs("mos_tt", temp_c, 2 * current, vsb),
+            "ID / 2": hvnmos.vgs("mos_tt", temp_c, current / 2, vsb),
+            f"VSB {mirrored:g} V": hvnmos.vgs("mos_tt", temp_c, current, mirrored),
+        }
+        print("characterise: table off by " + ", ".join(f"{(wrong - vgs) * 1e3:+.1f} mV at {key}" for key, wrong in wrongs.items()))
+        for wrong in wrongs.values():
+            assert abs(wrong - vgs) > 3e-3
