@@ -10,12 +10,15 @@ from pathlib import Path
 import pytest
 
 from cistern.bandgap import sizing as s
-from cistern.bandgap.characterise import load_npn, load_resistors
+from cistern.bandgap.characterise import CharacteriseError, load_hvnmos, load_npn, load_resistors
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 DESIGN = ROOT / s.DESIGN_FILE
-FIGURES = ("vz_v", "vref_v", "tc_ppm", "idd_max_ua", "iq3_min_ua", "tap_min_v", "i1_ua", "i2_ua")
+FIGURES = (
+    "vz_v", "vref_v", "tc_ppm", "idd_max_ua", "iq3_min_ua", "z_max_kohm", "vz_max_v", "vce2_min_v", "tap_min_v",
+    "i1_ua", "i2_ua", "vce3_min_v", "vce3_max_v",
+)
 DEVICES = ("q1", "q5", "q2", "q4", "q3", "q2r")
 
 # Mismatch terms of the kit's r3_cmc models res_rppd and rmod_rhigh: smm_rsh in %*um, smm_w
@@ -38,6 +41,11 @@ def resistors():
     return load_resistors()
 
 
+@pytest.fixture(scope="module")
+def mos():
+    return load_hvnmos()
+
+
 @pytest.fixture
 def committed():
     return s.read_design(DESIGN)
@@ -56,12 +64,16 @@ def printed_unit(value):
     return 10 ** (math.floor(math.log10(abs(value))) - 5)
 
 
-def with_figures(design, corner=None, **values):
-    """Return a copy of a sized design with some figures set to given values."""
+def with_figures(design, corner=None, temp_c=125, **values):
+    """Return a copy of a sized design with some figures set to given values.
+
+    vref_sigma_mv sets the estimate at temp_c, and the worst estimate follows it.
+    """
     copied = dataclasses.replace(design, figures=copy.deepcopy(design.figures))
     for name, value in values.items():
         if name == "vref_sigma_mv":
-            copied.figures["mismatch"][name] = value
+            copied.figures["mismatch_at"][temp_c][name] = value
+            copied.figures["mismatch"] = s.worst_mismatch(copied.figures["mismatch_at"])
         elif name in ("core_area_um2", "npn_area_um2"):
             copied.figures[name] = value
         else:
@@ -331,49 +343,80 @@ def test_read_missing_file(tmp_path):
         s.read_design(tmp_path)
 
 
-@pytest.mark.parametrize(
-    "case, message",
-    (
-        ("garbled", r"sizing_garbled.toml: .*line \d+"),
-        ("missing_key", "sizing_missing_key.toml has no entry 'segments'"),
-        ("missing_predicted", "sizing_missing_predicted.toml has no entry 'ff_hot'"),
-        ("nokit_core_material", "r1, r2, r3, r4, r3r are not of the core material 'nokit_res'"),
-        ("nokit_resistor_material", "unknown resistor material 'nokit_res'"),
-        ("mixed_core_material", "r3 are not of the core material 'rppd'"),
-        ("negative_length", "resistor length must be a positive number of metres, got -1.7565"),
-        ("no_header", "does not begin with the generator's header"),
-        ("fractional_segments", "the segment count of r1 must be a whole number, got 57.5"),
-        ("tap_outside", "the tap lies 59 segments from x, outside R2's 59"),
-        ("feed_zero", "the feed ratio must be at least 1, got 0"),
-    ),
-)
-def test_read_bad_case(case, message):
+BAD_CASES = {
+    "garbled": r"sizing_garbled.toml: .*line \d+",
+    "missing_key": "sizing_missing_key.toml has no entry 'segments'",
+    "missing_predicted": "sizing_missing_predicted.toml has no entry 'ff_hot'",
+    "missing_mismatch_hot": "sizing_missing_mismatch_hot.toml has no entry 'mismatch_hot'",
+    "mismatch_wrong_temperature": "predicted.mismatch_hot is not at 125 C",
+    "nokit_core_material": "r1, r2, r3, r4, r3r are not of the core material 'nokit_res'",
+    "nokit_resistor_material": "unknown resistor material 'nokit_res'",
+    "mixed_core_material": "r3 are not of the core material '{material}'",
+    "negative_length": r"resistor length must be a positive number of metres, got -\d",
+    "no_header": "does not begin with the generator's header",
+    "fractional_segments": r"the segment count of r1 must be a whole number, got {r1_segments}\.5",
+    "tap_outside": "the tap lies {r2_segments} segments from x, outside R2's {r2_segments}",
+    "feed_zero": "the feed ratio must be at least 1, got 0",
+}
+
+
+@pytest.mark.parametrize("case", BAD_CASES)
+def test_read_bad_case(case, committed):
+    message = BAD_CASES[case].format(
+        material=committed.material,
+        r1_segments=committed.r1.segments,
+        r2_segments=committed.r2.segments,
+    )
+    print(f"sizing: the design file case {case} fails with {message!r}")
     with raises(message):
         s.read_design(CASES / f"sizing_{case}.toml")
+
+
+def test_cases_are_fresh():
+    print("sizing: tests/cases/sizing_*.toml equal what make_sizing_cases.py writes from the design file")
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("make_sizing_cases", CASES / "make_sizing_cases.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    texts = generator.cases(generator.without_variants(DESIGN.read_text()))
+    assert sorted(texts) == sorted(["good", *BAD_CASES])
+    for name, text in texts.items():
+        assert (CASES / f"sizing_{name}.toml").read_text() == text, name
 
 
 # predicted figures of the committed design
 
 
-@pytest.mark.parametrize("corner", s.CORNERS)
-def test_committed_figures_are_fresh(npn, resistors, committed, corner):
+@pytest.mark.parametrize("corner", s.CHECK_CORNERS)
+def test_committed_figures_are_fresh(npn, resistors, mos, committed, corner):
+    print(f"sizing: the design file's figures at {corner} against a new solve")
     printed = committed.figures[corner]
     assert sorted(printed) == sorted(FIGURES)
-    figures = s.corner_figures(committed, npn, resistors, corner)
+    figures = s.corner_figures(committed, npn, resistors, corner, mos=mos)
     for name in FIGURES:
         assert figures[name] == pytest.approx(printed[name], rel=0, abs=printed_unit(printed[name])), name
 
 
-def test_committed_mismatch_and_area_are_fresh(npn, resistors, committed):
-    printed = {**committed.figures["mismatch"], **committed.figures["mismatch"]["parts_mv"]}
-    del printed["parts_mv"]
-    mismatch = s.mismatch(committed, npn, resistors)
+@pytest.mark.parametrize("temp_c", s.MISMATCH_TEMPERATURES.values())
+def test_committed_mismatch_is_fresh(npn, resistors, committed, temp_c):
+    print(f"sizing: the design file's VREF sigma at {temp_c} C against a new estimate")
+    printed = {**committed.figures["mismatch_at"][temp_c], **committed.figures["mismatch_at"][temp_c]["parts_mv"]}
+    del printed["parts_mv"], printed["temp_c"]
+    mismatch = s.mismatch(committed, npn, resistors, temp_c)
+    assert mismatch["temp_c"] == temp_c
     assert mismatch["vref_sigma_mv"] == pytest.approx(printed["vref_sigma_mv"], rel=0, abs=printed_unit(printed["vref_sigma_mv"]))
     feed = mismatch["feed_gain_mv_per_percent"]
     assert feed == pytest.approx(printed["feed_gain_mv_per_percent"], rel=0, abs=printed_unit(feed))
     assert list(mismatch["parts_mv"]) == [name for name in printed if name not in ("vref_sigma_mv", "feed_gain_mv_per_percent")]
     for name, value in mismatch["parts_mv"].items():
         assert value == pytest.approx(printed[name], rel=0, abs=printed_unit(printed[name])), name
+
+
+def test_committed_worst_mismatch_and_area(committed):
+    spreads = committed.figures["mismatch_at"]
+    largest = max(spread["vref_sigma_mv"] for spread in spreads.values())
+    assert committed.figures["mismatch"]["vref_sigma_mv"] == largest
 
     # sum the areas of the resistors and npn units as read
     figures = committed.figures
@@ -492,14 +535,73 @@ def test_acceptable_idd_limit(passing, corner):
     assert s.acceptable(with_figures(passing, corner, idd_max_ua=40.0001)) == [f"idd 40.0 uA at {corner}"]
 
 
-def test_acceptable_sigma_budget(passing):
-    assert s.acceptable(with_figures(passing, vref_sigma_mv=6.9999)) == []
-    assert s.acceptable(with_figures(passing, vref_sigma_mv=7.0001)) == ["VREF sigma 7.00 mV over the 7 mV budget"]
+@pytest.mark.parametrize("corner", s.CORNERS)
+def test_acceptable_headroom_budget(passing, corner):
+    print(f"sizing: 3.0 V less the largest VZ at {corner} must leave the mirror its 0.29 V")
+    assert s.acceptable(with_figures(passing, corner, vz_max_v=2.7099)) == []
+    assert s.acceptable(with_figures(passing, corner, vz_max_v=2.7101)) == [
+        f"headroom 0.290 V at {corner}, the mirror needs 0.29 V"
+    ]
+
+
+@pytest.mark.parametrize("corner", s.CORNERS)
+def test_acceptable_q3_current_budget(passing, corner):
+    print(f"sizing: Q3's least current at {corner} must hold z under 15.2 kohm")
+    assert s.acceptable(with_figures(passing, corner, z_max_kohm=15.1999)) == []
+    assert s.acceptable(with_figures(passing, corner, z_max_kohm=15.2001)) == [
+        f"Q3 current low, z at 15.20 kohm at {corner}"
+    ]
+
+
+@pytest.mark.parametrize("corner", s.CORNERS)
+def test_acceptable_q3_vce_budget(passing, corner):
+    print(f"sizing: Q3's VCE at {corner} must stay within 0.4 to 1.5 V")
+    assert s.acceptable(with_figures(passing, corner, vce3_min_v=0.4001)) == []
+    assert s.acceptable(with_figures(passing, corner, vce3_max_v=1.4999)) == []
+    low = with_figures(passing, corner, vce3_min_v=0.3999)
+    assert s.acceptable(low) == [f"Q3 VCE 0.400 to {passing.figures[corner]['vce3_max_v']:.3f} V at {corner}"]
+    high = with_figures(passing, corner, vce3_max_v=1.5001)
+    assert s.acceptable(high) == [f"Q3 VCE {passing.figures[corner]['vce3_min_v']:.3f} to 1.500 V at {corner}"]
+
+
+@pytest.mark.parametrize("corner", s.CORNERS)
+def test_acceptable_refuses_missing_figure(passing, corner):
+    print(f"sizing: a design without Q3's VCE at {corner} (no MOS table) is refused")
+    design = with_figures(passing)
+    del design.figures[corner]["vce3_min_v"], design.figures[corner]["vce3_max_v"]
+    assert s.acceptable(design) == [f"no vce3_min_v, vce3_max_v at {corner}"]
+
+
+@pytest.mark.parametrize("temp_c", s.MISMATCH_TEMPERATURES.values())
+def test_acceptable_sigma_budget(passing, temp_c):
+    print(f"sizing: a VREF sigma just past 7 mV at {temp_c} C is refused")
+    assert s.acceptable(with_figures(passing, temp_c=temp_c, vref_sigma_mv=6.9999)) == []
+    assert s.acceptable(with_figures(passing, temp_c=temp_c, vref_sigma_mv=7.0001)) == [
+        f"VREF sigma 7.00 mV at {temp_c} C over the 7 mV budget"
+    ]
+
+
+def test_acceptable_refuses_missing_temperature(passing):
+    design = with_figures(passing)
+    del design.figures["mismatch_at"][-40]
+    assert s.acceptable(design) == ["no VREF sigma at -40 C"]
+
+
+def test_sizing_refuses_design_just_past_sigma_budget(passing):
+    print("sizing: of two designs, the smaller one just past 7 mV at 125 C is not chosen")
+    over = with_figures(passing, temp_c=125, vref_sigma_mv=7.001, core_area_um2=10.0)
+    under = with_figures(passing, temp_c=125, vref_sigma_mv=6.999)
+    assert s.choose([over, under]) is under
+    assert s.choose([under, over]) is under
+    with raises("no sized design meets every limit and budget"):
+        s.choose([over])
 
 
 def test_acceptable_lists_every_reason(passing):
     design = with_figures(passing, "ff_hot", tc_ppm=61.0, idd_max_ua=45.0, vref_sigma_mv=9.5)
-    assert s.acceptable(design) == ["TC 61.0 ppm/C at ff_hot", "idd 45.0 uA at ff_hot", "VREF sigma 9.50 mV over the 7 mV budget"]
+    assert s.acceptable(design) == [
+        "TC 61.0 ppm/C at ff_hot", "idd 45.0 uA at ff_hot", "VREF sigma 9.50 mV at 125 C over the 7 mV budget"
+    ]
 
 
 def test_choose_smaller_core_in_both_orders(passing):
@@ -529,13 +631,57 @@ def test_choose_fails_without_acceptable_design(passing):
         with_figures(passing, "tt", idd_max_ua=40.0001),
         with_figures(passing, vref_sigma_mv=7.0001, core_area_um2=10.0),
     ]
-    with raises("no sized design meets the TC and idd limits and the sigma budget"):
+    with raises("no sized design meets every limit and budget"):
         s.choose(failing)
     with raises("no sized design meets"):
         s.choose([])
 
 
 # mismatch
+
+
+def spread(sigma, temp_c):
+    return {"temp_c": temp_c, "vref_sigma_mv": sigma, "parts_mv": {}, "feed_gain_mv_per_percent": 0.0}
+
+
+@pytest.mark.parametrize("order", ((-40, 27, 125), (125, 27, -40), (27, -40, 125)))
+def test_worst_mismatch_not_at_125_in_any_order(order):
+    sigmas = {-40: 7.2, 27: 6.1, 125: 6.9}
+    print(f"sizing: the worst of {sigmas} taken in the order {order} is the -40 C estimate")
+    worst = s.worst_mismatch({temp_c: spread(sigmas[temp_c], temp_c) for temp_c in order})
+    assert worst["temp_c"] == -40
+    assert worst["vref_sigma_mv"] == 7.2
+
+
+@pytest.mark.parametrize("order", ((-40, 27, 125), (125, 27, -40)))
+def test_worst_mismatch_at_125_in_both_orders(order):
+    sigmas = {-40: 5.0, 27: 6.1, 125: 6.9}
+    worst = s.worst_mismatch({temp_c: spread(sigmas[temp_c], temp_c) for temp_c in order})
+    assert worst["temp_c"] == 125
+
+
+def test_worst_mismatch_refuses_nothing():
+    with raises("no mismatch estimate"):
+        s.worst_mismatch({})
+
+
+def test_acceptable_names_worst_temperature_not_125(passing):
+    design = with_figures(passing, temp_c=-40, vref_sigma_mv=7.3)
+    design = with_figures(design, temp_c=125, vref_sigma_mv=7.1)
+    assert s.acceptable(design) == ["VREF sigma 7.30 mV at -40 C over the 7 mV budget"]
+    design = with_figures(passing, temp_c=125, vref_sigma_mv=7.3)
+    design = with_figures(design, temp_c=-40, vref_sigma_mv=7.1)
+    assert s.acceptable(design) == ["VREF sigma 7.30 mV at 125 C over the 7 mV budget"]
+
+
+def test_mismatch_grows_with_absolute_temperature(npn, resistors, committed):
+    print("sizing: the Q1 part of the VREF sigma follows absolute temperature from -40 to 125 C")
+    parts = {temp_c: s.mismatch(committed, npn, resistors, temp_c)["parts_mv"]["q1"] for temp_c in (-40, 27, 125)}
+    hot, cold = parts[125] / parts[27], parts[-40] / parts[27]
+    print(f"sizing: q1 part {parts}, 125/27 {hot:.3f}, -40/27 {cold:.3f}, kelvin ratios 1.327 and 0.777")
+    # ΔVBE and its area sensitivity are both proportional to VT, so the part follows T closely
+    assert hot == pytest.approx(398.15 / 300.15, rel=0.05)
+    assert cold == pytest.approx(233.15 / 300.15, rel=0.05)
 
 
 def test_mismatch_parts_add_in_quadrature(npn, resistors, committed):
@@ -561,7 +707,8 @@ def test_mismatch_q1_term_with_double_units(npn, resistors, committed):
     print(f"sizing: q1 term {single_term:.4f} mV at 16 units, {double_term:.4f} mV at 32 units, "
           f"ratio {single_term / double_term:.4f}, sensitivity ratio {sensitivity_ratio:.4f}")
     assert single_term / double_term == pytest.approx(math.sqrt(2) * sensitivity_ratio, rel=1e-3)
-    assert 1.1 < single_term / double_term < 1.8
+    # Q1 at half the density gives a smaller ΔVBE, so its area moves VREF more, but never twice as much
+    assert 0.5 < sensitivity_ratio < 1.0
 
     # compare the term with the sensitivity times 0.1 / sqrt(units)
     expected = 1e3 * area_sensitivity(committed, npn, resistors, "q1") * 0.10 / math.sqrt(committed.units["q1"])
@@ -593,3 +740,43 @@ def test_golden_minimum_steps():
     calls = []
     s.golden_minimum(lambda x: calls.append(x) or (x - 0.3) ** 2, 0.0, 1.0)
     assert len(calls) == 2 * s.GOLDEN_STEPS
+
+
+# Q3's VCE under the cascode
+
+
+class LinearMos:
+    """A stand-in MOS table whose VGS is 0.7 V plus 0.1 times VSB, or fails past 2 V of VSB."""
+
+    def __init__(self):
+        self.calls = []
+
+    def vgs(self, section, temp_c, current, vsb):
+        self.calls.append((section, temp_c, current, vsb))
+        if vsb > 2.0:
+            raise CharacteriseError(f"VSB {vsb:g} V lies outside the table")
+        return 0.7 + 0.1 * vsb
+
+
+@pytest.mark.parametrize("corner, section", (("tt", "mos_tt"), ("ss_cold", "mos_ss"), ("ff_hot", "mos_ff"), ("bcs_wcs", "mos_tt")))
+def test_cascode_vce_solves_body_effect(corner, section):
+    print(f"sizing: Q3's VCE at {corner} is the tap less MN1's VGS at its own source voltage")
+    mos = LinearMos()
+    point = {"vt": 1.8, "ic3": 2.5e-6}
+    vce = s.cascode_vce(mos, corner, point, 27)
+    assert vce == pytest.approx((1.8 - 0.7) / 1.1, abs=1e-9)
+    assert {call[:3] for call in mos.calls} == {(section, 27, 2.5e-6)}
+
+
+def test_cascode_vce_outside_table_fails():
+    with raises("MN1 at tt and 27 C: VSB .* outside the table"):
+        s.cascode_vce(LinearMos(), "tt", {"vt": 4.0, "ic3": 2.5e-6}, 27)
+
+
+def test_cascode_vce_against_kit_table(mos, npn, resistors, committed):
+    print("sizing: Q3's VCE from the MOS table at tt and 27 C lies between the tap less 1 V and the tap less 0.5 V")
+    point = s.Cell(committed, npn, resistors, "tt", 27).solve()
+    vce = s.cascode_vce(mos, "tt", point, 27)
+    vgs = mos.vgs("mos_tt", 27, point["ic3"], vce)
+    assert vce == pytest.approx(point["vt"] - vgs, abs=1e-6)
+    assert 0.5 < point["vt"] - vce < 1.0

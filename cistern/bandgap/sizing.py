@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from cistern.bandgap.characterise import CharacteriseError, bracket, load_npn, load_resistors
+from cistern.bandgap.characterise import CharacteriseError, bracket, load_npn, load_resistors, thermal_voltage
 from cistern.figures import box_tc_ppm
 
 
@@ -47,13 +47,27 @@ CORNERS = {
     "ss_cold": ("hbt_wcs", "res_wcs"),
     "ff_hot": ("hbt_bcs", "res_bcs"),
 }
+# The kit check also runs the crossing of the HBT's fast section with the resistors' slow one
+CHECK_CORNERS = CORNERS | {"bcs_wcs": ("hbt_bcs", "res_wcs")}
+MOS_SECTIONS = {"tt": "mos_tt", "ss_cold": "mos_ss", "ff_hot": "mos_ff", "bcs_wcs": "mos_tt"}
 TEMPERATURES = tuple(sorted(set(range(-40, 126, 5)) | {27}))
+# Temperatures of the mismatch estimate, named as the specification's sigma rows
+MISMATCH_TEMPERATURES = {"cold": -40, "room": 27, "hot": 125}
 SEARCH_TEMPERATURES = (-40, -10, 27, 55, 85, 125)
 
 # Budgets and limits the sizing is held to
 IDD_LIMIT_UA = 40.0
 TC_LIMIT_PPM = 50.0
 SIGMA_BUDGET_MV = 7.0
+# The feed mirror keeps k within 1 % down to 0.29 V of VSD at the worst corner (row mirror_headroom),
+# and the least supply of any corner is 3.0 V
+LEAST_SUPPLY_V = 3.0
+MIRROR_HEADROOM_V = 0.29
+# The impedance at z is about 1.65 VT / IQ3. The mirror's output resistance row (2.736 Mohm) is
+# 180 times 15.2 kohm, so Q3 must carry enough current to keep z below that at every point.
+Z_FACTOR = 1.65
+Z_LIMIT_KOHM = 15.2
+VCE3_RANGE_V = (0.4, 1.5)
 NPN_AREA_SIGMA = 0.10
 MISMATCH = {
     # relative sheet sigma in %*um, width and length sigma in um^1.5 (R3 CMC, sw_mman)
@@ -116,12 +130,27 @@ class Choices:
                 raise SizingError(f"{device} needs a whole number of units, got {count!r}")
 
 
-# Starting point of the architecture, and the choices compared with it
+def array_units(q1, q2, q2r):
+    """Return unit counts with Q5 as Q1 and the architecture's 16 units in Q4 and Q3."""
+    return (("q1", q1), ("q5", q1), ("q2", q2), ("q4", 16), ("q3", 16), ("q2r", q2r))
+
+
+# Starting point of the architecture, and the choices compared with it: more units in Q1, Q5
+# and Q2 at N = 8, a larger N, a larger current ratio I1/I2, and mixes of the three
 START = Choices()
 VARIANTS = (
     START,
+    Choices(name="units24", units=array_units(24, 192, 12)),
+    Choices(name="units32", units=array_units(32, 256, 16)),
+    Choices(name="n16", units=array_units(16, 256, 8)),
     Choices(name="ratio2", i2=1.5e-6),
-    Choices(name="units32", units=(("q1", 32), ("q5", 32), ("q2", 256), ("q4", 16), ("q3", 16), ("q2r", 16))),
+    Choices(name="i1_6u", i1=6e-6),
+    Choices(name="i1_9u", i1=9e-6),
+    Choices(name="i1_6u_i2_2u", i1=6e-6, i2=2e-6),
+    Choices(name="i1_9u_i2_2u", i1=9e-6, i2=2e-6),
+    Choices(name="units20_i1_6u", i1=6e-6, units=array_units(20, 160, 10)),
+    Choices(name="units24_i1_6u", i1=6e-6, units=array_units(24, 192, 12)),
+    Choices(name="n16_i1_4u_i2_2u", i1=4e-6, i2=2e-6, units=array_units(16, 256, 8)),
 )
 
 
@@ -196,11 +225,11 @@ class Cell:
     """The core at one corner and temperature, solved with the characterisation tables."""
 
     def __init__(self, design, npn, resistors, corner, temp_c, areas=None, scales=None, feed_scale=1.0):
-        if corner not in CORNERS:
-            raise SizingError(f"unknown corner {corner!r}, the corners are {', '.join(CORNERS)}")
+        if corner not in CHECK_CORNERS:
+            raise SizingError(f"unknown corner {corner!r}, the corners are {', '.join(CHECK_CORNERS)}")
         self.design = design
         self.npn = npn
-        self.hbt, self.section = CORNERS[corner]
+        self.hbt, self.section = CHECK_CORNERS[corner]
         self.temp_c = temp_c
         self.areas = {name: 1.0 for name in design.units} | (areas or {})
         scales = {"r1": 1.0, "r2": 1.0, "r3": 1.0, "r4": 1.0, "r3r": 1.0, "upper": 1.0, "lower": 1.0} | (scales or {})
@@ -398,19 +427,41 @@ def sweep(design, npn, resistors, corner, temps=TEMPERATURES, **options):
     return points
 
 
-def corner_figures(design, npn, resistors, corner, temps=TEMPERATURES):
+def cascode_vce(mos, corner, point, temp_c):
+    """Return Q3's VCE, the tap voltage less MN1's VGS at Q3's current with its source as VSB."""
+    section = MOS_SECTIONS[corner]
+    vce = point["vt"] - 0.8
+    for _ in range(FIXED_POINT_STEPS):
+        try:
+            vgs = mos.vgs(section, temp_c, point["ic3"], vce)
+        except CharacteriseError as error:
+            raise SizingError(f"MN1 at {corner} and {temp_c:g} C: {error}") from None
+        vce = point["vt"] - vgs
+    return vce
+
+
+def corner_figures(design, npn, resistors, corner, temps=TEMPERATURES, mos=None):
+    """Return the figures of one corner over a temperature sweep; Q3's VCE needs the MOS table."""
     points = sweep(design, npn, resistors, corner, temps)
     vref = [points[temp]["vref"] for temp in temps]
-    return {
+    figures = {
         "vz_v": points[27]["vz"],
         "vref_v": points[27]["vref"],
         "tc_ppm": box_tc_ppm(temps, vref),
         "idd_max_ua": 1e6 * max(point["idd"] for point in points.values()),
         "iq3_min_ua": 1e6 * min(point["ic3"] for point in points.values()),
+        "z_max_kohm": 1e-3 * max(Z_FACTOR * thermal_voltage(temp) / points[temp]["ic3"] for temp in temps),
+        "vz_max_v": max(point["vz"] for point in points.values()),
+        "vce2_min_v": min(point["vy"] - point["dvbe"] for point in points.values()),
         "tap_min_v": min(point["vt"] - point["vx"] for point in points.values()),
         "i1_ua": 1e6 * points[27]["ir1"],
         "i2_ua": 1e6 * points[27]["ir2"],
     }
+    if mos is not None:
+        vce3 = [cascode_vce(mos, corner, points[temp], temp) for temp in temps]
+        figures["vce3_min_v"] = min(vce3)
+        figures["vce3_max_v"] = max(vce3)
+    return figures
 
 
 # sizing
@@ -500,8 +551,9 @@ def balanced_design(design, npn, resistors, r1_value):
     ic2r = cell.degenerated("q2r", vb0, design.r3r.resistance(resistors, "res_typ", 27))
     if ic2r is None:
         raise SizingError("the replica current leaves the characterised range")
+    # round k up, so that Q3 keeps at least its starting current
     feed = (choices.iq3 + choices.i1 + ie4 + vz / total) / ic2r
-    return replace(design, r1=r1, r2=r2, r4=r4, upper=upper, lower=lower, tap_segments=tap, feed_ratio=round(feed))
+    return replace(design, r1=r1, r2=r2, r4=r4, upper=upper, lower=lower, tap_segments=tap, feed_ratio=math.ceil(feed))
 
 
 def trimmed_design(design, resistors, r1_value):
@@ -545,7 +597,7 @@ def golden_minimum(function, low, high, steps=GOLDEN_STEPS):
     return 0.5 * (low + high)
 
 
-def size(npn, resistors, material, choices=START, report=print):
+def size(npn, resistors, material, choices=START, report=print, mos=None):
     """Size the core in one material and return the design with its predicted figures.
 
     R1 is scanned with R2 balanced at the starting currents, R2, the tap and the feed are then
@@ -584,35 +636,62 @@ def size(npn, resistors, material, choices=START, report=print):
            f"{design.r1.trim * 1e6:.3f} um trim, R2 {design.r2.segments}, feed ratio {design.feed_ratio}")
 
     # predicted figures at every corner and the mismatch estimate
-    figures = {corner: corner_figures(design, npn, resistors, corner) for corner in CORNERS}
-    figures["mismatch"] = mismatch(design, npn, resistors)
+    figures = {corner: corner_figures(design, npn, resistors, corner, mos=mos) for corner in CHECK_CORNERS}
+    figures["mismatch_at"] = {temp_c: mismatch(design, npn, resistors, temp_c) for temp_c in MISMATCH_TEMPERATURES.values()}
+    figures["mismatch"] = worst_mismatch(figures["mismatch_at"])
     figures["core_area_um2"] = 1e12 * sum(getattr(design, name).area() for name in ("r1", "r2", "r3", "r4", "r3r"))
     figures["divider_area_um2"] = 1e12 * (design.upper.area() + design.lower.area())
     figures["npn_units"] = sum(design.units.values())
     figures["npn_area_um2"] = figures["npn_units"] * npn_unit_area_um2()
     design.figures = figures
-    for corner in CORNERS:
+    for corner in CHECK_CORNERS:
         values = figures[corner]
+        vce3 = (f", Q3 VCE {values['vce3_min_v']:.3f} to {values['vce3_max_v']:.3f} V" if "vce3_min_v" in values else "")
         report(f"sizing: {choices.name} {material} {corner}: VZ {values['vz_v']:.4f} V, VREF {values['vref_v']:.4f} V, "
                f"TC {values['tc_ppm']:.2f} ppm/C, idd max {values['idd_max_ua']:.2f} uA, "
-               f"Q3 least {values['iq3_min_ua']:.3f} uA")
-    report(f"sizing: {choices.name} {material}: VREF sigma {figures['mismatch']['vref_sigma_mv']:.2f} mV from the kit's mismatch terms")
+               f"Q3 least {values['iq3_min_ua']:.3f} uA (z {values['z_max_kohm']:.2f} kohm){vce3}")
+    sigmas = ", ".join(f"{spread['vref_sigma_mv']:.2f} mV at {temp_c} C" for temp_c, spread in figures["mismatch_at"].items())
+    report(f"sizing: {choices.name} {material}: VREF sigma {sigmas} from the kit's mismatch terms")
     return design
 
 
 def acceptable(design):
-    """Return the reasons a sized design misses a limit or budget, or an empty list."""
+    """Return the reasons a sized design misses a limit or budget, or an empty list.
+
+    A figure that the design does not hold fails, so a design sized without the MOS table
+    (no Q3 VCE) or without the mismatch estimate at every temperature is never acceptable.
+    """
     reasons = []
     for corner in CORNERS:
-        figures = design.figures[corner]
+        figures = design.figures.get(corner, {})
+        missing = [name for name in CORNER_BUDGETS if name not in figures]
+        if missing:
+            reasons.append(f"no {', '.join(missing)} at {corner}")
+            continue
         if figures["tc_ppm"] > TC_LIMIT_PPM:
             reasons.append(f"TC {figures['tc_ppm']:.1f} ppm/C at {corner}")
         if figures["idd_max_ua"] > IDD_LIMIT_UA:
             reasons.append(f"idd {figures['idd_max_ua']:.1f} uA at {corner}")
-    sigma = design.figures["mismatch"]["vref_sigma_mv"]
-    if sigma > SIGMA_BUDGET_MV:
-        reasons.append(f"VREF sigma {sigma:.2f} mV over the {SIGMA_BUDGET_MV:g} mV budget")
+        headroom = LEAST_SUPPLY_V - figures["vz_max_v"]
+        if headroom < MIRROR_HEADROOM_V:
+            reasons.append(f"headroom {headroom:.3f} V at {corner}, the mirror needs {MIRROR_HEADROOM_V:g} V")
+        if figures["z_max_kohm"] > Z_LIMIT_KOHM:
+            reasons.append(f"Q3 current low, z at {figures['z_max_kohm']:.2f} kohm at {corner}")
+        low, high = VCE3_RANGE_V
+        if figures["vce3_min_v"] < low or figures["vce3_max_v"] > high:
+            reasons.append(f"Q3 VCE {figures['vce3_min_v']:.3f} to {figures['vce3_max_v']:.3f} V at {corner}")
+    spreads = design.figures.get("mismatch_at", {})
+    missing = [temp_c for temp_c in MISMATCH_TEMPERATURES.values() if temp_c not in spreads]
+    if missing:
+        reasons.append("no VREF sigma at " + ", ".join(f"{temp_c} C" for temp_c in missing))
+    else:
+        worst = worst_mismatch(spreads)
+        if worst["vref_sigma_mv"] > SIGMA_BUDGET_MV:
+            reasons.append(f"VREF sigma {worst['vref_sigma_mv']:.2f} mV at {worst['temp_c']} C over the {SIGMA_BUDGET_MV:g} mV budget")
     return reasons
+
+
+CORNER_BUDGETS = ("tc_ppm", "idd_max_ua", "vz_max_v", "z_max_kohm", "vce3_min_v", "vce3_max_v")
 
 
 def npn_unit_area_um2():
@@ -632,37 +711,47 @@ def choose(designs):
     """Return the acceptable design with the smallest core area (resistors and npn units), or fail."""
     passing = [design for design in designs if not acceptable(design)]
     if not passing:
-        raise SizingError("no sized design meets the TC and idd limits and the sigma budget")
+        raise SizingError("no sized design meets every limit and budget")
     return min(passing, key=core_area)
 
 
 # mismatch
 
 
-def mismatch(design, npn, resistors, step=1e-3):
-    """Return the 1-sigma of VREF at tt and 27 C from the kit's mismatch terms, with each part.
+def mismatch(design, npn, resistors, temp_c=27, step=1e-3):
+    """Return the 1-sigma of VREF at tt and one temperature from the kit's mismatch terms, with each part.
 
     Every npn13G2 instance draws its area with NPN_AREA_SIGMA, so a device of n units moves by
     NPN_AREA_SIGMA / sqrt(n). Every resistor moves by its R3 CMC sigma. Each sensitivity is a
-    central difference of the solved cell.
+    central difference of the cell solved at temp_c, so the HBT parts grow with absolute temperature.
     """
-    base = Cell(design, npn, resistors, "tt", 27).solve()
+
+    def vref(**options):
+        return Cell(design, npn, resistors, "tt", temp_c, **options).solve(base["ic1"])["vref"]
+
+    base = Cell(design, npn, resistors, "tt", temp_c).solve()
     parts = {}
     for device, units in design.units.items():
-        shifted = [Cell(design, npn, resistors, "tt", 27, areas={device: 1 + sign * step}).solve(base["ic1"])["vref"]
-                   for sign in (1, -1)]
+        shifted = [vref(areas={device: 1 + sign * step}) for sign in (1, -1)]
         parts[device] = (shifted[0] - shifted[1]) / (2 * step) * NPN_AREA_SIGMA / math.sqrt(units)
-    for name in ("r1", "r2", "r3", "r4", "r3r", "upper", "lower"):
-        shifted = [Cell(design, npn, resistors, "tt", 27, scales={name: 1 + sign * step}).solve(base["ic1"])["vref"]
-                   for sign in (1, -1)]
+    for name in RESISTOR_NAMES:
+        shifted = [vref(scales={name: 1 + sign * step}) for sign in (1, -1)]
         parts[name] = (shifted[0] - shifted[1]) / (2 * step) * getattr(design, name).sigma()
-    feed = [Cell(design, npn, resistors, "tt", 27, feed_scale=1 + sign * step).solve(base["ic1"])["vref"] for sign in (1, -1)]
+    feed = [vref(feed_scale=1 + sign * step) for sign in (1, -1)]
     total = math.sqrt(sum(value**2 for value in parts.values()))
     return {
+        "temp_c": temp_c,
         "vref_sigma_mv": 1e3 * total,
         "parts_mv": {name: 1e3 * value for name, value in parts.items()},
         "feed_gain_mv_per_percent": 1e3 * (feed[0] - feed[1]) / (2 * step) * 0.01,
     }
+
+
+def worst_mismatch(by_temperature):
+    """Return the estimate of the temperature with the largest VREF sigma."""
+    if not by_temperature:
+        raise SizingError("the design has no mismatch estimate at any temperature")
+    return max(by_temperature.values(), key=lambda spread: spread["vref_sigma_mv"])
 
 
 # strip ratios
@@ -800,17 +889,19 @@ def design_text(design, variants=()):
             lines.append(f"tap_segments = {design.tap_segments}   # segments between x and the tap t")
 
     # predicted figures
-    for corner in CORNERS:
+    for corner in CHECK_CORNERS:
         lines += ["", f"[predicted.{corner}]"]
         lines += [f"{key} = {number(value)}" for key, value in design.figures[corner].items()]
-    mismatch_figures = design.figures["mismatch"]
-    lines += [
-        "",
-        "[predicted.mismatch]   # 1-sigma of VREF at tt and 27 C from the kit's mismatch terms, mV",
-        f"vref_sigma_mv = {number(mismatch_figures['vref_sigma_mv'])}",
-        f"feed_gain_mv_per_percent = {number(mismatch_figures['feed_gain_mv_per_percent'])}",
-    ]
-    lines += [f"{name} = {number(value)}" for name, value in mismatch_figures["parts_mv"].items()]
+    for label, temp_c in MISMATCH_TEMPERATURES.items():
+        spread = design.figures["mismatch_at"][temp_c]
+        lines += [
+            "",
+            f"[predicted.mismatch_{label}]   # 1-sigma of VREF at tt and {temp_c} C from the kit's mismatch terms, mV",
+            f"temp_c = {temp_c}",
+            f"vref_sigma_mv = {number(spread['vref_sigma_mv'])}",
+            f"feed_gain_mv_per_percent = {number(spread['feed_gain_mv_per_percent'])}",
+        ]
+        lines += [f"{name} = {number(value)}" for name, value in spread["parts_mv"].items()]
     lines += [
         "",
         "[predicted.area]",
@@ -822,16 +913,28 @@ def design_text(design, variants=()):
 
     # compared variants
     if variants:
-        lines += ["", "# compared variants: name, material, worst TC ppm/C, idd at ff_hot uA, VREF sigma mV,",
-                  "# resistor um2, npn um2, core um2"]
-        for variant in variants:
-            worst = max(variant.figures[corner]["tc_ppm"] for corner in CORNERS)
-            lines.append(
-                f"#   {variant.choices.name:8s} {variant.material:6s} {worst:6.2f} "
-                f"{variant.figures['ff_hot']['idd_max_ua']:6.2f} {variant.figures['mismatch']['vref_sigma_mv']:5.2f} "
-                f"{variant.figures['core_area_um2']:7.0f} {variant.figures['npn_area_um2']:7.0f} {core_area(variant):7.0f}"
-            )
+        lines += ["", "# compared variants, smallest core first: name, material, worst TC ppm/C, idd at ff_hot uA,",
+                  "# largest z kohm, VREF sigma at -40 / 27 / 125 C mV, resistor um2, npn um2, core um2, verdict"]
+        lines += [f"#   {line}" for line in variant_lines(variants)]
     return "\n".join(lines) + "\n"
+
+
+def variant_lines(designs):
+    """Return one line per sized design, smallest core first, with what it misses."""
+    lines = []
+    for design in sorted(designs, key=core_area):
+        figures = design.figures
+        worst = max(figures[corner]["tc_ppm"] for corner in CORNERS)
+        z = max(figures[corner]["z_max_kohm"] for corner in CORNERS)
+        sigmas = "/".join(f"{figures['mismatch_at'][temp_c]['vref_sigma_mv']:.2f}" for temp_c in MISMATCH_TEMPERATURES.values())
+        reasons = acceptable(design)
+        verdict = "meets every budget" if not reasons else "misses " + ", ".join(reasons)
+        lines.append(
+            f"{design.choices.name:8s} {design.material:6s} {worst:6.2f} {figures['ff_hot']['idd_max_ua']:6.2f} "
+            f"{z:6.2f} {sigmas:17s} {figures['core_area_um2']:7.0f} {figures['npn_area_um2']:7.0f} "
+            f"{core_area(design):7.0f}  {verdict}"
+        )
+    return lines
 
 
 def whole(value, what):
@@ -889,13 +992,19 @@ def read_design(path=DESIGN_FILE):
 
         # predicted figures
         predicted = data["predicted"]
-        design.figures = {corner: dict(predicted[corner]) for corner in CORNERS}
-        spread = dict(predicted["mismatch"])
-        design.figures["mismatch"] = {
-            "vref_sigma_mv": spread.pop("vref_sigma_mv"),
-            "feed_gain_mv_per_percent": spread.pop("feed_gain_mv_per_percent"),
-            "parts_mv": spread,
-        }
+        design.figures = {corner: dict(predicted[corner]) for corner in CHECK_CORNERS}
+        design.figures["mismatch_at"] = {}
+        for label, temp_c in MISMATCH_TEMPERATURES.items():
+            spread = dict(predicted[f"mismatch_{label}"])
+            if spread.pop("temp_c") != temp_c:
+                raise SizingError(f"{path}: predicted.mismatch_{label} is not at {temp_c} C")
+            design.figures["mismatch_at"][temp_c] = {
+                "temp_c": temp_c,
+                "vref_sigma_mv": spread.pop("vref_sigma_mv"),
+                "feed_gain_mv_per_percent": spread.pop("feed_gain_mv_per_percent"),
+                "parts_mv": spread,
+            }
+        design.figures["mismatch"] = worst_mismatch(design.figures["mismatch_at"])
         design.figures["core_area_um2"] = predicted["area"]["core_um2"]
         design.figures["divider_area_um2"] = predicted["area"]["divider_um2"]
         design.figures["npn_units"] = predicted["area"]["npn_units"]
@@ -910,6 +1019,41 @@ def read_design(path=DESIGN_FILE):
 # command line
 
 
+def size_job(job):
+    """Size one variant in one material in a worker process, and return it with its report lines."""
+    from cistern.bandgap.characterise import load_hvnmos
+
+    variant, material = job
+    lines = []
+    try:
+        design = size(load_npn(), load_resistors(), material, variant, report=lines.append, mos=load_hvnmos())
+    except SizingError as error:
+        # keep the other variants; a core that cannot be sized is reported, not chosen
+        lines.append(f"sizing: {variant.name} {material} cannot be sized: {error}")
+        design = None
+    return design, lines
+
+
+def size_all(jobs, workers):
+    """Size every (variant, material) job, printing each one's report as it finishes."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    if workers == 1:
+        results = map(size_job, jobs)
+    else:
+        pool = ProcessPoolExecutor(max_workers=workers)
+        results = pool.map(size_job, jobs)
+    designs = []
+    for design, lines in results:
+        for line in lines:
+            print(line, flush=True)
+        if design is not None:
+            designs.append(design)
+    if workers != 1:
+        pool.shutdown()
+    return designs
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(
         prog="python -m cistern.bandgap.sizing",
@@ -917,6 +1061,7 @@ def main(arguments=None):
     )
     parser.add_argument("--out", type=Path, default=DESIGN_FILE, help="design file to write")
     parser.add_argument("--variant", action="append", help="size only these variants (default every one)")
+    parser.add_argument("--jobs", type=int, default=1, help="variants sized at once, one process each (default 1)")
     parser.add_argument("--ratios", type=Path, nargs="?", const=DESIGN_FILE, metavar="DESIGN",
                         help=f"print the strip ratios of a design file (default {DESIGN_FILE}) and size nothing")
     options = parser.parse_args(arguments)
@@ -941,20 +1086,25 @@ def main(arguments=None):
         unknown = sorted(set(names) - {variant.name for variant in VARIANTS})
         if unknown:
             raise SizingError(f"unknown variant {', '.join(unknown)}")
-        designs = []
-        for variant in VARIANTS:
-            if variant.name in names:
-                for material in CORE_MATERIALS:
-                    designs.append(size(npn, resistors, material, variant))
-        for design in designs:
-            reasons = acceptable(design)
-            verdict = "meets the limits and budgets" if not reasons else "misses " + ", ".join(reasons)
-            print(f"sizing: {design.choices.name} {design.material} {verdict}")
+        if options.jobs < 1:
+            raise SizingError(f"--jobs must be at least 1, got {options.jobs}")
+        jobs = [(variant, material) for variant in VARIANTS if variant.name in names for material in CORE_MATERIALS]
+        designs = size_all(jobs, options.jobs)
+        print("sizing: compared variants, smallest core first: name, material, worst TC ppm/C, idd at ff_hot uA, "
+              "largest z kohm, VREF sigma at -40 / 27 / 125 C mV, resistor, npn and core um2, verdict")
+        for line in variant_lines(designs):
+            print(f"sizing:   {line}")
         design = choose(designs)
     except (SizingError, CharacteriseError) as error:
         print(f"sizing: error: {error}", file=sys.stderr)
         return 1
 
+    # choice and runners-up
+    runners = [other for other in sorted(designs, key=core_area) if other is not design and not acceptable(other)]
+    print(f"sizing: chose {design.choices.name} {design.material}, core {core_area(design):.0f} um2")
+    for other in runners[:3]:
+        print(f"sizing: runner-up {other.choices.name} {other.material}, core {core_area(other):.0f} um2 "
+              f"({core_area(other) - core_area(design):+.0f} um2)")
     for line in unit_figures(design, npn, resistors):
         print(f"sizing: model at the chosen design's currents, {line}")
     options.out.parent.mkdir(parents=True, exist_ok=True)
