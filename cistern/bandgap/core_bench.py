@@ -3,13 +3,14 @@
 import argparse
 import math
 import sys
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 from cistern.bandgap.sizing import (
     CASCODE_FINGERS,
     CASCODE_LENGTH,
     CASCODE_WIDTH,
-    CORNERS,
     IDD_LIMIT_UA,
     SIGMA_BUDGET_MV,
     TC_LIMIT_PPM,
@@ -24,16 +25,23 @@ LIBRARIES = {
     "tt": ("mos_tt", "hbt_typ", "res_typ", 3.3),
     "ss_cold": ("mos_ss", "hbt_wcs", "res_wcs", 3.0),
     "ff_hot": ("mos_ff", "hbt_bcs", "res_bcs", 3.6),
+    # crossing of the HBT's fast section with the resistors' slow one, MOS typical at 3.3 V
+    "bcs_wcs": ("mos_tt", "hbt_bcs", "res_wcs", 3.3),
 }
+# Mismatch sections of the typical corner, for the Monte Carlo samples
+MISMATCH_LIBRARIES = ("mos_tt_mismatch", "hbt_typ_mismatch", "res_typ_mismatch", 3.3)
 SWEEP = (-40, 125, 5)
 # The mirror input of the HV PMOS feed sits about one VSG below the supply
 MIRROR_DROP = 0.8
 # Solver options, tried in this order. The operating point fails to converge at a few
 # temperatures with one set and converges with the next, so each run tries them in turn.
+# ff_hot at 20 C of the 9 uA design converges with the last set only, and there it gives
+# the same VREF within 1 uV as a run with abstol=1e-13.
 SOLVER_OPTIONS = (
     "gmin=1e-15 abstol=1e-14 reltol=1e-6 vntol=1e-9",
     "gmin=1e-14 abstol=1e-14 reltol=1e-6 vntol=1e-9 itl1=1000",
     "gmin=1e-15 abstol=1e-14 reltol=1e-5 vntol=1e-8",
+    "gmin=1e-13 abstol=1e-14 reltol=1e-6 vntol=1e-9",
 )
 # Ideal start-up of the study: 1 uA into z at a low rail, 9 fA at 2.07 V
 STARTUP_CURRENT = 1e-6
@@ -45,16 +53,41 @@ LIVE_WINDOW = (1.10, 1.35)
 IQ3_BUDGET_UA = 3.0
 VCE_FLOOR = 0.4
 VCE_CEILING = 1.5
+# The npn13G2 model card's VCE range starts here
+MODEL_VCE_MIN = 0.4
 
 # Limits of the specification that this check reports against
 VREF_ROW = (1.15, 1.30)
+# Sizing figures of each corner that the report compares with
+PREDICTED = ("vz_v", "vref_v", "tc_ppm", "idd_max_ua", "iq3_min_ua", "vce3_min_v", "vce3_max_v", "tap_min_v", "vce2_min_v")
 
 RUNS = Path("build") / "core_bench"
 # Self-heating off: at under 0.2 uW a unit warms by about 2 mK, and with the thermal node
 # the operating point diverges at some temperatures (NaN in the temperature limiter)
 NPN = "npn13G2 Nx=1 le=0.9u we=0.07u"
 SELF_HEATING_OFF = "selft=0"
-VECTORS = ("v(z)", "v(vref)", "v(b0)", "v(y)", "v(x)", "v(t)", "v(c3q)", "i(vq3)", "i(vmi)")
+# Collector, base and emitter of every HBT
+TERMINALS = {
+    "q1": ("b0", "b0", "0"),
+    "q5": ("a", "a", "b0"),
+    "q2": ("y", "b0", "e2"),
+    "q4": ("x", "b4", "y"),
+    "q3": ("c3q", "y", "0"),
+    "q2r": ("cr", "b0", "er"),
+}
+VECTORS = (
+    "v(z)", "v(vref)", "v(b0)", "v(y)", "v(x)", "v(t)", "v(c3q)", "v(a)", "v(e2)", "v(cr)", "v(er)",
+    "i(vq3)", "i(vmi)",
+)
+
+# Monte Carlo seeds. Sample i of a run with seed S draws with S * MAX_SAMPLES + i + 1, so the
+# samples of different runs never share a draw. ngspice keeps the seed in 32 bits.
+MAX_SAMPLES = 100000
+SEED_LIMIT = 2**31 - 1
+# A sample sigma within this share of the sizing's estimate agrees with it
+SIGMA_TOLERANCE = 0.15
+# Area vectors per wrdata line of a sample deck
+AREA_GROUP = 40
 
 
 class BenchError(RuntimeError):
@@ -90,17 +123,9 @@ def core_lines(design, self_heating=False):
     """Return the netlist lines of the core: every npn unit and resistor segment its own instance."""
     npn = NPN if self_heating else f"{NPN} {SELF_HEATING_OFF}"
     lines = ["* npn13G2 arrays, one instance per unit"]
-    terminals = {
-        "q1": "b0 b0 0",
-        "q5": "a a b0",
-        "q2": "y b0 e2",
-        "q4": "x b4 y",
-        "q3": "c3q y 0",
-        "q2r": "cr b0 er",
-    }
-    for device, nodes in terminals.items():
+    for device, nodes in TERMINALS.items():
         for index in range(1, design.units[device] + 1):
-            lines.append(f"X{device.upper()}_{index} {nodes} sub {npn}")
+            lines.append(f"X{device.upper()}_{index} {' '.join(nodes)} sub {npn}")
 
     # core resistors and divider, each segment its own instance
     lines.append("* resistor segments")
@@ -138,9 +163,35 @@ def deck(design, corner, temp_c, nodeset, options=None, self_heating=False):
     """
     if corner not in LIBRARIES:
         raise BenchError(f"unknown corner {corner!r}, the corners are {', '.join(LIBRARIES)}")
-    mos, hbt, res, vdd = LIBRARIES[corner]
+    title = f"beta-stabilized core on the kit's models, {corner} at {temp_c:g} C"
+    return netlist(design, title, LIBRARIES[corner], temp_c, nodeset, options, self_heating)
+
+
+def sample_deck(design, temp_c, nodeset, seed, options=None):
+    """Return the deck of one Monte Carlo sample at tt on the kit's mismatch sections.
+
+    Every npn13G2 unit and resistor segment draws its own mismatch from the seed. The deck
+    also writes the area of every npn13G2 instance, to show that each drew its own.
+    """
+    if not isinstance(seed, int) or isinstance(seed, bool) or not 1 <= seed <= SEED_LIMIT:
+        raise BenchError(f"the seed must be a whole number from 1 to {SEED_LIMIT}, got {seed!r}")
+    title = f"beta-stabilized core on the kit's mismatch models, tt at {temp_c:g} C, seed {seed}"
+    return netlist(design, title, MISMATCH_LIBRARIES, temp_c, nodeset, options, seed=seed)
+
+
+def area_vectors(design):
+    """Return the area vector of every npn13G2 instance of the core."""
+    return [
+        f"@q.x{device}_{index}.qnpn13g2[area]"
+        for device in TERMINALS
+        for index in range(1, design.units[device] + 1)
+    ]
+
+
+def netlist(design, title, libraries, temp_c, nodeset, options=None, self_heating=False, seed=None):
+    mos, hbt, res, vdd = libraries
     lines = [
-        f"beta-stabilized core on the kit's models, {corner} at {temp_c:g} C",
+        title,
         "",
         "* models",
         f".lib cornerMOShv.lib {mos}",
@@ -150,6 +201,7 @@ def deck(design, corner, temp_c, nodeset, options=None, self_heating=False):
         "* options",
         f".temp {temp_c:g}",
         f".options {options or SOLVER_OPTIONS[0]}",
+        *([f".options seed={seed}"] if seed is not None else []),
         "",
         "* sources",
         "vsub sub 0 dc 0",
@@ -171,6 +223,13 @@ def deck(design, corner, temp_c, nodeset, options=None, self_heating=False):
         "set wr_singlescale",
         "op",
         f"wrdata point.txt {' '.join(VECTORS)}",
+    ]
+    if seed is not None:
+        lines += [
+            f"wrdata areas_{number}.txt {' '.join(part)}"
+            for number, part in enumerate(groups(area_vectors(design), AREA_GROUP), 1)
+        ]
+    lines += [
         ".endc",
         "",
         ".end",
@@ -220,9 +279,30 @@ def nodeset_for(design, corner, temp_c, tables):
     return nodes
 
 
+def node_column(table, node):
+    return [0.0] * len(table["temp-sweep"]) if node == "0" else list(table[f"v({node})"])
+
+
+def least_vce(table):
+    """Return {device: {vce_v, temp_c}}, the least VCE of every HBT over a sweep and where it occurs."""
+    temps = list(table["temp-sweep"])
+    least = {}
+    for device, (collector, _, emitter) in TERMINALS.items():
+        vce = [c - e for c, e in zip(node_column(table, collector), node_column(table, emitter))]
+        index = min(range(len(vce)), key=vce.__getitem__)
+        least[device] = {"vce_v": vce[index], "temp_c": temps[index]}
+    return least
+
+
 def figures_of(table, feed_ratio, corner):
     """Return the figures of one corner from its sweep columns, failing on a dead point."""
+    missing = [name for name in ("temp-sweep", *VECTORS) if name not in table]
+    if missing:
+        raise BenchError(f"{corner}: the sweep has no column {', '.join(missing)}")
     temps = list(table["temp-sweep"])
+    short = [name for name in VECTORS if len(table[name]) != len(temps)]
+    if short:
+        raise BenchError(f"{corner}: the columns {', '.join(short)} do not hold one value per temperature")
     if len(temps) < 2:
         raise BenchError(f"{corner}: the sweep holds {len(temps)} points")
     vref = list(table["v(vref)"])
@@ -249,12 +329,40 @@ def figures_of(table, feed_ratio, corner):
         "vce3_min_v": min(table["v(c3q)"]),
         "vce3_max_v": max(table["v(c3q)"]),
         "tap_min_v": min(t - x for t, x in zip(table["v(t)"], table["v(x)"])),
+        "vce_min": least_vce(table),
     }
 
 
 def temperatures():
     start, stop, step = SWEEP
     return sorted(set(range(start, stop + 1, step)) | {27})
+
+
+def solved_run(make_deck, folder, name):
+    """Run a deck with each set of SOLVER_OPTIONS in turn and return the set that converged.
+
+    The tables of an earlier run in the folder are removed first, so that a run which
+    writes none fails instead of leaving the old values to be read.
+    """
+    folder = Path(folder)
+    for table in folder.glob("*.txt"):
+        table.unlink()
+    failures = []
+    for options in SOLVER_OPTIONS:
+        try:
+            run_deck(make_deck(options), folder, name)
+            return options, failures
+        except SpiceError as error:
+            failures.append(f"{options}: {str(error).splitlines()[0]}")
+    raise BenchError("it does not converge:\n" + "\n".join(failures))
+
+
+def single_row(table, path):
+    """Return {name: value} of a table of one operating point."""
+    rows = {name: len(values) for name, values in table.items()}
+    if set(rows.values()) != {1}:
+        raise BenchError(f"{path} holds {max(rows.values())} rows, not one")
+    return {name: float(values[0]) for name, values in table.items()}
 
 
 def run_corner(design, corner, folder):
@@ -268,34 +376,35 @@ def run_corner(design, corner, folder):
     for temp_c in temperatures():
         run = folder / f"t{temp_c:+04d}"
         nodeset = nodeset_for(design, corner, temp_c, tables)
-        failures = []
-        for options in SOLVER_OPTIONS:
-            try:
-                run_deck(deck(design, corner, temp_c, nodeset, options), run, "core.sp")
-                break
-            except SpiceError as error:
-                failures.append(f"{options}: {str(error).splitlines()[0]}")
-        else:
-            raise BenchError(f"{corner} at {temp_c} C does not converge:\n" + "\n".join(failures))
-        if failures:
-            print(f"core_bench: {corner} {temp_c} C converged with {options}", flush=True)
         try:
-            point = read_table(run / "point.txt", list(VECTORS))
+            options, failures = solved_run(lambda options: deck(design, corner, temp_c, nodeset, options), run, "core.sp")
+            point = single_row(read_table(run / "point.txt", list(VECTORS)), run / "point.txt")
+        except BenchError as error:
+            raise BenchError(f"{corner} at {temp_c} C: {error}") from None
         except SpiceError as error:
             raise BenchError(str(error)) from None
+        if failures:
+            print(f"core_bench: {corner} {temp_c} C converged with {options}", flush=True)
         columns["temp-sweep"].append(float(temp_c))
         for name in VECTORS:
-            if len(point[name]) != 1:
-                raise BenchError(f"{run / 'point.txt'} holds {len(point[name])} rows, not one")
-            columns[name].append(float(point[name][0]))
+            columns[name].append(point[name])
     return figures_of(columns, design.feed_ratio, corner)
+
+
+def label(device):
+    return device[0].upper() + device[1:]
 
 
 def report(design, results):
     """Return report lines of each figure against its row or budget and the sizing's prediction."""
     lines = []
     for corner, figures in results.items():
-        predicted = design.figures[corner]
+        predicted = design.figures.get(corner)
+        if predicted is None:
+            raise BenchError(f"the design file holds no sizing figures for {corner}")
+        missing = [name for name in PREDICTED if name not in predicted]
+        if missing:
+            raise BenchError(f"the design file's sizing figures for {corner} lack {', '.join(missing)}")
         lines.append(
             f"{corner}: VZ {figures['vz_v']:.4f} V (sizing {predicted['vz_v']:.4f}), "
             f"VREF {figures['vref_v']:.4f} V (sizing {predicted['vref_v']:.4f}, row vref {VREF_ROW[0]} to {VREF_ROW[1]} V at tt), "
@@ -305,32 +414,206 @@ def report(design, results):
             f"{corner}: idd max {figures['idd_max_ua']:.2f} uA (sizing {predicted['idd_max_ua']:.2f}, row idd below "
             f"{IDD_LIMIT_UA:g}), Q3 least {figures['iq3_min_ua']:.3f} uA (sizing {predicted['iq3_min_ua']:.3f}, "
             f"budget {IQ3_BUDGET_UA:g} at 27 C), Q3 VCE {figures['vce3_min_v']:.3f} to {figures['vce3_max_v']:.3f} V "
-            f"(budget {VCE_FLOOR} to {VCE_CEILING}), tap above x at least {figures['tap_min_v']:.3f} V"
+            f"(sizing {predicted['vce3_min_v']:.3f} to {predicted['vce3_max_v']:.3f}, budget {VCE_FLOOR} to {VCE_CEILING}), "
+            f"tap above x at least {figures['tap_min_v']:.3f} V (sizing {predicted['tap_min_v']:.3f})"
         )
-    sigma = design.figures["mismatch"]["vref_sigma_mv"]
-    lines.append(f"mismatch: VREF sigma {sigma:.2f} mV from the kit's mismatch terms (budget {SIGMA_BUDGET_MV:g} mV, row vref_sigma below 10 mV)")
+
+        # least VCE of every HBT, Q3 held to its budget above
+        parts = []
+        for device, least in figures["vce_min"].items():
+            notes = [f"sizing {predicted['vce2_min_v']:.3f}"] if device == "q2" else []
+            if device != "q3" and least["vce_v"] < MODEL_VCE_MIN:
+                notes.append(f"below {MODEL_VCE_MIN} V, where the model card's range starts")
+            part = f"{label(device)} {least['vce_v']:.3f} V at {least['temp_c']:g} C"
+            parts.append(part + (f" ({', '.join(notes)})" if notes else ""))
+        lines.append(f"{corner}: least VCE " + ", ".join(parts))
+
+    estimates = ", ".join(
+        f"{spread['vref_sigma_mv']:.2f} mV at {temp_c} C" for temp_c, spread in design.figures["mismatch_at"].items()
+    )
+    lines.append(
+        f"mismatch: the sizing's VREF sigma {estimates} from the kit's mismatch terms "
+        f"(budget {SIGMA_BUDGET_MV:g} mV, rows vref_sigma below 10 mV)"
+    )
     return lines
+
+
+# Monte Carlo
+
+
+def sample_seed(seed, index):
+    return seed * MAX_SAMPLES + index + 1
+
+
+def read_areas(design, folder):
+    """Return the drawn area of every npn13G2 instance, failing when two instances share a draw."""
+    areas = []
+    for number, part in enumerate(groups(area_vectors(design), AREA_GROUP), 1):
+        path = Path(folder) / f"areas_{number}.txt"
+        areas += single_row(read_table(path, part), path).values()
+    if len(set(areas)) != len(areas):
+        raise BenchError(f"{folder}: {len(areas)} npn13G2 instances drew only {len(set(areas))} distinct areas")
+    return areas
+
+
+def run_sample(design, temp_c, nodeset, seed, folder):
+    """Run one Monte Carlo sample in its own folder and return {seed, vref_v, options, error}.
+
+    A sample that fails with every set of solver options, or whose output is missing or
+    garbled, comes back with its error and no VREF.
+    """
+    result = {"seed": seed, "vref_v": None, "options": None, "error": None}
+    try:
+        result["options"], _ = solved_run(lambda options: sample_deck(design, temp_c, nodeset, seed, options), folder, "sample.sp")
+        point = single_row(read_table(Path(folder) / "point.txt", ["v(vref)"]), Path(folder) / "point.txt")
+        read_areas(design, folder)
+    except (BenchError, SpiceError) as error:
+        result["error"] = str(error)
+        return result
+    result["vref_v"] = point["v(vref)"]
+    return result
+
+
+def sample_statistics(vrefs, estimate_mv, tolerance=SIGMA_TOLERANCE):
+    """Return {count, mean_v, sigma_mv, ratio, within} of the samples' VREF against the sizing's estimate.
+
+    The sigma divides by N - 1. A sample that is not a finite number or lies outside
+    LIVE_WINDOW fails, and so do fewer than two samples.
+    """
+    values = list(vrefs)
+    if len(values) < 2:
+        raise BenchError(f"a sigma needs two or more samples, there are {len(values)}")
+    garbled = [f"{index} ({value!r})" for index, value in enumerate(values) if not is_finite_number(value)]
+    if garbled:
+        raise BenchError("the samples " + ", ".join(garbled) + " have no VREF")
+    low, high = LIVE_WINDOW
+    dead = [f"{index} ({value:.4f} V)" for index, value in enumerate(values) if not low <= value <= high]
+    if dead:
+        raise BenchError(f"VREF leaves {low} to {high} V in the samples " + ", ".join(dead))
+    if not is_finite_number(estimate_mv) or estimate_mv <= 0:
+        raise BenchError(f"the sizing's sigma estimate must be a positive number, got {estimate_mv!r}")
+
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    ratio = 1e3 * sigma / estimate_mv
+    return {
+        "count": len(values),
+        "mean_v": mean,
+        "sigma_mv": 1e3 * sigma,
+        "ratio": ratio,
+        "within": abs(ratio - 1) <= tolerance,
+    }
+
+
+def is_finite_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def monte_carlo(design, count, temp_c, seed, jobs, folder):
+    """Run count samples with jobs worker processes and return their results in sample order."""
+    from cistern.bandgap.characterise import load_npn, load_resistors
+
+    nodeset = nodeset_for(design, "tt", temp_c, (load_npn(), load_resistors()))
+    print(
+        f"core_bench: {count} Monte Carlo samples at tt and {temp_c} C, seed {seed}, {jobs} jobs, in {folder}; "
+        f"nominal VREF {nodeset['vref']:.5f} V from the sizing",
+        flush=True,
+    )
+    results = [None] * count
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        futures = {
+            pool.submit(run_sample, design, temp_c, nodeset, sample_seed(seed, index), folder / f"sample_{index:04d}"): index
+            for index in range(count)
+        }
+        for future in as_completed(futures):
+            index = futures[future]
+            result = results[index] = future.result()
+            if result["error"]:
+                print(f"core_bench: sample {index} seed {result['seed']}: {result['error'].splitlines()[0]}", flush=True)
+            else:
+                retried = f" with {result['options']}" if result["options"] != SOLVER_OPTIONS[0] else ""
+                print(f"core_bench: sample {index} seed {result['seed']}: VREF {result['vref_v']:.6f} V{retried}", flush=True)
+    return results
+
+
+def monte_carlo_report(results, estimate, temp_c):
+    """Return the report lines of a Monte Carlo run and whether the sample sigma agrees with the estimate."""
+    failed = [f"sample {index}: {result['error']}" for index, result in enumerate(results) if result["error"]]
+    if failed:
+        raise BenchError(f"{len(failed)} of {len(results)} samples failed:\n" + "\n".join(failed))
+    figures = sample_statistics([result["vref_v"] for result in results], estimate["vref_sigma_mv"])
+    retried = sum(result["options"] != SOLVER_OPTIONS[0] for result in results)
+    lines = [
+        f"{figures['count']} samples at tt and {temp_c} C: mean VREF {figures['mean_v']:.5f} V, "
+        f"sigma {figures['sigma_mv']:.3f} mV (N - 1), sizing's estimate {estimate['vref_sigma_mv']:.3f} mV, "
+        f"ratio {figures['ratio']:.3f}; {retried} samples converged only with a later set of solver options",
+        f"the sample sigma lies {'within' if figures['within'] else 'outside'} {100 * SIGMA_TOLERANCE:g} % of the sizing's estimate",
+    ]
+    return lines, figures["within"]
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(
         prog="python -m cistern.bandgap.core_bench",
-        description="Run the sized core on the kit's models at the three corners and compare it with the sizing.",
+        description="Run the sized core on the kit's models at every corner and compare it with the sizing, "
+        "or run Monte Carlo samples of it on the kit's mismatch models.",
     )
     parser.add_argument("--design", type=Path, default=Path("cells") / "bandgap_design.toml")
     parser.add_argument("--runs", type=Path, default=RUNS)
     parser.add_argument("--corner", action="append", choices=list(LIBRARIES))
+    parser.add_argument("--monte-carlo", type=int, metavar="N", help="run N mismatch samples at tt instead of the corners")
+    parser.add_argument("--temp", type=int, metavar="T", help="temperature of the samples, one of the design's mismatch temperatures")
+    parser.add_argument("--seed", type=int, metavar="S", help="seed of the samples; sample i draws with S * %d + i + 1" % MAX_SAMPLES)
+    parser.add_argument("--jobs", type=int, metavar="J", help="worker processes for the samples (default 1)")
     options = parser.parse_args(arguments)
+
+    # check the arguments of each mode
+    count = options.monte_carlo
+    if count is None:
+        if options.temp is not None or options.seed is not None or options.jobs is not None:
+            parser.error("--temp, --seed and --jobs belong to --monte-carlo")
+    else:
+        if options.corner:
+            parser.error("--corner does not go with --monte-carlo, the samples run at tt")
+        if not 2 <= count <= MAX_SAMPLES:
+            parser.error(f"--monte-carlo needs from 2 to {MAX_SAMPLES} samples, got {count}")
+        if options.temp is None or options.seed is None:
+            parser.error("--monte-carlo needs --temp and --seed")
+        if options.seed < 0 or sample_seed(options.seed, count - 1) > SEED_LIMIT:
+            parser.error(f"--seed must lie from 0 to {(SEED_LIMIT - count) // MAX_SAMPLES} for {count} samples")
+        if options.jobs is not None and options.jobs < 1:
+            parser.error(f"--jobs must be at least 1, got {options.jobs}")
 
     try:
         design = read_design(options.design)
+    except SizingError as error:
+        print(f"core_bench: error: {error}", file=sys.stderr)
+        return 1
+
+    if count is not None:
+        estimates = design.figures["mismatch_at"]
+        if options.temp not in estimates:
+            parser.error(f"--temp must be one of the design's mismatch temperatures {', '.join(map(str, estimates))} C")
+        folder = options.runs / f"monte_carlo_t{options.temp:+04d}_seed{options.seed}"
+        try:
+            results = monte_carlo(design, count, options.temp, options.seed, options.jobs or 1, folder)
+            lines, within = monte_carlo_report(results, estimates[options.temp], options.temp)
+        except (BenchError, SizingError, SpiceError, BrokenProcessPool) as error:
+            print(f"core_bench: error: {error}", file=sys.stderr)
+            return 1
+        for line in lines:
+            print(f"core_bench: {line}")
+        return 0 if within else 1
+
+    try:
         results = {}
-        for corner in options.corner or list(CORNERS):
+        for corner in options.corner or list(LIBRARIES):
             results[corner] = run_corner(design, corner, options.runs / corner)
+        lines = report(design, results)
     except (BenchError, SizingError, SpiceError) as error:
         print(f"core_bench: error: {error}", file=sys.stderr)
         return 1
-    for line in report(design, results):
+    for line in lines:
         print(f"core_bench: {line}")
     return 0
 
