@@ -7,7 +7,7 @@ hvp_mirror feed-mirror bench, the input diode fed by the replica current and the
 
 * sources: the input pulled out of mi, the output held by vout
 vsupply vdd 0 dc {vdd}
-iin mi 0 dc 0.3854u
+iin mi 0 dc 1.025u
 vout mo 0 dc 2.07
 
 * device under test
@@ -20,11 +20,11 @@ set width=200
 set height=1000
 
 * replica currents at tt/27, ss_cold/-40 and ff_hot/125, as the sizing gives them
-compose currents values 0.3854e-6 0.2718e-6 0.5674e-6
+compose currents values 1.025e-6 0.7224e-6 1.508e-6
 
 * output voltages about VZ, and the headroom sweep
 compose holds values 2.02 2.07 2.12
-let units = 26
+let units = 14
 let span = 1.3
 let step = 0.005
 let coarse_step = 0.05

@@ -22,16 +22,13 @@ LIMITS = ROOT / "signoff" / "primitives.limits.toml"
 SCHEMATIC = ROOT / "cells" / "hvp_mirror.spice"
 EXTRACTED = ROOT / "build" / "extracted" / "hvp_mirror.spice"
 
-# The log of tt from `signoff sim CONFIG mirror --corner tt --schematic`, where CONFIG was a copy of
-# signoff/primitives.toml with hvp_mirror added to [library] cells. signoff refuses a bench whose cell
-# is not listed there, and the cell joins the list only when its layout exists.
+# The log of tt from `signoff sim signoff/primitives.toml mirror --corner tt --schematic --samples 0`
 SAVED_RUN = CASES / "mirror_bench_tt.txt"
 
 # replica currents of the deck, and the sizing's corner and temperature for each
 LABELS = ("typ", "low", "high")
 CORNERS = {"typ": ("tt", 27), "low": ("ss_cold", -40), "high": ("ff_hot", 125)}
 
-UNITS = 26
 HOLDS = (2.02, 2.07, 2.12)
 SPAN = 1.3
 STEP = 0.005
@@ -56,6 +53,67 @@ SIZING_AGREEMENT = 1e-3
 AC_AGREEMENT = 0.10
 
 SWEEP_HEADER = re.compile(r"^Index\s+sweep_vsd_v\s+sweep_pct_typ\s+sweep_pct_low\s+sweep_pct_high\s*$", re.MULTILINE)
+
+
+# inputs of the deck
+
+
+class DeckError(ValueError):
+    """A bench deck whose currents or unit count cannot be read."""
+
+
+def deck_line(text, start):
+    """Return the rest of the one deck line that begins with start."""
+    found = [line[len(start):].strip() for line in text.splitlines() if line.startswith(start)]
+    if len(found) != 1:
+        raise DeckError(f"the deck has {len(found)} lines beginning '{start}', not 1")
+    return found[0]
+
+
+def deck_number(field, what):
+    """Return a positive finite number of the deck, in A where it ends in u."""
+    scale = 1e-6 if field.endswith("u") else 1.0
+    try:
+        value = float(field.removesuffix("u")) * scale
+    except ValueError:
+        raise DeckError(f"{what} {field!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise DeckError(f"{what} {field!r} is not a positive finite number")
+    return value
+
+
+def deck_inputs(text):
+    """Return the deck's replica currents in A by label, its unit count k and the current of its source iin."""
+    fields = deck_line(text, "compose currents values ").split()
+    if len(fields) != len(LABELS):
+        raise DeckError(f"the deck gives {len(fields)} replica currents, not {len(LABELS)}")
+    currents = {label: deck_number(field, f"the {label} current") for label, field in zip(LABELS, fields)}
+    units = deck_line(text, "let units = ")
+    if not units.isdigit() or int(units) < 1:
+        raise DeckError(f"the unit count {units!r} is not a positive whole number")
+    return currents, int(units), deck_number(deck_line(text, "iin mi 0 dc "), "the current of iin")
+
+
+def design_inputs():
+    """Return the replica currents at the deck's three corners as the sizing solves the design file, and its k."""
+    design, npn, resistors = s.read_design(), load_npn(), load_resistors()
+    currents = {}
+    for label, (corner, temp) in CORNERS.items():
+        currents[label] = s.Cell(design, npn, resistors, corner, temp).solve()["ic2r"]
+    return currents, design.feed_ratio
+
+
+def deck_disagreements(currents, units, source, design_currents, feed_ratio):
+    """Return what of the deck differs from the design: a current off in its 4 significant digits, k or iin."""
+    wrong = [label for label in LABELS if currents[label] != float(f"{design_currents[label]:.4g}")]
+    if units != feed_ratio:
+        wrong.append("units")
+    if source != currents["typ"]:
+        wrong.append("iin")
+    return wrong
+
+
+CURRENTS, UNITS, _ = deck_inputs(DECK.read_text())
 
 
 # reading a run
@@ -241,25 +299,41 @@ def test_saved_run_recomputed():
     assert headroom_faults(figures, sweep) == []
 
 
+def printed_line(text, name):
+    """Return the one printed line of a figure, with its line end."""
+    (line,) = re.findall(rf"^{name} = \S+\n", text, flags=re.MULTILINE)
+    return line
+
+
+def garbled(line, at):
+    """Return a line with a space put into its text after the given number of characters."""
+    return line[:at] + " " + line[at:]
+
+
+def sweep_line(text, index):
+    (line,) = re.findall(rf"^{index}\t.*\n", text, flags=re.MULTILINE)
+    return line
+
+
 BAD_RUNS = {
     "garbled line": (
-        lambda text: text.replace("k_low = 2.6019965622e+01", "k_low = 2.60199 65622e+01"),
+        lambda text: text.replace(printed_line(text, "k_low"), garbled(printed_line(text, "k_low"), 14)),
         "k_low has no readable number",
     ),
     "missing line": (
-        lambda text: text.replace("rout_mohm_high = 3.6679087503e+01\n", ""),
+        lambda text: text.replace(printed_line(text, "rout_mohm_high"), ""),
         "figures not printed: rout_mohm_high",
     ),
     "missing figure": (
-        lambda text: text.replace("headroom_v = 2.5000000000e-01\n", ""),
+        lambda text: text.replace(printed_line(text, "headroom_v"), ""),
         "figures not printed: headroom_v",
     ),
     "printed twice": (
-        lambda text: text + "k_ratio = 2.6017324173e+01\n",
+        lambda text: text + printed_line(text, "k_ratio"),
         "k_ratio is printed more than once",
     ),
     "garbled sweep row": (
-        lambda text: text.replace("7.0194657643e-02", "7.01946 57643e-02"),
+        lambda text: text.replace(sweep_line(text, 1), garbled(sweep_line(text, 1), 22)),
         "sweep row is not readable",
     ),
     "missing sweep row": (
@@ -289,9 +363,11 @@ def test_reader_refuses_bad_output(case):
 
 def test_wrong_per_current_value_found():
     text = saved_run()
+    printed, _ = read_run(text)
     print("mirror bench: a printed k, error, Rout or headroom moved off its recomputed value")
-    for name, value in (("k_low", 26.03), ("err_pct_high", 0.06), ("rout_mohm_typ", 2 * 55.509631334),
-                        ("headroom_v_low", 0.195)):
+    moves = (("k_low", printed["k_low"] * 1.001), ("err_pct_high", printed["err_pct_high"] + 0.01),
+             ("rout_mohm_typ", 2 * printed["rout_mohm_typ"]), ("headroom_v_low", printed["headroom_v_low"] - STEP))
+    for name, value in moves:
         figures, _ = read_run(replaced(text, name, value))
         assert disagreeing(figures) == [name]
 
@@ -330,7 +406,7 @@ def test_deck_picks_in_both_orders(tmp_path):
          ((0.1, 0.4, -0.3), (40, 50, 30), (0.25, 0.3, 0.2)))
     ):
         # Set each element alone, because compose reads "0.3 -0.4" as one difference.
-        lines = ["op", "let k_typ = 26.1"]
+        lines = ["op", f"let k_typ = {UNITS + 0.1}"]
         for name, values in (("errors", errors), ("routs", routs), ("headrooms", headrooms)):
             lines.append(f"let {name} = vector(3)")
             lines += [f"let {name}[{index}] = {value}" for index, value in enumerate(values)]
@@ -339,7 +415,7 @@ def test_deck_picks_in_both_orders(tmp_path):
         print(f"mirror bench: the deck's picks from errors {errors}, Rout {routs}, headroom {headrooms}")
         log = run_deck(text, tmp_path / f"picks_{case}", "picks.sp", kit=False)
         figures = read_figures(log, FIGURES)
-        assert figures["k_ratio"] == pytest.approx(26.1, rel=1e-12)
+        assert figures["k_ratio"] == pytest.approx(UNITS + 0.1, rel=1e-12)
         assert figures["ratio_err_pct"] == pytest.approx(worst_error(errors), rel=1e-12)
         assert figures["rout_mohm"] == pytest.approx(min(routs), rel=1e-12)
         assert figures["headroom_v"] == pytest.approx(max(headrooms), rel=1e-12)
@@ -347,12 +423,13 @@ def test_deck_picks_in_both_orders(tmp_path):
 
 def test_headroom_just_past_the_limit():
     text = saved_run()
-    print("mirror bench: errors at the typical crossing moved just inside and just past 1 %")
+    crossing = read_run(text)[0]["vsd_fail_v_typ"]
+    print(f"mirror bench: errors at the typical crossing, {crossing:g} V, moved just inside and just past 1 %")
     cases = (
         ("err_above_pct_typ", 0.9999999, []),
-        ("err_above_pct_typ", 1.0000001, ["typ: the error above 0.21 V reaches 1 %"]),
+        ("err_above_pct_typ", 1.0000001, [f"typ: the error above {crossing:g} V reaches 1 %"]),
         ("err_fail_pct_typ", -1.0000001, []),
-        ("err_fail_pct_typ", -0.9999999, ["typ: the error at 0.21 V is within 1 %"]),
+        ("err_fail_pct_typ", -0.9999999, [f"typ: the error at {crossing:g} V is within 1 %"]),
     )
     for name, value, expected in cases:
         figures, sweep = read_run(replaced(text, name, value))
@@ -363,17 +440,21 @@ def test_headroom_just_past_the_limit():
 
 def test_sweep_point_above_the_crossing_found():
     text = saved_run()
-    print("mirror bench: a 50 mV point above the typical crossing printed larger than the error above it")
-    changed = text.replace("0\t1.3000000000e+00\t7.8828721341e-02", "0\t1.3000000000e+00\t9.5000000000e-01")
+    larger = round(read_run(text)[0]["err_above_pct_typ"] + 0.02, 4)
+    print(f"mirror bench: a 50 mV point above the typical crossing printed as {larger:g} %, "
+          "larger than the error above it")
+    fields = sweep_line(text, 0).split("\t")
+    fields[2] = f"{larger:.10e}"
+    changed = text.replace(sweep_line(text, 0), "\t".join(fields))
     assert changed != text
     figures, sweep = read_run(changed)
-    assert headroom_faults(figures, sweep) == ["typ: the sweep has 0.95 % at 1.3 V, above the crossing"]
+    assert headroom_faults(figures, sweep) == [f"typ: the sweep has {larger:g} % at 1.3 V, above the crossing"]
 
 
 # the deck against a hand calculation
 
 
-@pytest.mark.parametrize("gain", [26.0, 26.0 * 1.02])
+@pytest.mark.parametrize("gain", [UNITS, UNITS * 1.02])
 def test_deck_on_ideal_mirror(gain, tmp_path):
     early, knee = 200.0, 0.05
     subcircuit, current = ideal_mirror(gain, early, knee)
@@ -384,7 +465,7 @@ def test_deck_on_ideal_mirror(gain, tmp_path):
     assert headroom_faults(figures, sweep) == []
 
     # k and Rout at the three voltages, VSD 1.28, 1.23 and 1.18 V at 3.3 V
-    for label, input_current in zip(LABELS, (0.3854e-6, 0.2718e-6, 0.5674e-6)):
+    for label, input_current in CURRENTS.items():
         k = current(3.3 - HOLDS[1], input_current) / input_current
         change = current(3.3 - HOLDS[0], input_current) - current(3.3 - HOLDS[2], input_current)
         rout = (HOLDS[2] - HOLDS[0]) / change / 1e6
@@ -413,12 +494,14 @@ def test_deck_on_ideal_mirror(gain, tmp_path):
 
 def test_rout_dc_against_ac(tmp_path):
     netlist = simulated_netlist()
-    print(f"mirror bench: Rout at mos_tt, 27 C, 3.3 V and 0.3854 uA on {netlist.relative_to(ROOT)}, extracted by signoff")
+    typical = CURRENTS["typ"]
+    print(f"mirror bench: Rout at mos_tt, 27 C, 3.3 V and {1e6 * typical:.4g} uA on {netlist.relative_to(ROOT)}, "
+          "extracted by signoff")
 
     # two DC points from the bench
     log = run_deck(bench_deck(kit_header(netlist)), tmp_path / "dc", "mirror.sp")
     figures, _ = read_run(log)
-    assert figures["iin_ua_typ"] == pytest.approx(0.3854, rel=1e-9)
+    assert figures["iin_ua_typ"] == pytest.approx(1e6 * typical, rel=1e-9)
     dc = figures["rout_mohm_typ"]
 
     # a 1 V ac source on mo at 1 Hz
@@ -427,7 +510,7 @@ def test_rout_dc_against_ac(tmp_path):
         f"{kit_header(netlist)}"
         ".option reltol=1e-6\n"
         "vsupply vdd 0 dc {vdd}\n"
-        "iin mi 0 dc 0.3854u\n"
+        f"iin mi 0 dc {1e6 * typical:.4g}u\n"
         "vout mo 0 dc 2.07 ac 1\n"
         "xdut mi vdd mo hvp_mirror\n"
         ".control\nset num_threads=1\nset numdgt=10\nac lin 1 1 1\n"
@@ -440,6 +523,65 @@ def test_rout_dc_against_ac(tmp_path):
 
 
 # inputs of the deck
+
+
+def test_deck_follows_the_design_file():
+    currents, units, source = deck_inputs(DECK.read_text())
+    design_currents, feed_ratio = design_inputs()
+    print(f"mirror bench: k {units} in the deck, feed ratio {feed_ratio} in the design file, "
+          f"iin {1e6 * source:.4g} uA")
+    for label in LABELS:
+        corner, temp = CORNERS[label]
+        print(f"mirror bench: {label} {1e6 * currents[label]:.4g} uA in the deck, replica at {corner} and {temp} C "
+              f"{1e6 * design_currents[label]:.6g} uA")
+    assert deck_disagreements(currents, units, source, design_currents, feed_ratio) == []
+
+
+def test_deck_disagreement_found_in_the_fourth_digit():
+    currents, units, source = deck_inputs(DECK.read_text())
+    design_currents, feed_ratio = design_inputs()
+    print("mirror bench: each deck current moved by one in its fourth significant digit, then k and iin moved")
+    for label in LABELS:
+        digit = 10 ** (math.floor(math.log10(currents[label])) - 3)
+        for step in (-digit, digit):
+            moved = dict(currents, **{label: float(f"{currents[label] + step:.4g}")})
+            moved_source = moved["typ"]
+            assert deck_disagreements(moved, units, moved_source, design_currents, feed_ratio) == [label]
+    assert deck_disagreements(currents, units + 1, source, design_currents, feed_ratio) == ["units"]
+    assert deck_disagreements(currents, units - 1, source, design_currents, feed_ratio) == ["units"]
+    assert deck_disagreements(currents, units, 1.001 * source, design_currents, feed_ratio) == ["iin"]
+
+
+BAD_DECKS = {
+    "no current line": (lambda text: text.replace("compose currents values", "compose current values"),
+                        "0 lines beginning 'compose currents values '"),
+    "two unit lines": (lambda text: text.replace("let units = ", "let units = 1\nlet units = ", 1),
+                       "2 lines beginning 'let units = '"),
+    "two currents": (lambda text: re.sub(r"^(compose currents values \S+ \S+) \S+$", r"\1", text, flags=re.MULTILINE),
+                     "gives 2 replica currents, not 3"),
+    "garbled current": (lambda text: re.sub(r"^(compose currents values \S{3})", r"\1 ", text, flags=re.MULTILINE),
+                        "gives 4 replica currents, not 3"),
+    "current not a number": (lambda text: re.sub(r"^(compose currents values )\S+", r"\1one", text, flags=re.MULTILINE),
+                             "the typ current 'one' is not a number"),
+    "negative current": (lambda text: re.sub(r"^(compose currents values )(\S+ \S+) ", r"\1\2 -", text,
+                                             flags=re.MULTILINE),
+                         "the high current .* not a positive finite number"),
+    "fractional units": (lambda text: re.sub(r"^let units = .*$", "let units = 14.5", text, flags=re.MULTILINE),
+                         "unit count '14.5' is not a positive whole number"),
+    "no source": (lambda text: text.replace("iin mi 0 dc ", "iin mi 0 "), "0 lines beginning 'iin mi 0 dc '"),
+    "garbled source": (lambda text: re.sub(r"^iin mi 0 dc (\S+)$", r"iin mi 0 dc \1x", text, flags=re.MULTILINE),
+                       "the current of iin .* is not a number"),
+}
+
+
+@pytest.mark.parametrize("case", BAD_DECKS)
+def test_deck_reader_refuses_bad_decks(case):
+    change, message = BAD_DECKS[case]
+    text = change(DECK.read_text())
+    assert text != DECK.read_text()
+    print(f"mirror bench: reading a deck with {case}")
+    with pytest.raises(DeckError, match=message):
+        deck_inputs(text)
 
 
 def test_deck_currents_follow_sizing():
@@ -468,15 +610,27 @@ def test_spec_rows():
     print("spec: mirror rows against the design file and the corners")
     assert benches["mirror"] == "benches/mirror.sp"
 
-    # Rout at least 180 times 15.2 kohm
+    # Rout at least 180 times 15.2 kohm, which is above 180 times the design's largest z
+    largest_z = max(design.figures[corner]["z_max_kohm"] for corner in s.CHECK_CORNERS)
+    print(f"spec: row mirror_rout at least {rows['mirror_rout']['min']} Mohm, 180 times the design's "
+          f"{largest_z:.4g} kohm is {180 * largest_z / 1e3:.4g} Mohm")
     assert rows["mirror_rout"]["figure"] == "mirror.rout_mohm"
     assert rows["mirror_rout"]["min"] == pytest.approx(180 * 15.2e3 / 1e6, rel=1e-9)
+    assert rows["mirror_rout"]["min"] >= 180 * largest_z / 1e3
 
-    # headroom that ss_cold leaves above z
-    headroom = corners["ss_cold"]["vdd"] - design.figures["ss_cold"]["vz_v"]
-    print(f"spec: ss_cold leaves {headroom:.5f} V, row mirror_headroom at most {rows['mirror_headroom']['max']} V")
+    # headroom that the least supply leaves above the largest VZ of any corner
+    highest = max(s.CHECK_CORNERS, key=lambda corner: design.figures[corner]["vz_max_v"])
+    headroom = corners["ss_cold"]["vdd"] - design.figures[highest]["vz_max_v"]
+    print(f"spec: {corners['ss_cold']['vdd']} V less VZ {design.figures[highest]['vz_max_v']} V at {highest} leaves "
+          f"{headroom:.5f} V, row mirror_headroom at most {rows['mirror_headroom']['max']} V")
+    assert corners["ss_cold"]["vdd"] == min(corner["vdd"] for corner in corners.values())
     assert rows["mirror_headroom"]["figure"] == "mirror.headroom_v"
     assert rows["mirror_headroom"]["max"] == pytest.approx(headroom, abs=5e-5)
+
+    # k and the typical current as the rows name them
+    assert f"against {design.feed_ratio} " in rows["mirror_ratio"]["about"]
+    assert f"within 1 % of {design.feed_ratio}," in rows["mirror_headroom"]["about"]
+    assert f"at {1e6 * CURRENTS['typ']:.4g} uA" in rows["mirror_k_sigma"]["about"]
 
     # three sigma plus the systematic error within the 3 % of k
     ratio, sigma = rows["mirror_ratio"], rows["mirror_k_sigma"]

@@ -57,9 +57,18 @@ def sample(request, tmp_path_factory):
 
 
 def test_centroid_grid_mirror_has_input_in_the_centre():
-    grid = centroid_grid({"A": 1, "B": 26}, 3)
-    print("mirror pattern", grid)
-    assert grid == ["BBBBBBBBB", "BBBBABBBB", "BBBBBBBBB"]
+    mirror = tomllib.loads((ROOT / "cells" / "bandgap_design.toml").read_text())["mirror"]
+    rows = tomllib.loads((ROOT / "cells" / "hvp_mirror.toml").read_text())["rows"]
+    inputs, outputs = mirror["input_units"] * mirror["ng"], mirror["output_units"] * mirror["ng"]
+    grid = centroid_grid({"A": inputs, "B": outputs}, rows)
+    print(f"mirror pattern of {inputs} and {outputs} fingers in {rows} rows", grid)
+
+    # The input finger takes the centre cell and the outputs fill the rest, with no dummy
+    columns = (inputs + outputs) // rows
+    assert (inputs, rows * columns) == (1, inputs + outputs)
+    expected = [["B"] * columns for _ in range(rows)]
+    expected[rows // 2][columns // 2] = "A"
+    assert grid == ["".join(row) for row in expected]
 
 
 def test_centroid_grid_pair_is_symmetric():

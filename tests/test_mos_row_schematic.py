@@ -67,13 +67,15 @@ def test_hvp_mirror_from_the_design_file(tmp_path):
     assert lines[1] == ".subckt hvp_mirror mi vdd mo"
     assert lines[-1] == ".ends hvp_mirror"
 
-    print("mos schematic: 1 + 26 units of 4/10 as [mirror] gives")
     mirror = design_section("mirror")
+    feed_ratio = tomllib.loads((ROOT / "cells" / "bandgap_design.toml").read_text())["feed_ratio"]
+    inputs, outputs = mirror["input_units"], mirror["output_units"]
+    print(f"mos schematic: {inputs} + {outputs} units of 4/10 as [mirror] gives, k {feed_ratio}")
     assert (mirror["w_um"], mirror["l_um"], mirror["ng"]) == (4, 10, 1)
-    assert (mirror["input_units"], mirror["output_units"]) == (1, 26)
+    assert outputs == feed_ratio * inputs
     found = instances(text)
-    assert {name: len(units) for name, units in found.items()} == {"MI": 1, "MO": 26}
-    assert len(lines) == 2 + 27 + 1
+    assert {name: len(units) for name, units in found.items()} == {"MI": inputs, "MO": outputs}
+    assert len(lines) == 2 + inputs + outputs + 1
     for name, nets in (("MI", ("mi", "mi", "vdd", "vdd")), ("MO", ("mo", "mi", "vdd", "vdd"))):
         assert [unit["index"] for unit in found[name]] == list(range(1, len(found[name]) + 1))
         for unit in found[name]:
@@ -150,7 +152,9 @@ def test_sizes_at_the_kit_minimum_pass(tmp_path):
 
 def test_lengths_print_exactly():
     print("mos schematic: lengths in um as written, without float artefacts")
-    values = {17.565: "17.565u", 4.750: "4.75u", 10: "10u", 20.0: "20u", 0.45: "0.45u", 0.3: "0.3u", 1.005: "1.005u"}
+    r1 = tomllib.loads((ROOT / "cells" / "bandgap_design.toml").read_text())["resistors"]["r1"]
+    values = {r1["l_um"]: f"{r1['l_um']:g}u", r1["trim_l_um"]: f"{r1['trim_l_um']:g}u", 12.50: "12.5u", 10: "10u",
+              20.0: "20u", 0.45: "0.45u", 0.3: "0.3u", 1.005: "1.005u"}
     for written, printed in values.items():
         length = generator.take({"l_um": written}, "l_um", "length", "test")
         assert generator.micrometres(length) == printed

@@ -29,6 +29,10 @@ def cell(name):
     return tomllib.loads((ROOT / "cells" / f"{name}.toml").read_text())
 
 
+def design_resistors():
+    return tomllib.loads((ROOT / "cells" / "bandgap_design.toml").read_text())["resistors"]
+
+
 def resistor(name, segments, trim=0, tap=None, mode="series"):
     entry = {"name": name, "segments": segments, "trim": trim, "a": f"{name}_a", "b": f"{name}_b", "mode": mode}
     if tap is not None:
@@ -69,8 +73,15 @@ def centroid_offsets(drawn):
     return offsets, geometry.pitch_x
 
 
+def core_set():
+    """Return the core resistors with the segment counts, trims and tap of the design file."""
+    design = design_resistors()
+    return [resistor(name, design[name]["segments"], round(design[name]["trim_l_um"] * 1000),
+                     tap=design[name].get("tap_segments")) for name in ("r1", "r2", "r3", "r4", "r3r")]
+
+
 SETS = {
-    "core": [resistor("r1", 57, 4750), resistor("r2", 59, tap=36), resistor("r3", 4), resistor("r4", 116, 4750), resistor("r3r", 21)],
+    "core": core_set(),
     "divider": [resistor("upper", 82), resistor("lower", 118)],
     "three_odd": [resistor("x", 7), resistor("y", 13), resistor("z", 30)],
     "pair": [resistor("p", 8), resistor("q", 8)],
@@ -134,13 +145,16 @@ def test_pins_match_the_schematic_ports():
 
 
 def test_tap_sits_after_its_count_of_segments():
-    print("strip: R2's tap after 36 of 59 segments from a")
-    drawn = draw_resistor_strip("rppd", 1000, 17565, SETS["core"], rows=2)
+    design = design_resistors()["r2"]
+    after = design["tap_segments"]
+    print(f"strip: R2's tap after {after} of {design['segments']} segments from a")
+    drawn = draw_resistor_strip(**build.strip_params(cell("rppd_strip")))
     chain = drawn["chains"]["r2"]
+    assert len(chain) == design["segments"]
     tap_links = [link for link in drawn["links"] if link.net == "r2_t"]
     assert len(tap_links) == 1
     (r0, c0, _), (r1, c1, _) = tap_links[0].ends
-    assert chain[35][0] == (r0, c0) and chain[36][0] == (r1, c1)
+    assert chain[after - 1][0] == (r0, c0) and chain[after][0] == (r1, c1)
     assert "r2_t" in drawn["pins"]
 
     print("strip: the a end is the first segment's free pad, the b end the last one's")
@@ -150,7 +164,7 @@ def test_tap_sits_after_its_count_of_segments():
 
 def test_trim_is_last_at_b():
     print("strip: each trimmed segment closes its chain at b")
-    drawn = draw_resistor_strip("rppd", 1000, 17565, SETS["core"], rows=2)
+    drawn = draw_resistor_strip(**build.strip_params(cell("rppd_strip")))
     pattern = list(reversed(drawn["pattern"]))
     for name in ("r1", "r4"):
         (r, c), _ = drawn["chains"][name][-1]
@@ -160,7 +174,7 @@ def test_trim_is_last_at_b():
 
 def test_chains_visit_every_segment_once():
     print("strip: every chain holds each of its segments once and links them in order")
-    drawn = draw_resistor_strip("rppd", 1000, 17565, SETS["core"], rows=2)
+    drawn = draw_resistor_strip(**build.strip_params(cell("rppd_strip")))
     pattern = list(reversed(drawn["pattern"]))
     for record in drawn["resistors"]:
         cells = [cell for cell, _ in drawn["chains"][record.name]]
@@ -170,10 +184,22 @@ def test_chains_visit_every_segment_once():
         assert len(links) == record.slots - 1
 
 
+def smallest_core_resistor():
+    """Return the name and value in ohm of the core strip's smallest resistor at tt and 27 C."""
+    from cistern.strip_report import resistor_values
+
+    values = resistor_values(cell("rppd_strip"))
+    name = min(values, key=values.get)
+    return name, values[name]
+
+
 def test_smallest_resistor_joins_on_metal1_only():
-    print("strip: R3 (4 segments) needs no via in the core strip")
+    name, value = smallest_core_resistor()
+    print(f"strip: {name}, the smallest resistor of the core strip at {value / 1e3:.2f} kohm, needs no via")
     drawn = draw_resistor_strip(**build.strip_params(cell("rppd_strip")))
-    assert not [link for link in drawn["links"] if link.resistor == "r3" and link.kind == "jump"]
+    kinds = Counter(link.kind for link in drawn["links"] if link.resistor == name)
+    assert kinds["jump"] == 0
+    assert kinds["bridge"] + kinds["stack"] == len(drawn["chains"][name]) - 1
 
 
 def test_wiring_estimate_against_hand_calculation():
@@ -287,8 +313,31 @@ def test_good_cell_file_writes_gds(tmp_path):
     assert target.stat().st_size > 0
 
 
+def metal1_links_ohm(params, drawn, name):
+    """Return the hand sum of a resistor's bridges and stacks on Metal1 at 0.110 ohm/sq."""
+    geometry = drawn["geometry"]
+    (px0, py0), (px1, py1) = segment_footprint(params["material"], params["w"], params["l"])["bottom"]
+    total = 0.0
+    for link in drawn["links"]:
+        if link.resistor != name:
+            continue
+        assert link.kind in ("bridge", "stack")
+        if link.kind == "bridge":
+            total += SHEET_OHM["Metal1"] * geometry.pitch_x / (py1 - py0 + BRIDGE_REACH)
+        else:
+            low, high = sorted(link.ends)
+            span = geometry.pad(*high)[0][1] - geometry.pad(*low)[0][1]
+            total += SHEET_OHM["Metal1"] * span / (px1 - px0)
+    return total
+
+
 def test_strip_report_shares():
-    print("strip report: every core resistor's straps below 0.01 % of its value, R3 at 0.85 ohm")
+    name, value = smallest_core_resistor()
+    params = build.strip_params(cell("rppd_strip"))
+    drawn = draw_resistor_strip(**params)
+    hand = metal1_links_ohm(params, drawn, name)
+    print(f"strip report: every core resistor's straps below 0.01 % of its value, {name} at the {hand:.3f} ohm "
+          "of its bridges and stacks")
     from cistern.strip_report import report
 
     lines = report(cell("rppd_strip"))
@@ -303,7 +352,8 @@ def test_strip_report_shares():
             shares[name] = (wiring, share)
     assert sorted(shares) == ["r1", "r2", "r3", "r3r", "r4"]
     assert max(share for _, share in shares.values()) < 0.01
-    assert shares["r3"][0] == pytest.approx(0.85, abs=0.01)
+    assert shares[name][0] == pytest.approx(hand, abs=0.01)
+    assert drawn["wiring_ohm"][name] == pytest.approx(hand, rel=1e-9)
 
 
 def test_strip_report_refuses_a_garbled_file(capsys):
@@ -359,6 +409,7 @@ def test_pcell_lengths_keep_every_nm():
     print("strip: PCell lengths are written in um without rounding, also past six digits")
     from cistern.primitives.resistor_strip import pcell_params
 
-    assert pcell_params(1000, 17565) == {"w": "1u", "l": "17.565u", "b": 0}
+    length = design_resistors()["r1"]["l_um"]
+    assert pcell_params(1000, round(length * 1000)) == {"w": "1u", "l": f"{length:g}u", "b": 0}
     assert pcell_params(1005, 1234565)["l"] == "1234.565u"
     assert pcell_params(500, 4750)["w"] == "0.5u"

@@ -2,8 +2,10 @@
 
 import ast
 import importlib.util
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -71,27 +73,33 @@ def test_rppd_strip_from_the_design_file(tmp_path):
     assert lines[-1] == ".ends rppd_strip"
     assert ports(text) == ["r1_a", "r1_b", "r2_a", "r2_t", "r2_b", "r3_a", "r3_b", "r4_a", "r4_b", "r3r_a", "r3r_b", "sub"]
 
-    print("strip schematic: segment counts of r1 to r3r")
+    design = tomllib.loads((ROOT / "cells" / "bandgap_design.toml").read_text())["resistors"]
+    names = ("r1", "r2", "r3", "r4", "r3r")
+    counts = {name.upper(): design[name]["segments"] + (1 if design[name]["trim_l_um"] else 0) for name in names}
+    print(f"strip schematic: segment counts of r1 to r3r, {counts} in the design file")
     found = instances(text)
     assert list(found) == ["R1", "R2", "R3", "R4", "R3R"]
-    assert {name: len(units) for name, units in found.items()} == {"R1": 58, "R2": 59, "R3": 4, "R4": 117, "R3R": 21}
+    assert {name: len(units) for name, units in found.items()} == counts
+    assert {unit["w"] for units in found.values() for unit in units} == {f"{design['r1']['w_um']:g}u"}
     for units in found.values():
-        assert {(unit["dummy"], unit["model"], unit["w"]) for unit in units} == {("sub", "rppd", "1u")}
+        assert {(unit["dummy"], unit["model"]) for unit in units} == {("sub", "rppd")}
 
-    print("strip schematic: the trims of r1 and r4 are last, at the b end")
-    for name, full in (("R1", 57), ("R4", 116)):
-        units = found[name]
-        assert [unit["l"] for unit in units] == ["17.565u"] * full + ["4.75u"]
-        check_series(units, f"{name.lower()}_a", f"{name.lower()}_b", name.lower())
-    for name in ("R2", "R3", "R3R"):
-        assert {unit["l"] for unit in found[name]} == {"17.565u"}
+    trimmed = [name for name in names if design[name]["trim_l_um"]]
+    print(f"strip schematic: the trims of {' and '.join(trimmed)} are last, at the b end")
+    assert trimmed
+    for name in names:
+        units = found[name.upper()]
+        full = [f"{design[name]['l_um']:g}u"] * design[name]["segments"]
+        trim = [f"{design[name]['trim_l_um']:g}u"] if design[name]["trim_l_um"] else []
+        assert [unit["l"] for unit in units] == full + trim
+        if name != "r2":
+            check_series(units, f"{name}_a", f"{name}_b", name)
 
-    print("strip schematic: the tap of r2 follows 36 segments from r2_a")
-    check_series(found["R2"], "r2_a", "r2_b", "r2", tap="r2_t", tap_after=36)
-    assert found["R2"][35]["b"] == "r2_t" and found["R2"][36]["a"] == "r2_t"
-    assert "r2_36" not in text.split()
-    check_series(found["R3"], "r3_a", "r3_b", "r3")
-    check_series(found["R3R"], "r3r_a", "r3r_b", "r3r")
+    after = design["r2"]["tap_segments"]
+    print(f"strip schematic: the tap of r2 follows {after} segments from r2_a")
+    check_series(found["R2"], "r2_a", "r2_b", "r2", tap="r2_t", tap_after=after)
+    assert found["R2"][after - 1]["b"] == "r2_t" and found["R2"][after]["a"] == "r2_t"
+    assert f"r2_{after}" not in text.split()
 
 
 def test_rhigh_strip_from_the_design_file(tmp_path):
@@ -159,8 +167,12 @@ def test_sizes_at_the_kit_minimum_pass(tmp_path):
 
 
 def test_lengths_print_without_trailing_zeros():
-    print("strip schematic: lengths in um with up to 3 decimals")
-    values = {"17.565": "17.565u", "4.750": "4.75u", "10.000": "10u", "1": "1u", "0.96": "0.96u", "0.005": "0.005u"}
+    print("strip schematic: lengths in um with up to 3 decimals, the design file's r1 lengths among them")
+    text = (ROOT / "cells" / "bandgap_design.toml").read_text()
+    section = text[text.index("[resistors.r1]"):text.index("[resistors.r2]")]
+    length, trim = (re.search(rf"^{key} = (\S+)", section, re.MULTILINE)[1] for key in ("l_um", "trim_l_um"))
+    values = {length: f"{float(length):g}u", trim: f"{float(trim):g}u", "12.500": "12.5u", "10.000": "10u", "1": "1u",
+              "0.96": "0.96u", "0.005": "0.005u"}
     for written, printed in values.items():
         assert generator.micrometres(generator.Decimal(written)) == printed
 

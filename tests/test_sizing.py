@@ -537,10 +537,10 @@ def test_acceptable_idd_limit(passing, corner):
 
 @pytest.mark.parametrize("corner", s.CORNERS)
 def test_acceptable_headroom_budget(passing, corner):
-    print(f"sizing: 3.0 V less the largest VZ at {corner} must leave the mirror its 0.29 V")
-    assert s.acceptable(with_figures(passing, corner, vz_max_v=2.7099)) == []
-    assert s.acceptable(with_figures(passing, corner, vz_max_v=2.7101)) == [
-        f"headroom 0.290 V at {corner}, the mirror needs 0.29 V"
+    print(f"sizing: 3.0 V less the largest VZ at {corner} must leave the mirror its 0.43 V")
+    assert s.acceptable(with_figures(passing, corner, vz_max_v=2.5699)) == []
+    assert s.acceptable(with_figures(passing, corner, vz_max_v=2.5701)) == [
+        f"headroom 0.430 V at {corner}, the mirror needs 0.43 V"
     ]
 
 

@@ -45,6 +45,10 @@ SIZING_AGREEMENT = 5e-4
 FORMULA_AGREEMENT = 0.15
 FORMULA_SAMPLES = 300
 
+# Sigma limits the rows have met. A row keeps its limit where the sizing would allow more.
+MET_SIGMA_LIMITS = {"r2_r1": 0.001149, "r2_r3": 0.0032, "r4_r12": 0.0008123, "r3r_r3": 0.003379, "r2_tap": 0.0006445,
+                    "div": 0.001394}
+
 
 @pytest.fixture(scope="module")
 def design():
@@ -164,13 +168,25 @@ def test_ratio_sigmas_recomputed(design, ratios):
 
 def test_sigma_limit_factor_of_committed_design(design, ratios):
     spread = design.figures["mismatch"]
-    largest = abs(spread["parts_mv"]["r3"])
+    part = max(s.RESISTOR_NAMES, key=lambda name: abs(spread["parts_mv"][name]))
+    largest = abs(spread["parts_mv"][part])
     factor = budget_factor(spread["vref_sigma_mv"], largest)
-    print(f"ratios: E {spread['vref_sigma_mv']:.4f} mV, P |r3| {largest:.4f} mV, F {factor:.4f}")
-    assert largest == max(abs(spread["parts_mv"][name]) for name in s.RESISTOR_NAMES)
+    print(f"ratios: E {spread['vref_sigma_mv']:.4f} mV at {spread['temp_c']} C, P |{part}| {largest:.4f} mV, "
+          f"F {factor:.4f}")
     for name in RATIOS:
         assert ratios[name]["sigma_limit"] == pytest.approx(factor * ratios[name]["sigma"], rel=1e-12)
-    assert 1 < factor < 2
+    assert 1 < factor < s.SIGMA_BUDGET_MV / largest
+
+    # recompute the factor from the tables of the design file
+    tables = tomllib.loads((ROOT / "cells" / "bandgap_design.toml").read_text())["predicted"]
+    estimates = [tables[f"mismatch_{label}"] for label in ("cold", "room", "hot")]
+    worst = max(estimates, key=lambda table: table["vref_sigma_mv"])
+    hand_part = max(abs(worst[name]) for name in ("r1", "r2", "r3", "r4", "r3r", "upper", "lower"))
+    hand = math.sqrt(1 + (7.0**2 - worst["vref_sigma_mv"] ** 2) / hand_part**2)
+    print(f"ratios: design file worst {worst['vref_sigma_mv']} mV at {worst['temp_c']} C, part {hand_part} mV, "
+          f"F {hand:.6f}")
+    assert worst["temp_c"] == spread["temp_c"]
+    assert factor == pytest.approx(hand, rel=1e-12)
 
 
 @pytest.mark.parametrize("parts", [{"r3": -1.5, "upper": 1.2}, {"r3": -1.2, "upper": 1.5}, {"r3": 1.2, "upper": -1.5}])
@@ -252,8 +268,12 @@ def test_spec_rows_follow_the_sizing(ratios):
         assert row["max"] == pytest.approx(ratio["nominal"] * (1 + ratio["tolerance"]), rel=1e-6)
         assert "samples" not in row
         sigma = rows[f"strip_{name}_sigma"]
+        kept = min(ratio["sigma_limit"], MET_SIGMA_LIMITS[name])
+        print(f"spec: strip_{name}_sigma at most {sigma['max']}, sizing {ratio['sigma_limit']:.4g}, "
+              f"met {MET_SIGMA_LIMITS[name]}")
         assert sigma["figure"] == f"{bench}.{name}"
-        assert sigma["max"] == pytest.approx(ratio["sigma_limit"], rel=5e-4)
+        assert sigma["max"] == pytest.approx(kept, rel=5e-4)
+        assert sigma["max"] <= ratio["sigma_limit"] * (1 + 5e-4)
         assert "min" not in sigma
         assert sigma["samples"] == 40 and sigma["statistic"] == "sigma/mean"
         for entry in (row, sigma):
@@ -281,23 +301,33 @@ def test_saved_run_matches_sizing(bench, ratios):
         assert abs(error) < SIZING_AGREEMENT
 
 
+def printed_line(text, name):
+    """Return the one printed line of a figure, without its line end."""
+    (line,) = re.findall(rf"^{name} = \S+$", text, flags=re.MULTILINE)
+    return line
+
+
 def test_disagreement_just_past_the_limit():
     text = saved_run("strip_core")
     printed = read_figures(text, ["r2_r1"])["r2_r1"]
     print("strip_core: a printed ratio moved just inside and just past the agreement limit")
     for shift, expected in ((0.5 * AGREEMENT, []), (2 * AGREEMENT, ["r2_r1"])):
-        moved = text.replace("r2_r1 = 1.0299997342e+00", f"r2_r1 = {printed * (1 + shift):.10e}")
+        moved = text.replace(printed_line(text, "r2_r1"), f"r2_r1 = {printed * (1 + shift):.10e}")
         assert moved != text
         assert disagreeing(bench_figures(moved, "strip_core"), "strip_core") == expected
 
 
 BAD_RUNS = {
-    "missing figure": (lambda text: text.replace("r3_kohm = 1.8330991050e+01\n", ""), "figures not printed: r3_kohm"),
-    "garbled line": (lambda text: text.replace("r2_r3 = 1.4749999964e+01", "r2_r3 = 1.47499 99964e+01"), "r2_r3 has no readable number"),
+    "missing figure": (lambda text: text.replace(printed_line(text, "r3_kohm") + "\n", ""),
+                       "figures not printed: r3_kohm"),
+    "garbled line": (lambda text: text.replace(printed_line(text, "r2_r3"), printed_line(text, "r2_r3")[:14] + " "
+                                               + printed_line(text, "r2_r3")[14:]), "r2_r3 has no readable number"),
     "no equals sign": (lambda text: text.replace("r4_r12 = ", "r4_r12 "), "r4_r12 has no readable number"),
-    "not a number": (lambda text: text.replace("r2_tap = 6.1016952868e-01", "r2_tap = six"), "r2_tap has no readable number"),
-    "not finite": (lambda text: text.replace("r2_r1 = 1.0299997342e+00", "r2_r1 = nan"), "r2_r1 has no readable number"),
-    "printed twice": (lambda text: text + "r1_kohm = 2.6250697776e+02\n", "r1_kohm is printed more than once"),
+    "not a number": (lambda text: text.replace(printed_line(text, "r2_tap"), "r2_tap = six"),
+                     "r2_tap has no readable number"),
+    "not finite": (lambda text: text.replace(printed_line(text, "r2_r1"), "r2_r1 = nan"),
+                   "r2_r1 has no readable number"),
+    "printed twice": (lambda text: text + printed_line(text, "r1_kohm") + "\n", "r1_kohm is printed more than once"),
 }
 
 

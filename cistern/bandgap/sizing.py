@@ -59,10 +59,10 @@ SEARCH_TEMPERATURES = (-40, -10, 27, 55, 85, 125)
 IDD_LIMIT_UA = 40.0
 TC_LIMIT_PPM = 50.0
 SIGMA_BUDGET_MV = 7.0
-# The feed mirror keeps k within 1 % down to 0.29 V of VSD at the worst corner (row mirror_headroom),
-# and the least supply of any corner is 3.0 V
+# The drawn feed mirror keeps k within 1 % down to 0.43 V of VSD at the worst corner and the
+# replica's largest current (row mirror_headroom), and the least supply of any corner is 3.0 V
 LEAST_SUPPLY_V = 3.0
-MIRROR_HEADROOM_V = 0.29
+MIRROR_HEADROOM_V = 0.43
 # The impedance at z is about 1.65 VT / IQ3. The mirror's output resistance row (2.736 Mohm) is
 # 180 times 15.2 kohm, so Q3 must carry enough current to keep z below that at every point.
 Z_FACTOR = 1.65
