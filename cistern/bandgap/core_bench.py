@@ -35,14 +35,19 @@ SWEEP = (-40, 125, 5)
 MIRROR_DROP = 0.8
 # Solver options, tried in this order. The operating point fails to converge at a few
 # temperatures with one set and converges with the next, so each run tries them in turn.
-# ff_hot at 20 C of the 9 uA design converges with the last set only, and there it gives
-# the same VREF within 1 uV as a run with abstol=1e-13.
+# ff_hot at 20 C of the 9 uA design converges with the fourth set only, and there it gives
+# the same VREF within 1 uV as a run with abstol=1e-13. One Monte Carlo sample at 125 C
+# converged with the fifth alone, and without its nodeset to the same VREF within 2 uV.
 SOLVER_OPTIONS = (
     "gmin=1e-15 abstol=1e-14 reltol=1e-6 vntol=1e-9",
     "gmin=1e-14 abstol=1e-14 reltol=1e-6 vntol=1e-9 itl1=1000",
     "gmin=1e-15 abstol=1e-14 reltol=1e-5 vntol=1e-8",
     "gmin=1e-13 abstol=1e-14 reltol=1e-6 vntol=1e-9",
+    "gmin=1e-15 abstol=1e-13 reltol=1e-5 vntol=1e-8",
 )
+# Flags of the transient fallback (first iteration, gmin and source stepping on), its step,
+# its simulated time and no supply ramp
+OPTRAN = "1 1 1 100n 1u 0"
 # Ideal start-up of the study: 1 uA into z at a low rail, 9 fA at 2.07 V
 STARTUP_CURRENT = 1e-6
 STARTUP_KNEE = 1.7
@@ -221,6 +226,10 @@ def netlist(design, title, libraries, temp_c, nodeset, options=None, self_heatin
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
+        # Cut ngspice's transient fallback for the operating point to 1 us of simulated time.
+        # With its default 10 us one Monte Carlo sample at 125 C spent over 15 minutes there
+        # before the next set of solver options could be tried.
+        f"optran {OPTRAN}",
         "op",
         f"wrdata point.txt {' '.join(VECTORS)}",
     ]
