@@ -90,6 +90,16 @@ def test_deck_has_no_multiplier_and_right_sections(design):
         assert not re.search(r"\bm\s*=", text)
 
 
+def test_transient_fallback_is_cut_before_every_operating_point(design):
+    print("core_bench: every deck cuts ngspice's transient fallback to 1 us before its op")
+    decks = [bench.deck(design, corner, 27, {"z": 2.07}) for corner in bench.LIBRARIES]
+    decks.append(bench.sample_deck(design, 125, {"z": 2.07}, 7))
+    for text in decks:
+        lines = text.splitlines()
+        assert lines.count("op") == 1
+        assert lines[lines.index("op") - 1] == "optran 1 1 1 100n 1u 0"
+
+
 def test_crossing_corner_deck(design):
     print("core_bench: the crossing corner runs hbt_bcs with res_wcs, mos_tt at 3.3 V, and runs by default")
     text = bench.deck(design, "bcs_wcs", 27, {"z": 2.07})
