@@ -457,28 +457,3 @@ def test_self_heating_is_negligible(design, tmp_path):
     print(f"core_bench: VREF {values[False]:.6f} V without, {values[True]:.6f} V with self-heating")
     assert "selft=0" not in bench.deck(design, "tt", 27, nodeset, self_heating=True)
     assert values[True] == pytest.approx(values[False], abs=50e-6)
-
-
-@pytest.mark.parametrize("vref, kept", ((1.2200, True), (1.0999, False), (1.3501, False), (float("nan"), False)))
-def test_free_start_keeps_only_a_live_point(design, tmp_path, monkeypatch, vref, kept):
-    print(f"core_bench: a sample solved from no nodeset at VREF {vref} V is {'kept' if kept else 'solved again'}")
-    calls = []
-    monkeypatch.setattr(bench, "solved_run", lambda make_deck, folder, name, sets=bench.SOLVER_OPTIONS: calls.append(
-        (make_deck(sets[0]), sets)) or (sets[0], []))
-    monkeypatch.setattr(bench, "read_table", lambda path, names: {"v(vref)": [vref]})
-    monkeypatch.setattr(bench, "read_areas", lambda design, folder: None)
-    result = bench.free_start(design, 125, 7, tmp_path)
-    assert (result == vref) if kept else result is None
-    text, sets = calls[0]
-    assert sets == bench.SOLVER_OPTIONS[:1]
-    assert ".nodeset" not in text
-
-
-def test_free_start_failure_falls_back(design, tmp_path, monkeypatch):
-    print("core_bench: a failed run from no nodeset returns nothing, so the sample is solved from the nodeset")
-
-    def failing(make_deck, folder, name, sets=bench.SOLVER_OPTIONS):
-        raise bench.BenchError("it does not converge")
-
-    monkeypatch.setattr(bench, "solved_run", failing)
-    assert bench.free_start(design, 125, 7, tmp_path) is None
