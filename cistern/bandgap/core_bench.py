@@ -347,8 +347,8 @@ def temperatures():
     return sorted(set(range(start, stop + 1, step)) | {27})
 
 
-def solved_run(make_deck, folder, name, sets=SOLVER_OPTIONS):
-    """Run a deck with each set of solver options in turn and return the set that converged.
+def solved_run(make_deck, folder, name):
+    """Run a deck with each set of SOLVER_OPTIONS in turn and return the set that converged.
 
     The tables of an earlier run in the folder are removed first, so that a run which
     writes none fails instead of leaving the old values to be read.
@@ -357,7 +357,7 @@ def solved_run(make_deck, folder, name, sets=SOLVER_OPTIONS):
     for table in folder.glob("*.txt"):
         table.unlink()
     failures = []
-    for options in sets:
+    for options in SOLVER_OPTIONS:
         try:
             run_deck(make_deck(options), folder, name)
             return options, failures
@@ -471,44 +471,16 @@ def run_sample(design, temp_c, nodeset, seed, folder):
     A sample that fails with every set of solver options, or whose output is missing or
     garbled, comes back with its error and no VREF.
     """
-    result = {"seed": seed, "vref_v": None, "options": None, "error": None, "free_start": False}
-    table = Path(folder) / "point.txt"
-
-    # try the first set without the nominal nodeset, and keep it only when it is live
-    vref = free_start(design, temp_c, seed, folder)
-    if vref is not None:
-        result.update(options=SOLVER_OPTIONS[0], vref_v=vref, free_start=True)
-        return result
-
+    result = {"seed": seed, "vref_v": None, "options": None, "error": None}
     try:
         result["options"], _ = solved_run(lambda options: sample_deck(design, temp_c, nodeset, seed, options), folder, "sample.sp")
-        point = single_row(read_table(table, ["v(vref)"]), table)
+        point = single_row(read_table(Path(folder) / "point.txt", ["v(vref)"]), Path(folder) / "point.txt")
         read_areas(design, folder)
     except (BenchError, SpiceError) as error:
         result["error"] = str(error)
         return result
     result["vref_v"] = point["v(vref)"]
     return result
-
-
-def free_start(design, temp_c, seed, folder):
-    """Return a sample's VREF solved from no nodeset with the first solver set, or None.
-
-    At 125 C a mismatched sample solves in a few seconds from no nodeset, while the nominal
-    nodeset sent some samples into 10 to 30 minutes of gmin stepping for the same VREF
-    within 1 uV. A result outside LIVE_WINDOW, a failed run or a garbled table is not kept,
-    and the sample is then solved from the nodeset as before.
-    """
-    table = Path(folder) / "point.txt"
-    try:
-        solved_run(lambda options: sample_deck(design, temp_c, {}, seed, options), folder, "sample.sp",
-                   SOLVER_OPTIONS[:1])
-        vref = single_row(read_table(table, ["v(vref)"]), table)["v(vref)"]
-        read_areas(design, folder)
-    except (BenchError, SpiceError):
-        return None
-    low, high = LIVE_WINDOW
-    return vref if is_finite_number(vref) and low <= vref <= high else None
 
 
 def sample_statistics(vrefs, estimate_mv, tolerance=SIGMA_TOLERANCE):
@@ -580,12 +552,10 @@ def monte_carlo_report(results, estimate, temp_c):
         raise BenchError(f"{len(failed)} of {len(results)} samples failed:\n" + "\n".join(failed))
     figures = sample_statistics([result["vref_v"] for result in results], estimate["vref_sigma_mv"])
     retried = sum(result["options"] != SOLVER_OPTIONS[0] for result in results)
-    free = sum(bool(result.get("free_start")) for result in results)
     lines = [
         f"{figures['count']} samples at tt and {temp_c} C: mean VREF {figures['mean_v']:.5f} V, "
         f"sigma {figures['sigma_mv']:.3f} mV (N - 1), sizing's estimate {estimate['vref_sigma_mv']:.3f} mV, "
-        f"ratio {figures['ratio']:.3f}; {free} samples solved from no nodeset, "
-        f"{retried} converged only with a later set of solver options",
+        f"ratio {figures['ratio']:.3f}; {retried} samples converged only with a later set of solver options",
         f"the sample sigma lies {'within' if figures['within'] else 'outside'} {100 * SIGMA_TOLERANCE:g} % of the sizing's estimate",
     ]
     return lines, figures["within"]
