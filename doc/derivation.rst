@@ -141,7 +141,7 @@ Gummel-Poon npn (IS = 1e-16 A, BR = 1) of fixed BF and ideal resistors, at BF
 50, 100, 200, 1000 and 10000, at 25 °C. It compares each simulated VZ with two
 solutions of the derivation: a solver that puts every junction at its own
 current, and the closed form (equation 33, or equation 41 in its second form)
-with the simulated φ1. The run of 2026-12-25 gave:
+with the simulated φ1. At commit 053f3ad the command gave:
 
 .. list-table::
    :header-rows: 1
@@ -186,12 +186,18 @@ the typ, bcs and wcs sections of the HBT corner library from −40 to 125 °C an
 writes ``cistern/bandgap/npn13g2.csv``, a generated table of VBE, β and the
 substrate leak at 3 nA to 3 µA per unit, in two bias modes (diode with
 VCB = 0, and VCE = 1 V). It also writes ``cistern/bandgap/resistors.csv`` with
-the sheet and end resistance of rhigh and rppd at 1 µm width. The run takes
-about 3 s, and a test regenerates both tables and compares them byte for byte
-with the committed ones.
+the sheet and end resistance of rhigh and rppd at 1 µm width, and
+``cistern/bandgap/hvnmos.csv`` with the VGS of the cascode size of
+sg13_hv_nmos (20/1 µm, 2 fingers) at 0.1 to 10 µA, VSB of 0.4 to 2.0 V and
+VDS = 1 V, for mos_tt, mos_ss and mos_ff from −40 to 125 °C. The run takes
+about 6 s, and a test regenerates the three tables and compares them byte for
+byte with the committed ones. A second test compares the VGS table at a point
+off its grid (2.2 µA, VSB 1.05 V, 27 °C, mos_tt) with a run that forces the
+drain current through a loop on the gate: 0.86203 V against 0.86199 V.
 
-β falls with temperature in this SiGe model. In diode mode at 27 °C the run of
-2026-12-25 gave:
+β falls with temperature in this SiGe model. In diode mode at 27 °C the
+committed table, which the command writes again byte for byte at commit
+053f3ad, gives:
 
 .. list-table::
    :header-rows: 1
@@ -235,11 +241,13 @@ in the body and −950 ppm/°C in the ends. The bcs and wcs sheets are 0.75 and
 Sizing the β-stabilized core
 ============================
 
-``python -m cistern.bandgap.sizing`` sizes the core from the two tables and
-writes the design file ``cells/bandgap_design.toml``, which the schematic
-generator and the layout of the block will both read. The file is generated and
-says so in its first line. The run of 2026-12-25 (after the substrate leak was
-added to the table) made every figure of this section.
+``python -m cistern.bandgap.sizing --jobs 8`` sizes the core from the
+characterisation tables and writes the design file
+``cells/bandgap_design.toml``, which the schematic generators and the layout
+read. The file is generated and says so in its first line. Every figure of
+this section comes from that command at commit 1aeddae, which committed the
+file it wrote. ``--jobs`` sets how many variants are sized at once, one
+process each, and leaves the result unchanged.
 
 The cell is the one of the architecture: Q1 and Q5 diode-connected in loop 1,
 Q2, Q4 and Q3 in loop 2 with R4 = R1 + R2, a replica Q2r with R3r on b0 whose
@@ -254,7 +262,9 @@ own β(T) and VBE(T, I) per unit, and adds what the notes leave out:
 * the end resistance of every strip segment, a trimmed last segment of R1 and
   R4, and the resistor TC,
 * the collector-substrate leak of every unit, which the collector current
-  counts and the emitter does not carry.
+  counts and the emitter does not carry,
+* MN1's VGS at Q3's current with its own source as VSB, from the
+  sg13_hv_nmos table, so that Q3's VCE is the tap voltage less that VGS.
 
 For each choice of currents and unit counts and for each core material, the
 sizing sets the unit segment so that R3 is four segments, sets R3r for the
@@ -262,73 +272,166 @@ replica density, balances R2 against loop 2 and places the tap about 0.5 V
 above x. It then scans R1 and refines it by a golden-section search for the
 least worst-case box TC over the three corners. The divider is rhigh, 1 × 10 µm
 segments, 200 in all (2000 µm², finding R3 of the design review), split for a
-VREF of 1.225 V. The feed ratio k is rounded so that Q3 carries 3 µA at 27 °C
-and tt. A design is acceptable when the box TC stays below the row's
-50 ppm/°C at every corner, the largest supply current below the row's 40 µA,
-and the VREF sigma from the kit's mismatch terms within the architecture's
-7 mV budget. Of the acceptable designs the sizing keeps the one with the least
-core area, counted as the body area of R1 to R4 and R3r plus the npn units on
-the array's 5.8 × 6.21 µm placement pitch.
+VREF of 1.225 V. The feed ratio k is rounded up, so that Q3 carries at least
+its 3 µA at 27 °C and tt.
 
-.. list-table:: Compared designs (worst corner)
+Budgets
+-------
+
+A design is acceptable when it meets every budget below at the three corners
+of the specification, each figure taken over −40 to 125 °C. A design that
+lacks a figure (no MOS table, no estimate at one temperature) is refused.
+
+.. list-table::
    :header-rows: 1
 
-   * - Currents and units
-     - Core material
+   * - Budget
+     - Limit
+     - Why
+   * - Box TC
+     - at most 50 ppm/°C
+     - row tc
+   * - Largest supply current, (k + 1) × IC(Q2r)
+     - at most 40 µA
+     - row idd, at ff_hot and 3.6 V
+   * - Headroom, 3.0 V less the largest VZ
+     - at least 0.43 V
+     - the drawn mirror holds k within 1 % down to 0.43 V of VSD at the replica's largest current (row mirror_headroom)
+   * - Impedance at z, 1.65 VT / IQ3
+     - at most 15.2 kΩ
+     - row mirror_rout holds the mirror at 180 times this
+   * - Q3's VCE
+     - 0.4 to 1.5 V
+     - the model card's range and row vce_dc
+   * - VREF sigma at −40, 27 and 125 °C
+     - at most 7 mV at each
+     - rows vref_sigma, vref_sigma_cold and vref_sigma_hot (10 mV)
+
+The VREF sigma is estimated at each of the three temperatures from the kit's
+mismatch models, without a Monte Carlo run. Every npn13G2 instance draws its
+area with a 10 % sigma, so a device of n units moves by 0.1/√n, and every
+resistor moves by its R3 CMC terms (smm_rsh over √(W L), smm_w over √L and
+smm_l over √W for each segment). Each sensitivity is a central difference of
+the cell solved at tt and that temperature. The HBT parts follow absolute
+temperature, because ΔVBE and its sensitivity to a unit's area both scale with
+VT: at 125 °C they are 1.35 times the 27 °C figures, and at −40 °C 0.77 times.
+The resistor parts barely move. The largest of the three estimates is held to
+the 7 mV budget, and for every design compared here it is the one at 125 °C.
+
+The run at commit 1aeddae held the headroom to 0.29 V, the mirror's figure at
+the earlier design's replica currents. The mirror bench then gave 0.43 V at the
+new design's largest replica current, and the budget now holds that. The sizing
+run prints VZ at 27 °C of 1.988 to 2.087 V for every design and corner
+compared, far under the 2.57 V that 0.43 V allows, so no verdict changes.
+
+Of the acceptable designs the sizing keeps the one with the least core area,
+counted as the body area of R1 to R4 and R3r plus the npn units on the array's
+5.8 × 6.21 µm placement pitch, and it prints the choice with the runners-up.
+
+Compared designs
+----------------
+
+The sizing compares the architecture's starting point with more units in Q1,
+Q5 and Q2 at N = 8, a larger N, a larger current ratio ρ = I1/I2, and mixes of
+the three, each in rppd and in rhigh.
+
+.. list-table:: Compared designs, rppd cores (worst corner)
+   :header-rows: 1
+
+   * - Variant
      - Box TC (ppm/°C)
      - Supply at ff_hot (µA)
-     - VREF sigma (mV)
+     - Largest z (kΩ)
+     - VREF sigma at −40 / 27 / 125 °C (mV)
      - Core area (µm²)
      - Verdict
-   * - start: I1 = I2 = 3 µA, 16/16/128 units
-     - rppd
+   * - i1_9u_i2_2u: I1 = 9 µA, I2 = 2 µA (ρ = 4.5), 16/16/128
+     - 37.65
+     - 22.62
+     - 13.19
+     - 3.82 / 4.88 / 6.54
+     - 11567
+     - chosen
+   * - i1_6u_i2_2u: I1 = 6 µA, I2 = 2 µA (ρ = 3)
+     - 33.19
+     - 19.38
+     - 13.58
+     - 3.98 / 5.09 / 6.80
+     - 11709
+     - runner-up
+   * - start: I1 = I2 = 3 µA, 16/16/128
      - 29.06
      - 15.32
-     - 6.92
+     - 14.92
+     - 5.37 / 6.92 / 9.27
      - 11727
-     - chosen
-   * - start
-     - rhigh
-     - 16.72
-     - 22.66
-     - 10.18
-     - 7968
-     - misses the sigma budget
-   * - ratio2: I2 = 1.5 µA
-     - rppd
-     - 40.03
-     - 12.45
-     - 5.64
-     - 14343
-     - larger
-   * - ratio2
-     - rhigh
-     - 27.78
-     - 19.42
-     - 7.25
-     - 8350
-     - misses the sigma budget
-   * - units32: 32/32/256 units
-     - rppd
+     - sigma at 125 °C
+   * - units20_i1_6u: 20/20/160, I1 = 6 µA
+     - 27.34
+     - 20.65
+     - 16.26
+     - 4.03 / 5.14 / 6.85
+     - 12000
+     - z at ss_cold
+   * - i1_9u: I1 = 9 µA (ρ = 3)
+     - 26.72
+     - 24.42
+     - 12.61
+     - 4.14 / 5.30 / 7.09
+     - 10336
+     - sigma at 125 °C
+   * - units24_i1_6u: 24/24/192, I1 = 6 µA
+     - 30.22
+     - 19.81
+     - 15.35
+     - 3.75 / 4.77 / 6.35
+     - 13674
+     - z at ss_cold
+   * - n16_i1_4u_i2_2u: 16/16/256, ρ = 2
+     - 38.65
+     - 16.14
+     - 15.13
+     - 3.58 / 4.56 / 6.08
+     - 16715
+     - runner-up
+   * - units32: 32/32/256
      - 35.62
      - 14.90
-     - 5.08
+     - 14.96
+     - 3.98 / 5.08 / 6.77
      - 18053
-     - larger
-   * - units32
-     - rhigh
-     - 25.74
-     - 22.46
-     - 8.88
-     - 14042
-     - misses the sigma budget
+     - runner-up
+   * - units24, n16, ratio2, i1_6u
+     - 26 to 40
+     - 12 to 21
+     - 15.0 to 16.4
+     - 7.33 to 7.87 at 125 °C
+     - 10468 to 16565
+     - sigma at 125 °C (and z for three)
 
-The rhigh cores miss the sigma budget because rhigh's 5 %·µm sheet mismatch on
-short 1 µm segments moves R3 and R1 far more than rppd does. The chosen design
-keeps the architecture's currents and unit counts, and meets the 7 mV budget
-with only 0.08 mV to spare. Note that a smaller Q2 current density makes the
-hot end worse (ratio2 at 40 ppm/°C), because the leak of Q2's 128 units is then
-a larger part of I2.
+Every rhigh core misses the sigma budget at 125 °C (9.07 to 13.68 mV), because
+rhigh's 5 %·µm sheet mismatch on short 1 µm segments moves R3 far more than
+rppd does. Every rhigh core also misses the z
+budget at ss_cold (18.4 to 22.6 kΩ), and i1_9u in rhigh draws 41.1 µA at
+ff_hot. The design file lists every variant with what it misses.
+
+The chosen design wins because a larger current ratio is the cheapest way to a
+larger ΔVBE. Q1's part dominates the sigma (5.79 of 6.54 mV at 125 °C), and it
+falls as 1/ln(N ρ) for the same units, so ρ = 4.5 with N = 8 gives
+VT ln 36 = 92.8 mV at 27 °C against 53.8 mV at the start, while the npn array
+keeps its 200 units and R1 shrinks with the larger I1. More units reach the
+same sigma only by adding 36 µm² per unit: units32 needs 6486 µm² more. The
+runner-up at ρ = 3 is only 142 µm² larger and meets the budget with 0.20 mV to
+spare, against 0.46 mV for the chosen design.
+
+Note three costs of the larger ρ. The supply current rises from 15.3 to
+22.6 µA at ff_hot (limit 40 µA). The box TC at ss_cold rises from 25.9 to
+37.7 ppm/°C (limit 50). And Q2's emitter is lifted by the larger ΔVBE
+(125 mV at 125 °C), so its VCE, one VBE of Q3 less ΔVBE, falls to 0.34 to
+0.36 V at 125 °C, against 0.39 to 0.41 V at the start. Q2's base-collector
+junction stays within 30 mV of zero bias there, so Q2 is in forward operation,
+but the model card's fitted range starts at 0.4 V of VCE. The sizing prints
+this figure (vce2_min_v in the design file) and does not hold it to a budget.
 
 The chosen design
 -----------------
@@ -338,31 +441,34 @@ The chosen design
 
    * - Part
      - Value
+   * - Currents at 27 °C and tt (starting point)
+     - I1 = 9 µA, I2 = 2 µA, Q3 3 µA, Q2r at a quarter of Q1's density
    * - npn13G2 units (Nx = 1)
-     - Q1 16, Q5 16, Q2 128, Q4 16, Q3 16, Q2r 8
+     - Q1 16, Q5 16, Q2 128, Q4 16, Q3 16, Q2r 8, 200 units, 7204 µm² on the array's pitch
    * - Unit segment, core (rppd)
-     - 1 × 17.565 µm, 4.7 kΩ at 27 °C and tt
+     - 1 × 45.875 µm, 11.86 kΩ at 27 °C and tt
    * - R1
-     - 57 segments and a 4.750 µm trim, 262.5 kΩ
+     - 8 segments and a 2.475 µm trim, 95.55 kΩ
    * - R2
-     - 59 segments, 270.4 kΩ, tap t 36 segments from x
+     - 36 segments, 426.8 kΩ, tap t 21 segments from x
    * - R3
-     - 4 segments, 18.3 kΩ (R1/R3 = 14.320)
+     - 4 segments, 47.42 kΩ (R1/R3 = 2.0149)
    * - R4
-     - 116 segments and a 4.750 µm trim, 532.9 kΩ (R1 + R2)
+     - 44 segments and a 2.475 µm trim, 522.4 kΩ (R1 + R2)
    * - R3r
-     - 21 segments, 96.2 kΩ, so Q2r runs at a quarter of Q1's current density
+     - 3 segments, 35.57 kΩ
    * - Divider (rhigh, 1 × 10 µm)
      - 82 segments from z to VREF, 118 from VREF to ground, 2.99 MΩ
    * - Feed ratio k
-     - 26
+     - 14
    * - Cascodes MN1 and MN2
      - sg13_hv_nmos, w = 20 µm, l = 1 µm, 2 fingers
+   * - Core area
+     - 4363 µm² of resistor body and 7204 µm² of npn units, 11567 µm²
 
-Note that the replica carries about 0.38 µA at 27 °C, below the architecture's
-starting range of 1 to 3 µA for the replica branch. The architecture gives its
-figures as starting points, and a replica at a quarter of Q1's density keeps
-the feed ratio and the supply current low.
+The replica carries 1.02 µA at 27 °C and tt (0.72 µA at ss_cold and −40 °C,
+1.51 µA at ff_hot and 125 °C), inside the architecture's range of 1 to 3 µA
+at 27 °C.
 
 Predicted figures
 -----------------
@@ -375,54 +481,95 @@ Predicted figures
      - VREF at 27 °C
      - Box TC
      - Largest supply current
-     - Least Q3 current
-     - Least tap above x
+     - Least Q3 current (largest z)
+     - Q3 VCE
+     - Least Q2 VCE
    * - tt (3.3 V)
-     - 2.0694 V
-     - 1.2210 V
-     - 12.82 ppm/°C
-     - 13.81 µA
-     - 2.380 µA
-     - 0.386 V
+     - 2.0726 V
+     - 1.2228 V
+     - 11.69 ppm/°C
+     - 20.39 µA
+     - 2.709 µA (12.24 kΩ)
+     - 0.820 to 0.920 V
+     - 0.353 V
    * - ss_cold (3.0 V)
-     - 2.0834 V
-     - 1.2292 V
-     - 25.86 ppm/°C
-     - 12.57 µA
-     - 2.222 µA
-     - 0.386 V
+     - 2.0866 V
+     - 1.2311 V
+     - 37.65 ppm/°C
+     - 18.55 µA
+     - 2.512 µA (13.19 kΩ)
+     - 0.799 to 0.886 V
+     - 0.360 V
    * - ff_hot (3.6 V)
-     - 2.0597 V
-     - 1.2153 V
-     - 29.06 ppm/°C
-     - 15.32 µA
-     - 2.516 µA
-     - 0.385 V
+     - 2.0632 V
+     - 1.2173 V
+     - 23.33 ppm/°C
+     - 22.62 µA
+     - 2.892 µA (11.46 kΩ)
+     - 0.849 to 0.958 V
+     - 0.348 V
+   * - hbt_bcs with res_wcs
+     - 2.0549 V
+     - 1.2124 V
+     - 36.23 ppm/°C
+     - 18.56 µA
+     - 2.535 µA (13.08 kΩ)
+     - 0.804 to 0.911 V
+     - 0.342 V
 
-The supply current is (k + 1) times the replica current, the whole of what the
-core, its feed and the divider draw. It does not yet hold the start-up circuit.
+The largest VZ is 2.0948 V (ss_cold, 125 °C), which leaves 0.905 V of the
+3.0 V supply for the feed. The supply current is (k + 1) times the replica
+current, the whole of what the core, its feed and the divider draw. It does
+not yet hold the start-up circuit.
 
-The sizing estimates the mismatch sigma of VREF from the kit's mismatch models,
-without a Monte Carlo run. Every npn13G2 instance draws its area with a 10 % sigma, so a device of n units
-moves by 0.1/√n, and every resistor moves by its R3 CMC terms (smm_rsh over
-√(W L), smm_w over √L and smm_l over √W for each segment). Each sensitivity is
-a central difference of the solved cell at tt and 27 °C. The sum is 6.92 mV,
-mostly from Q1 (6.27 mV), Q2 (2.00 mV), Q2r (1.11 mV), R3 (1.03 mV) and the
-divider (0.91 and 0.77 mV). A 1 % error of the feed ratio moves VREF by
-0.76 mV.
+.. list-table:: VREF sigma from the kit's mismatch terms, tt (mV)
+   :header-rows: 1
 
-The separate review of the sized core (design review, U7) ran a Monte Carlo
-of 300 fixed seeds on its own rebuild of the core at tt and 27 °C and got
-7.07 mV, 2 % above this estimate. Its blocks of 40 seeds gave 6.03 to
-8.31 mV, so a 40-sample sign-off run can land above the 7 mV budget while
-the 10 mV limit keeps about 30 % margin. The same review found that VREF moves
-0.8 mV per percent of k, and that the start-up must keep pushing until the
-rail is above 1.45 V (U1 and U2).
+   * - Temperature
+     - Total
+     - Q1
+     - Q2
+     - Q2r
+     - Q4, Q3
+     - R3
+     - Divider (upper, lower)
+     - 1 % of k
+   * - −40 °C
+     - 3.82
+     - 3.28
+     - 0.94
+     - 0.96
+     - 0.38, 0.38
+     - 0.50
+     - 0.91, 0.76
+     - 0.65
+   * - 27 °C
+     - 4.88
+     - 4.28
+     - 1.23
+     - 1.28
+     - 0.49, 0.49
+     - 0.65
+     - 0.91, 0.77
+     - 0.86
+   * - 125 °C
+     - 6.54
+     - 5.79
+     - 1.68
+     - 1.79
+     - 0.64, 0.65
+     - 0.87
+     - 0.91, 0.77
+     - 1.20
 
-At the design's own unit currents at 27 °C and tt, Q1 runs at 196 nA per unit
-with β 618 (1088 at −40 °C, 403 at 125 °C), VBE 0.6222 V and dVBE/dT
-−1.558 mV/°C, and Q2 runs at 23.7 nA per unit with β 524, VBE 0.5664 V and
-dVBE/dT −1.753 mV/°C. The sizing run prints the same line for every device and
+The feed mirror's own mismatch is not in the total. Its row mirror_k_sigma
+holds the sigma of k to 0.833 %, which adds at most 1.0 mV in quadrature at
+125 °C and would bring the estimate to 6.61 mV.
+
+At the design's own unit currents at 27 °C and tt, Q1 runs at 508 nA per unit
+with β 654 (1162 at −40 °C, 421 at 125 °C), VBE 0.6474 V and dVBE/dT
+−1.470 mV/°C, and Q2 runs at 15.3 nA per unit with β 500, VBE 0.5547 V and
+dVBE/dT −1.794 mV/°C. The sizing run prints the same line for every device and
 corner.
 
 Checking the sizing on the kit's models
@@ -442,8 +589,11 @@ self-heating is turned off (``selft=0``), because with the thermal node the
 operating point diverges at some temperatures. A test shows that this moves
 VREF by 21 µV at tt and 27 °C (``tests/test_core_bench.py``).
 
-The run of 2026-12-25 on the chosen design gave, with the sizing's prediction
-in parentheses:
+The crossing of the HBT's fast section with the resistors' slow one
+(hbt_bcs with res_wcs, mos_tt at 3.3 V) runs as a fourth corner. Every corner
+prints the least VCE of each HBT over the sweep. Each corner was run on its
+own with ``python -m cistern.bandgap.core_bench --corner CORNER`` at commit
+d5a9606, which gave, with the sizing's prediction in parentheses:
 
 .. list-table:: Kit check, −40 to 125 °C
    :header-rows: 1
@@ -456,53 +606,148 @@ in parentheses:
      - Q3 VCE (budget 0.4 to 1.5 V)
      - Least tap above x
    * - tt (3.3 V)
-     - 1.2210 V (1.2209)
-     - 12.57 ppm/°C (12.82)
-     - 13.81 µA (13.81)
-     - 2.379 µA (2.380)
-     - 0.855 to 0.940 V
-     - 0.386 V
+     - 1.2228 V (1.2228)
+     - 11.15 ppm/°C (11.69)
+     - 20.38 µA (20.39)
+     - 2.707 µA (2.709)
+     - 0.824 to 0.921 V (0.820 to 0.920)
+     - 0.374 V
    * - ss_cold (3.0 V)
-     - 1.2292 V (1.2292)
-     - 26.04 ppm/°C (25.86)
-     - 12.56 µA (12.57)
-     - 2.221 µA (2.222)
-     - 0.834 to 0.907 V
-     - 0.386 V
+     - 1.2311 V (1.2311)
+     - 37.08 ppm/°C (37.65)
+     - 18.54 µA (18.55)
+     - 2.511 µA (2.512)
+     - 0.803 to 0.888 V (0.799 to 0.886)
+     - 0.374 V
    * - ff_hot (3.6 V)
-     - 1.2153 V (1.2152)
-     - 28.83 ppm/°C (29.06)
-     - 15.31 µA (15.32)
-     - 2.517 µA (2.516)
-     - 0.884 to 0.977 V
-     - 0.385 V
+     - 1.2173 V (1.2173)
+     - 23.23 ppm/°C (23.33)
+     - 22.62 µA (22.62)
+     - 2.892 µA (2.892)
+     - 0.853 to 0.958 V (0.849 to 0.958)
+     - 0.374 V
+   * - hbt_bcs with res_wcs (3.3 V)
+     - 1.2124 V (1.2124)
+     - 36.14 ppm/°C (36.23)
+     - 18.55 µA (18.56)
+     - 2.534 µA (2.535)
+     - 0.808 to 0.912 V (0.804 to 0.911)
+     - 0.374 V
 
-VREF at tt lies inside the row's 1.15 to 1.30 V. Every figure meets its row
-and the architecture's budget, except that Q3's least current (2.22 µA at
-ss_cold and −40 °C) lies below the 3 µA that the budget sets at 27 °C, which
-is expected as the feed is PTAT. ``tests/test_core_bench.py`` repeats the tt
-point at 27 °C and compares VZ, VREF, the replica current and Q3's current with
-the sizing (2 mV, 1.5 mV, 1 % and 2 %).
+.. list-table:: Least VCE of every HBT over −40 to 125 °C, all at 125 °C (V)
+   :header-rows: 1
 
-The first kit check, on a design sized before the table held the substrate
-leak (I2 = 1.5 µA, the "ratio2" choice), gave a box TC of 52.04 ppm/°C at
-ss_cold against the 28.92 that the sizing predicted, and 18.80 against 10.75 at
-tt. VREF rose by up to 4.7 mV at 125 °C over the prediction at every corner.
-Sensing the substrate terminals split by device showed 84.8 pA per unit at
-125 °C, 10.8 nA in Q2's 128 units, which flows through R2 as if it were
-collector current. With the leak in the table and in the sizing, the
-sizing's VREF of that design at 125 °C agrees with the kit within 8 µV at all
-three corners, and the same sizing then chose the architecture's currents, as
-above.
+   * - Corner
+     - Q1, Q5
+     - Q2
+     - Q4
+     - Q3
+     - Q2r
+   * - tt
+     - 0.508
+     - 0.353
+     - 0.461
+     - 0.824
+     - 0.833
+   * - ss_cold
+     - 0.516
+     - 0.360
+     - 0.471
+     - 0.803
+     - 0.810
+   * - ff_hot
+     - 0.504
+     - 0.348
+     - 0.455
+     - 0.853
+     - 0.863
+   * - hbt_bcs with res_wcs
+     - 0.497
+     - 0.342
+     - 0.448
+     - 0.808
+     - 0.817
+
+VREF at tt lies inside the row's 1.15 to 1.30 V, and every figure meets its
+row and the sizing's budgets. Q3's least current lies below its 3 µA at 27 °C
+because the feed is PTAT. Q2's VCE is below the 0.4 V where the model card's
+range starts at 125 °C at every corner, as the sizing predicts to the
+millivolt. Q1, Q5 and Q4 sit with their collector on their base or near it,
+so their VCE is their VBE. ``tests/test_core_bench.py`` repeats the point at
+27 °C at tt and at the crossing and compares VZ, VREF, the replica current and
+Q3's current with the sizing (2 mV, 1.5 mV, 1 % and 2 %).
+
+Points that fail one set of solver options are run again with the next set
+(nine of the 140 points here), and ngspice's own transient fallback for the
+operating point is cut to 1 µs of simulated time. With its default of 10 µs
+one Monte Carlo sample at 125 °C stayed in that fallback for more than
+15 minutes, and once cut it converged with the fifth set, to the VREF that
+the same deck gives without its nodeset within 2 µV.
+
+The Monte Carlo of the kit check
+--------------------------------
+
+``python -m cistern.bandgap.core_bench --monte-carlo 300 --temp T --seed 13 --jobs J``
+runs 300 samples of the same netlist at tt on the kit's mismatch sections
+(hbt_typ_mismatch, res_typ_mismatch and mos_tt_mismatch). Every npn13G2 unit
+and every resistor segment is its own instance and draws its own mismatch,
+and each sample writes the drawn area of every npn13G2 instance, so the run
+fails when two instances share a draw. Sample i draws with the ngspice seed
+13 × 100000 + i + 1, set by ``.options seed`` in its own deck, so that a
+run can be repeated exactly. A dead or failed sample fails the run. The feed
+is the ideal copy, so the mirror's own mismatch is left out here as it is in
+the estimate.
+
+.. list-table:: Samples at tt, seed 13, at commit d5a9606
+   :header-rows: 1
+
+   * - Temperature
+     - Samples
+     - Mean VREF
+     - Sigma of VREF
+     - Sizing's estimate
+     - Ratio
+   * - 27 °C
+     - 300
+     - 1.22269 V
+     - 4.930 mV
+     - 4.883 mV
+     - 1.010
+   * - 125 °C
+     - 133 of 300
+     - 1.22263 V
+     - 6.18 mV
+     - 6.536 mV
+     - 0.946
+
+The 27 °C run lies within 15 % of the estimate, as the run requires, and a
+first run at commit 053f3ad, before the fallback was cut, gave every sample's
+VREF again to the microvolt. The 125 °C run did not finish. At 125 °C some
+samples spend 10 to 30 minutes in ngspice's gmin stepping from the nominal
+nodeset before the next set of solver options converges, so the run at
+commit d5a9606 was stopped after 133 samples (0 to 135 without 89, 118 and
+131), and the table gives the sigma of those, which the command itself did
+not print. This is a listed miss: the 300-sample figure at 125 °C is still to
+be made. A sigma from 300 samples is itself uncertain by about 4 %, from 133
+by about 6 % and from 40 by about 11 %, so the 133 samples agree with the
+estimate within their own uncertainty.
+
+A shortcut that solved each sample first from no nodeset was tried and
+dropped (commit ab2479a). It was fast at 125 °C, but at 27 °C two of 300
+samples landed on false operating points inside the live window of 1.10 to
+1.35 V (VREF 1.324 and 1.178 V, where the nodeset gives 1.227 and 1.221 V).
+A live window alone therefore cannot tell a false point, which the block's
+own benches must keep in mind.
 
 Open points
 ===========
 
-* The VREF sigma is a hand estimate. The Monte Carlo row vref_sigma comes with
-  the block's benches, and the chosen design meets the 7 mV budget with
-  0.08 mV to spare.
-* The feed and the start-up are ideal in the kit check. The feed's gain error
-  moves VREF by 0.76 mV per percent, so the HV PMOS mirror must match its
-  ratio of 26 to well under 1 %.
+* The kit check's feed and start-up are ideal. The feed's gain error moves
+  VREF by 0.86 mV per percent of k at 27 °C and 1.20 mV at 125 °C, so the HV
+  PMOS mirror must hold its ratio of 14 well under 1 %. Its row
+  mirror_k_sigma holds 0.833 %.
+* Q2 runs below the model card's 0.4 V of VCE at 125 °C (0.342 to 0.360 V).
+  The block's own benches must show how much VREF and the TC move when Q2's
+  collector is held higher.
 * The npn13G2 model of the kit depends on Nx only, so le and we of the drawn
   units do not change the simulated figures.

@@ -9,7 +9,9 @@ the test or run that covers it. The figures of R1 to R9 come from the ngspice
 rebuilds of the core on the kit's models that were made for the design review
 of the first architecture. The figures of S1 and S2 are those of the second
 review of the plan, those of T1 to T6 come from the trial of the changed
-plan, and those of U1 to U8 from the review of the sized core. A step is a step of the order of work in the architecture,
+plan, those of U1 to U8 from the review of the sized core, those of V1 to
+V5 from the review of the changed plan, and those of W1 onwards from the
+review of the core sized again for 125 °C. A step is a step of the order of work in the architecture,
 and a pending row is a row of ``signoff/pending``, which leaves that list once
 its item is met.
 
@@ -79,21 +81,21 @@ Design review of the first architecture
        VREF is 7 mV.
      - Built in part. The npn array template draws one npn13G2 instance per
        unit (Nx = 1), which the kit's mismatch model needs because it draws
-       the area of every instance on its own. The sample cell npn_16to128
-       draws 16 and 128 units in common centroid and passes drc, lvs and pex
-       in ``signoff/primitives.toml``. The sizing of step 2 keeps 16, 16 and
-       128 units and a 2000 µm² rhigh divider, and estimates the VREF sigma
-       from the kit's mismatch terms at 6.92 mV, within the 7 mV budget by
-       0.08 mV. Q1 gives 6.27 mV of it. The same currents with rhigh core
-       resistors give 10.18 mV and are refused (``doc/derivation.rst``). The
-       sample cell rhigh_strip draws the divider as 200 rhigh segments of
-       1 × 10 µm (2000 µm²) and passes drc, lvs and pex. The strip bench's
-       rows hold the sigma of the divider ratio at most 0.1394 %, and the
-       40-sample run of ``signoff run signoff/primitives.toml`` gave 0.1015 %
-       against 0.0973 % from the kit's terms (``doc/resistor_strip.rst``).
-       Row vref_sigma comes with step 4 (pending
-       ``bandgap:spec:vref_sigma``). The run of 300 samples with a new seed at
-       each review has no pending row.
+       the area of every instance on its own, and ``tests/test_npn_instances.py``
+       counts them in the extracted netlist of every npn sample cell (V1).
+       The sample cell npn_16to128 draws 16 and 128 units in common centroid
+       and passes drc, lvs and pex in ``signoff/primitives.toml``. The
+       sizing now holds the estimate at −40, 27 and 125 °C to 7 mV (V2) and
+       chose I1 = 9 µA and I2 = 2 µA with 16, 16 and 128 units, a larger
+       ΔVBE rather than more units, and a 2000 µm² rhigh divider. Its
+       estimate is 3.82, 4.88 and 6.54 mV at −40, 27 and 125 °C, of which Q1
+       gives 5.79 mV at 125 °C (``doc/derivation.rst``). The Monte Carlo of
+       300 samples of the kit check is given under V2. Every rhigh core is
+       refused (9.07 to 13.68 mV at 125 °C). The sample cell rhigh_strip
+       draws the divider as 200 rhigh segments of 1 × 10 µm and passes drc,
+       lvs and pex, and the strip bench's rows hold the sigma of the divider
+       ratio (``doc/resistor_strip.rst``). Row vref_sigma comes with step 4
+       (pending ``bandgap:spec:vref_sigma``).
    * - R4
      - The PSRR margin was too small.
      - The impedance at z is 1.65 VT / IQ3, which is 4 to 46 kΩ and not
@@ -105,14 +107,15 @@ Design review of the first architecture
        least 10 µm. Its output resistance must be at least 180 times the
        impedance at z at the lowest current of Q3.
      - Built in part. The feed mirror is a plain pair of sg13_hv_pmos units
-       of 4/10 µm, one unit in and 26 out, drawn as the sample cell
-       hvp_mirror (``doc/mos_row.rst``). Its mirror bench, on the extracted
-       netlist at the replica's three currents, gave a least output
-       resistance of 36.68 MΩ at tt, 26.86 MΩ at ss_cold and 45.82 MΩ at
-       ff_hot, against 2.736 MΩ, which is 180 times the 15.2 kΩ of U3
-       (row mirror_rout of ``signoff run signoff/primitives.toml`` at
-       17:50 UTC on 25 December 2026, repeated by CI at 18:11 UTC; see
-       ``doc/mos_row.rst``).
+       of 4/10 µm, one unit in and 14 out for the core sized again for
+       125 °C, drawn as the sample cell hvp_mirror (``doc/mos_row.rst``).
+       Its mirror bench, on the extracted netlist at the replica's three
+       currents (1.025, 0.722 and 1.508 µA), gave a least output resistance
+       of 22.90 MΩ at tt, 16.27 MΩ at ss_cold and 29.09 MΩ at ff_hot,
+       against 2.736 MΩ, which is 180 times the 15.2 kΩ of U3 (row
+       mirror_rout of ``signoff run signoff/primitives.toml`` at commit
+       bf5d785). The sizing now refuses a design whose 1.65 VT / IQ3
+       exceeds 15.2 kΩ anywhere, and the chosen one reaches 13.19 kΩ.
        Row psrr at all 18 conditions comes with step 4 (pending
        ``bandgap:spec:psrr``).
    * - R5
@@ -125,21 +128,20 @@ Design review of the first architecture
        is at least 20/1 µm. The dc bench prints the least VCE of Q3, which
        must stay at 0.4 V or more. The datasheet states that the model is
        used outside its range below 0.65 V of VBE.
-     - Built in part. The sizing places MN1's gate 36 of R2's 59 segments
-       above x, 0.50 V above x at 27 °C and at least 0.385 V over every corner
-       and temperature.
-       With MN1 at 20/1 µm and 2 fingers the kit check gives a Q3 VCE of
-       0.834 to 0.977 V over the three corners and −40 to 125 °C
+     - Built in part. The sizing places MN1's gate 21 of R2's 36 segments
+       above x, at least 0.374 V above x over every corner and temperature,
+       and now holds Q3's VCE, the tap less MN1's VGS from the
+       sg13_hv_nmos table, to 0.4 to 1.5 V: it predicts 0.799 to 0.958 V.
+       The kit check gives 0.803 to 0.958 V over the four corners and −40 to 125 °C
        (``doc/derivation.rst``). MN1 and MN2 are drawn at 20/1 µm with two
        fingers each, in common centroid with MN1's gate on t, as the sample
        cell hvn_group, which passes drc, lvs and pex in
-       ``signoff run signoff/primitives.toml`` (17:50 UTC on 25 December
-       2026). The mirror bench holds the feed within 1 % of 26 times its
-       input down to a VSD of 0.22 to 0.29 V over the three corners (row
-       mirror_headroom of the same run), at least 0.62 V less than the
-       0.917 V that ss_cold leaves between the supply and z, so the feed
-       keeps its ratio at the VZ of every corner and MN1 finds z where the
-       sizing put it.
+       ``signoff run signoff/primitives.toml`` at commit bf5d785. The mirror
+       bench holds the feed within 1 % of 14 times its input down to a VSD
+       of 0.33 to 0.43 V over the three corners (row mirror_headroom of the
+       same run), at least 0.47 V less than the 0.905 V that the largest VZ
+       leaves below a 3.0 V supply, so the feed keeps its ratio at the VZ of
+       every corner and MN1 finds z where the sizing put it.
        Step 4 adds the figures of Q3 to the dc bench at every corner (pending
        ``unbuilt:bandgap-schematic``), and the start-up devices of the
        group are still to come (pending ``unbuilt:hv-nmos-group``). The
@@ -403,11 +405,13 @@ below.
      - The feed mirror holds the whole error of k, systematic plus three
        sigma, within ±3 % (see U6). The rows of the mirror bench allow 0.5 %
        of systematic error and a sigma of 0.833 %. On the extracted
-       hvp_mirror the error was +0.077 % at tt, −0.031 % at ss_cold and
-       +0.169 % at ff_hot (the largest of the replica's three currents), and
-       40 samples at tt gave a sigma of 0.514 % (rows mirror_ratio and
-       mirror_k_sigma of ``signoff run signoff/primitives.toml`` at 17:50 UTC
-       on 25 December 2026, repeated by CI at 18:11 UTC).
+       hvp_mirror of the core sized again for 125 °C (k = 14) the error was
+       +0.045 % at tt, −0.076 % at ss_cold and +0.127 % at ff_hot (the
+       largest of the replica's three currents), and 40 samples at tt gave a
+       sigma of 0.283 % (rows mirror_ratio and mirror_k_sigma of
+       ``signoff run signoff/primitives.toml`` at commit bf5d785). With
+       k = 14 the sizing's feed gain is 0.86 mV per percent of k at 27 °C
+       and 1.20 mV at 125 °C.
    * - U3
      - A plain long-channel sg13_hv_pmos mirror at the replica's 0.39 µA.
      - With 4/10 µm and 10/20 µm units, k stayed within 0.15 % of 26 over
@@ -484,3 +488,112 @@ with the lower tap, and the leakage of the small replica. It did not check
 the real start-up and decoupling, a wide-swing cascode feed, PSRR above
 1 kHz, noise, phase margin, MOS mismatch on its own, any layout, or the other
 design variants of the sizing.
+
+Review of the changed plan
+==========================
+
+The plan changed once the core was sized and its primitives were drawn. A
+separate reviewer with the requirements and the changed plan ran small decks
+of its own (a 16:128 pair in Monte Carlo at 27 and 125 °C, sg13_hv_nmos
+operating points, resistor corner factors). Its findings, and what the project
+now does about each, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 26 7 24 25
+
+   * - ID
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A Monte Carlo on a netlist whose parallel npn13G2 units are merged
+       sees one draw per device.
+     - The kit's model draws one 10 % area sample per instance. With Q1 as
+       one m = 16 device and Q2 as one m = 128 device, σ(ΔVBE) was 3.53 mV
+       against 0.733 mV for separate units, 4.8 times, which would put the
+       VREF sigma near 30 mV.
+     - medium (a guard)
+     - Every unit stays its own instance in the schematic and in the
+       extracted netlist that the Monte Carlo runs on.
+     - ``tests/test_npn_instances.py`` extracts every npn sample cell of
+       ``signoff/primitives.toml`` with ``signoff extract`` and counts the
+       npn13G2 instances of each device in the flat netlist and in the
+       schematic. An instance with m or Nx above 1 counts once, and a device
+       with fewer or more instances than its units fails. npn_1to8 holds 1
+       and 8, npn_16to128 16 and 128, with 16 and 52 dummies. Cases with a
+       merged m = 16 device, 15 of 16 units, two Nx = 8 instances, a garbled
+       line and an empty or missing file all fail. The Monte Carlo of the
+       kit check writes the drawn area of every npn13G2 instance of every
+       sample and fails when two share a draw. The same count on the
+       netlist of the block's Monte Carlo rows comes with step 4 (pending
+       ``bandgap:spec:vref_sigma``).
+   * - V2
+     - The VREF sigma was budgeted at 27 °C, but the rows hold over −40 to
+       125 °C and the HBT part grows with absolute temperature.
+     - With the same draws, the sigma at 125 °C is 1.327 times the one at
+       27 °C and at −40 °C 0.786 times. The first sized core's 6.94 mV at
+       27 °C becomes about 9.2 mV at 125 °C, against the 10 mV limit.
+     - high
+     - The lock holds rows vref_sigma_cold and vref_sigma_hot as well, and
+       the budget is 7 mV at every temperature.
+     - The sizing estimates the sigma at −40, 27 and 125 °C, each part at
+       its own temperature, and refuses a design over 7 mV at any of them
+       (``tests/test_sizing.py``: a design just past 7 mV at each
+       temperature, a worst temperature other than 125 °C in every order).
+       It chose I1 = 9 µA and I2 = 2 µA with 16/16/128 units, 3.82, 4.88
+       and 6.54 mV (``doc/derivation.rst``). The kit check's Monte Carlo at
+       tt and seed 13 (``python -m cistern.bandgap.core_bench
+       --monte-carlo 300 --temp T --seed 13`` at commit d5a9606) gave
+       4.930 mV from 300 samples at 27 °C (ratio 1.010), and 6.18 mV from the
+       133 samples that the 125 °C run finished before it was stopped
+       (ratio 0.946). The 300-sample run at 125 °C is a listed miss. The rows
+       come with step 4 (pending ``bandgap:spec:vref_sigma``,
+       ``bandgap:spec:vref_sigma_cold`` and ``bandgap:spec:vref_sigma_hot``).
+   * - V3
+     - The start-up time budget was miscounted, and a capacitor on vref
+       breaks it.
+     - 20 µs less 5 µs to spare less the ideal start-up's 11.5 µs at
+       ss_cold leaves about 3.5 µs. The divider seen from vref is about
+       1.05 MΩ at ss_cold, so each pF on vref adds about 7 µs to the
+       settling to 1 mV.
+     - medium
+     - The start-up's own delay has about 3.5 µs at ss_cold, and vref
+       carries no capacitor unless the startup row keeps 5 µs to spare with
+       the 1 pF and 1 nA load.
+     - Not built yet (step 4). The divider is unchanged by the new sizing.
+       Carried in the pending row ``bandgap:spec:startup``.
+   * - V4
+     - A fixed push threshold cannot be met by a sense made of VGS or VBE
+       stacks.
+     - The trap boundary falls by about 3.9 mV/°C (1.32 V at ss_cold,
+       0.67 V at ff_hot), while the VGS of sg13_hv_nmos at 0.19 µA runs from
+       0.703 to 0.477 V over the corners.
+     - medium
+     - The start-up is judged by its effect: the net current into z is
+       positive for every forced z from 0 V to 50 mV below the live point
+       at every corner, temperature and mismatch sample, and it is off at
+       the live point.
+     - Not built yet (step 4). Carried in the pending rows
+       ``bandgap:spec:startup`` and ``unbuilt:hv-nmos-group``. The new
+       design's live point lies at a VZ of 2.057 to 2.095 V over the three
+       corners and −40 to 125 °C in the sizing's solution.
+   * - V5
+     - The replica figures of the plan were stale, so the start-up's
+       off-state had no budget.
+     - The plan said Q2r 1 to 8 units at 1 to 3 µA, and the sizing then
+       had 8 units at 0.39 µA and k = 26, so a current left in the mirror
+       input came out 26 times larger at z.
+     - medium
+     - The plan takes Q2r, the replica current and k from the design file.
+     - The design file now gives Q2r 8 units at 1.02 µA (0.72 µA at ss_cold
+       and −40 °C, 1.51 µA at ff_hot and 125 °C) and k = 14. The sizing's
+       feed gain, 1.20 mV per percent of k at 125 °C and tt, puts 0.1 mV of
+       VREF at about 18 nA into z, so about 1.3 nA left in the mirror input.
+       This is a hand figure from the sizing. The review's own figure was
+       about 130 pA at k = 26, which the change of k alone would raise to
+       about 240 pA, so the two differ by more than k explains, and the
+       study run of VREF with and without the start-up at ff_hot decides.
+       That run comes with step 4 (pending ``bandgap:spec:startup``).

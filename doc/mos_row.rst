@@ -140,7 +140,7 @@ Schematic
 
 ``cells/mos_row_schematic.py`` writes a cell's SPICE subcircuit from the same
 parameter file and design file, with no code shared with the layout. Every
-unit is its own instance (``XMO_1`` to ``XMO_26`` in the mirror), and the
+unit is its own instance (``XMO_1`` to ``XMO_14`` in the mirror), and the
 dummies are left out, because lvs drops shorted dummies. The ports are the
 transistors' nets in the order they first appear, then the ring net.
 
@@ -160,9 +160,9 @@ Both cells take their sizes from the design file, and
      - Ports
    * - hvp_mirror
      - The feed mirror: input ``mi`` (1 unit, diode-connected) and output
-       ``mo`` (26 units), sg13_hv_pmos 4/10 µm fingers, in an n-well ring on
-       ``vdd``. 3447.7 µm².
-     - 3 rows of 9 with the input at the centre, one dummy at each row end
+       ``mo`` (14 units), sg13_hv_pmos 4/10 µm fingers, in an n-well ring on
+       ``vdd``. 2262.6 µm².
+     - 3 rows of 5 with the input at the centre, one dummy at each row end
      - ``mi vdd mo``
    * - hvn_group
      - The cascodes MN1 (drain ``z``, source ``c3``) and MN2 (drain ``mi``,
@@ -172,14 +172,19 @@ Both cells take their sizes from the design file, and
      - ``z t c3 mi cr sub``
 
 The areas are those of the lvs check of ``signoff run
-signoff/primitives.toml``.
+signoff/primitives.toml`` at commit bf5d785, whose design file is the variant i1_9u_i2_2u. The mirror's 15 fingers fill 3 rows of 5 exactly. A
+centroid needs an odd number of rows and columns here, because the input has
+one finger, and 3 rows keep the cell smallest. The bounding boxes that
+``cistern.primitives.mos_row.draw_mos_row`` returns are 2263 µm² for 3 rows,
+2291 µm² for 1 row of 15 and 2608 µm² for 5 rows of 3.
 
 The feed mirror
 ===============
 
-The band-gap core is fed k = 26 times the replica's collector current, which
-is 0.385 µA at tt and 27 °C, 0.272 µA at ss_cold and −40 °C and 0.567 µA at
-ff_hot and 125 °C (the sizing's solution of the committed design). The plan
+The band-gap core is fed k = 14 times the replica's collector current, which
+is 1.025 µA at tt and 27 °C, 0.7224 µA at ss_cold and −40 °C and 1.508 µA at
+ff_hot and 125 °C (the sizing's solution of the committed design,
+``cistern.bandgap.sizing.Cell(...).solve()["ic2r"]``). The plan
 allows a wide-swing cascode or a single pair with L of at least 10 µm. The
 single pair was chosen, because the mirror bench below, which simulates the
 pair alone at these currents, meets every figure with a wide margin, and a
@@ -199,12 +204,14 @@ Mirror bench
 ``benches/mirror.sp`` pulls the input current out of ``mi`` and holds ``mo``
 with a voltage source. It cannot tell the corners apart, so at every corner
 it runs each of the replica's three currents and prints the worst. At each
-current it gives k at 2.07 V (about VZ), its error against 26, the output
+current it gives k at 2.07 V (about VZ), its error against 14, the output
 resistance from the two points 2.02 and 2.12 V, and the least headroom: the
-smallest VSD from which k stays within 1 % of 26 all the way up to 1.3 V, in
+smallest VSD from which k stays within 1 % of 14 all the way up to 1.3 V, in
 5 mV steps. It prints the error at every 50 mV of VSD, so that the tests can
 recompute every figure. The deck sets ``reltol`` to 1e-6, because the
-default left the currents near the knee up to 0.1 % off.
+default left the currents near the knee up to 0.1 % off. The deck's three
+currents and its k are compared with the design file in
+``tests/test_mirror_bench.py`` to four significant digits.
 
 The rows of ``signoff/primitives.toml`` hold these figures on the extracted
 netlist at the three corners.
@@ -221,49 +228,54 @@ netlist at the three corners.
      - Reason
    * - ``mirror_rout``
      - at least 2.736 MΩ
-     - 36.68 MΩ
-     - 26.86 MΩ
-     - 45.82 MΩ
+     - 22.90 MΩ
+     - 16.27 MΩ
+     - 29.09 MΩ
      - 180 times the 15.2 kΩ at z at Q3's least current
    * - ``mirror_ratio``
      - −0.5 to 0.5 %
-     - +0.077 %
-     - −0.031 %
-     - +0.169 %
+     - +0.044 %
+     - −0.076 %
+     - +0.127 %
      - 0.5 % of the 3 % budget for k
    * - ``mirror_headroom``
-     - at most 0.9166 V
-     - 0.25 V
-     - 0.22 V
-     - 0.29 V
-     - the 3.0 V − 2.0834 V that ss_cold leaves
+     - at most 0.9052 V
+     - 0.37 V
+     - 0.33 V
+     - 0.43 V
+     - the 3.0 V − 2.0948 V that the largest VZ of any corner leaves
    * - ``mirror_k_sigma``
      - at most 0.833 %
-     - 0.514 %
+     - 0.283 %
      -
      -
      - three sigma plus 0.5 % within 3 %
 
-The figures come from ``signoff run signoff/primitives.toml`` on a copy of
-the working tree at 17:50 UTC on 25 December 2026, and the CI run of the
-same layout on a clean clone at 18:11 UTC gave every one of them again. The
-sigma is that of 40 samples at tt and 0.3854 µA. The same deck on the schematic gave the same
-corner figures to the digits shown, since the extraction adds only
-capacitance, and a sigma of 0.476 %. An earlier layout of the same mirror,
-whose rows were not yet at one pitch, gave 0.464 %. A sigma from 40 samples
-is itself uncertain by about 11 % (one over the root of 78), so the three
-figures are consistent.
+The figures come from ``signoff run signoff/primitives.toml`` at commit
+bf5d785, whose design file is the variant i1_9u_i2_2u. Each is the worst of
+the three currents at its corner, which for Rout and the headroom is the
+highest current at every corner. The sigma is that of 40 samples at tt and
+1.025 µA. ``signoff sim
+signoff/primitives.toml mirror --schematic`` gave the same corner figures to
+the digits shown, since the extraction adds only capacitance, and a sigma of
+0.338 %. A sigma from 40 samples is itself uncertain by about 11 % (one over
+the root of 78), so two such estimates differ by about 16 % on average, and
+these two differ by 19 %.
 
 The impedance at z of 15.2 kΩ is the largest that the design review found
-(finding U3). The sizing's own 1.65 VT / IQ3 at Q3's least current, 2.222 µA
-at ss_cold and −40 °C, gives 14.92 kΩ.
+(finding U3). The sizing's own 1.65 VT / IQ3 at Q3's least current of the
+committed design, 2.512 µA at ss_cold and −40 °C, gives 13.19 kΩ, and 180
+times that would be 2.375 MΩ. A limit is never eased, so the row keeps
+2.736 MΩ.
 
 The output resistance from the two DC points is compared in
 ``tests/test_mirror_bench.py`` with the value from an ac run of the same
-extracted netlist, which the test makes with ``signoff extract``. At tt,
-27 °C and 0.3854 µA they gave 55.51 MΩ and 55.55 MΩ, 0.07 % apart.
+extracted netlist, which the test makes with ``signoff extract``. In that
+test's run at the same commit, at tt, 27 °C and 1.025 µA, they gave
+35.55 MΩ and 35.58 MΩ, 0.08 % apart.
 
-Note that the headroom figure measures the nominal mirror. With mismatch the
-error of a single part may stay above 1 % at every VSD (in 4 of the 40 samples
-the bench read the 1.305 V that says so), because the ratio sigma is half the
-1 % margin. The headroom row is therefore judged at the corners only.
+Note that the headroom figure measures the nominal mirror, and the row is
+judged at the corners only. With mismatch each part's own ratio error moves
+its crossing. In the 40 samples at tt of the same sign-off run, the headroom
+at 1.025 µA lay between 0.295 and 0.415 V, against 0.315 V for the nominal
+mirror, and no sample stayed above 1 % at every VSD.

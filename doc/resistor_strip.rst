@@ -134,12 +134,14 @@ shorted dummies.
 Sample cells
 ============
 
-The first two sample cells are drawn from ``cells/bandgap_design.toml`` in
-two rows, and the third shows the general features at the kit's least width.
+The first two sample cells are drawn from ``cells/bandgap_design.toml``,
+``rppd_strip`` in three rows with a given pattern and ``rhigh_strip`` in two
+rows with the automatic one, and the third shows the general features at the
+kit's least width.
 ``python -m cistern.strip_report cells/rppd_strip.toml cells/rhigh_strip.toml``
 prints each pattern, the centroid of every resistor and its strap and via
 resistance. The areas are those of the lvs check of ``signoff run
-signoff/primitives.toml``.
+signoff/primitives.toml`` at commit bf5d785, whose design file is the variant i1_9u_i2_2u.
 
 .. list-table::
    :header-rows: 1
@@ -150,10 +152,10 @@ signoff/primitives.toml``.
      - Area
      - Size inside the ring
    * - ``rppd_strip``
-     - R1 (57 + trim), R2 (59, tap after 36), R3 (4), R4 (116 + trim),
-       R3r (21), rppd 1 × 17.565 µm, trims 4.75 µm
-     - 10313 µm²
-     - 2 rows of 133, 186.2 × 50.5 µm
+     - R1 (8 + trim), R2 (36, tap after 21), R3 (4), R4 (44 + trim),
+       R3r (3), rppd 1 × 45.875 µm, trims 2.475 µm
+     - 8862.1 µm²
+     - 3 rows of 37, 51.8 × 155.7 µm
    * - ``rhigh_strip``
      - upper (82) and lower (118), rhigh 1 × 10 µm
      - 5207.3 µm²
@@ -164,13 +166,25 @@ signoff/primitives.toml``.
      - 551.24 µm²
      - 3 rows of 12, 10.8 × 34.1 µm
 
-In ``rppd_strip`` R3 takes the 2 × 2 block at the centre, R3r the blocks on
-either side, then R1, R2 and R4 outwards. The length-weighted centroids of
-R1, R2, R3, R4 and R3r lie 171, 535, 0, 42 and 554 nm from the centre, within
-the 700 nm limit. R2, R4 and R3r have odd counts, and the trims of R1 and R4
-sit next to the centre. Three dummies sit inside the
-two rows next to the odd cells. In ``rhigh_strip`` the upper part takes the
-centre and the lower part the two ends, and both centroids lie at the centre.
+``rppd_strip`` is drawn from the pattern given in ``cells/rppd_strip.toml``,
+because no automatic pattern of one to five rows holds the strap resistance
+of every core resistor under 0.01 % of its value. With ``pattern =
+"interleaved"`` in a copy of the cell file, the strip report gives these
+misses: two and four rows miss the centroid, one row puts 0.0103 % on R1,
+and three and five rows put 0.024 % and 0.063 % on R3. Only one of
+R3r (three segments) and R3 (four) can join on Metal1 alone with its centroid
+within half a pitch, since both need the centre of the middle row, and the
+given pattern keeps that for R3r, the smallest. In the middle row R3r takes
+the three centre cells, R3 two cells on either side with one jump, and R1
+four cells further out on either side with one jump and its trim at the left
+end. R2 takes the bottom and top rows over the middle, 18 segments in each,
+one column apart so that the two rows are point-symmetric, and joins them
+with one Metal3 riser. R4 takes the outer columns, with its trim near the
+right end. The length-weighted centroids of R1, R2, R3, R4 and R3r lie 164,
+0, 0, 199 and 0 nm from the centre, within the 700 nm limit.
+
+In ``rhigh_strip`` the upper part takes the centre and the lower part the two
+ends, and both centroids lie at the centre.
 The rhigh segments give the divider 2.99 MΩ and 2000 µm² of resistor body,
 which is what finding R3 of the design review asks for.
 
@@ -193,30 +207,30 @@ trim risers, and the same strip report prints the result.
      - Value at tt, 27 °C
      - Share
    * - R1
-     - 53 bridges, 1 stack, 3 jumps, trim riser
-     - 20.47 Ω
-     - 262.51 kΩ
-     - 0.0078 %
+     - 7 bridges, 1 jump, trim riser
+     - 9.37 Ω
+     - 95.55 kΩ
+     - 0.0098 %
    * - R2
-     - 54 bridges, 2 stacks, 2 jumps
-     - 21.85 Ω
-     - 270.38 kΩ
-     - 0.0081 %
+     - 34 bridges, 1 jump with a riser
+     - 21.48 Ω
+     - 426.82 kΩ
+     - 0.0050 %
    * - R3
-     - 2 bridges, 1 stack
-     - 0.85 Ω
-     - 18.33 kΩ
-     - 0.0046 %
+     - 2 bridges, 1 jump
+     - 3.22 Ω
+     - 47.42 kΩ
+     - 0.0068 %
    * - R4
-     - 112 bridges, 2 stacks, 2 jumps, trim riser
-     - 33.08 Ω
-     - 532.89 kΩ
-     - 0.0062 %
+     - 36 bridges, 6 stacks, 2 jumps, trim riser
+     - 20.88 Ω
+     - 522.37 kΩ
+     - 0.0040 %
    * - R3r
-     - 17 bridges, 2 stacks, 1 jump
-     - 6.74 Ω
-     - 96.24 kΩ
-     - 0.0070 %
+     - 2 bridges
+     - 0.28 Ω
+     - 35.57 kΩ
+     - 0.0008 %
    * - upper
      - 80 bridges, 1 jump
      - 14.50 Ω
@@ -228,20 +242,20 @@ trim risers, and the same strip report prints the result.
      - 1763.23 kΩ
      - 0.0016 %
 
-Here is the sum for R3, the smallest resistor, term by term. A bridge is 1.4 µm long
-between pad centres and 1.1 µm tall (the 0.3 µm pad and 0.8 µm more), so it
-is 0.110 × 1.4 / 1.1 = 0.14 Ω. The stack spans the inner channel of 4.32 µm
-and 0.66 µm of the two pads, 4.98 µm at the pad's 0.96 µm width, so it is
-0.110 × 4.98 / 0.96 = 0.571 Ω. Two bridges and one stack make 0.851 Ω, which is
-0.0046 % of R3's 18.33 kΩ and equals the template's sum. R3 has no via,
-because a single 3 × 3 via array (1 Ω) would already use more than half of
-its 1.83 Ω at 0.01 %.
+Here is the sum for R3r, the smallest resistor, term by term. A bridge is
+1.4 µm long between pad centres and 1.1 µm tall (the 0.3 µm pad and 0.8 µm
+more), so it is 0.110 × 1.4 / 1.1 = 0.14 Ω. Two bridges make 0.28 Ω, which
+is 0.0008 % of R3r's 35.57 kΩ and equals the template's sum. R3r has no via,
+because one jump, with its two 3 × 3 via arrays (2 Ω), its stubs and its
+strap over R3, would take 3.4 Ω or more of the 3.56 Ω that 0.01 % allows.
+R3's jump over R3r costs 3.22 Ω of its 4.74 Ω, and R1's jump over R3r and
+R3 with the 5.0 Ω of its trim riser costs 9.37 Ω of its 9.56 Ω.
 
 Every resistor's own strap resistance is thus below 0.01 % of its value. Note
-that the largest strap resistance of the strip, R4's 33.08 Ω, is not below
-0.01 % of the smallest resistor (1.83 Ω of R3). A strip whose interleaved
-segments each need a via cannot reach that, since a via array costs 1 Ω and R1
-alone has 57 links. The sign-off extracts the strips with capacitance only
+that the largest strap resistance of the strip, R2's 21.48 Ω, is not below
+0.01 % of the smallest resistor (3.56 Ω of R3r). A strip whose interleaved
+segments each need a via cannot reach that, since a via array costs 1 Ω and R4
+alone has 44 links. The sign-off extracts the strips with capacitance only
 (``parasitics = "c"``), so the strip bench does not see these resistances.
 
 Strip bench
@@ -254,65 +268,75 @@ gives each ratio its nominal value at tt and 27 °C, a tolerance and a sigma
 limit (``.venv/bin/python -m cistern.bandgap.sizing --ratios``). The
 tolerance is 0.5 % for the core ratios, which a missing segment in any core
 resistor exceeds, 1 % for the tap, which only biases MN1's gate, and 0.1 % for
-the divider, which a missing segment moves by 0.35 % or more. The sigma limit
-is the ratio's sigma from the kit's mismatch terms times 1.433, the factor by
-which the largest resistor part of the design's VREF sigma (R3's 1.03 mV)
-could grow before VREF reaches the 7 mV budget. The rows of
-``signoff/primitives.toml`` hold both, on the extracted netlists.
+the divider, which a missing segment moves by 0.35 % or more. The sizing's
+sigma limit is the ratio's sigma from the kit's mismatch terms times 2.929,
+the factor by which the largest resistor part of the design's worst VREF
+sigma (the upper divider part's 0.910 mV of 6.536 mV at 125 °C) could grow
+before VREF reaches the 7 mV budget. The rows of ``signoff/primitives.toml``
+hold the nominal values and tolerances on the extracted netlists. Every
+sigma row keeps the lower limit that it has already met, because a limit is
+never eased, and the sizing's limit of the committed design is higher for
+each of them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 12 16 18 18
+   :widths: 20 12 10 14 14 15 15
 
    * - Ratio
      - Nominal
      - Tolerance
      - Sigma, kit terms
      - Sigma, 40 samples
-     - Limit
+     - Sizing's limit
+     - Row's limit
    * - R2/R1
-     - 1.030000
+     - 4.466758
      - 0.5 %
-     - 0.0802 %
-     - 0.0836 %
+     - 0.1037 %
+     - 0.1006 %
+     - 0.3038 %
      - 0.1149 %
    * - R2/R3
-     - 14.750000
+     - 9.000000
      - 0.5 %
-     - 0.2233 %
-     - 0.1923 %
+     - 0.1402 %
+     - 0.1221 %
+     - 0.4107 %
      - 0.3200 %
    * - R4/(R1 + R2)
      - 1.000000
      - 0.5 %
      - 0.0567 %
-     - 0.0510 %
-     - 0.0812 %
+     - 0.0663 %
+     - 0.1660 %
+     - 0.08123 %
    * - R3r/R3
-     - 5.250000
+     - 0.750000
      - 0.5 %
-     - 0.2358 %
-     - 0.1682 %
+     - 0.2032 %
+     - 0.1696 %
+     - 0.5951 %
      - 0.3379 %
    * - tap of R2
-     - 0.610169
+     - 0.583333
      - 1 %
-     - 0.0450 %
-     - 0.0449 %
-     - 0.0644 %
+     - 0.0375 %
+     - 0.0427 %
+     - 0.1098 %
+     - 0.06445 %
    * - lower/(upper + lower)
      - 0.590000
      - 0.1 %
      - 0.0973 %
      - 0.1015 %
+     - 0.2849 %
      - 0.1394 %
 
 The 40-sample sigmas are those of ``signoff run signoff/primitives.toml`` at
-tt, which also gave every ratio at tt, ss_cold and ff_hot within 5 ppm of its
-nominal value (R2/R1 1.0300044 at ss_cold is the farthest). The resistor values
-at tt, ss_cold and ff_hot, in kΩ, came from ``signoff sim
-signoff/primitives.toml strip_core`` and ``strip_divider`` on the extracted
-netlists.
+tt at commit bf5d785, whose design file is the variant i1_9u_i2_2u. The
+same run gave every ratio at tt, ss_cold and ff_hot within 17 ppm of its
+nominal value (R2/R1 4.4668309 at ss_cold is the farthest), and the resistor
+values at tt, ss_cold and ff_hot below, in kΩ, on the extracted netlists.
 
 .. list-table::
    :header-rows: 1
@@ -323,25 +347,25 @@ netlists.
      - ss_cold, −40 °C
      - ff_hot, 125 °C
    * - R1
-     - 262.51
-     - 285.88
-     - 241.05
+     - 95.554
+     - 104.09
+     - 87.755
    * - R2
-     - 270.38
-     - 294.46
-     - 248.29
+     - 426.82
+     - 464.93
+     - 391.98
    * - R3
-     - 18.331
-     - 19.963
-     - 16.833
+     - 47.424
+     - 51.659
+     - 43.554
    * - R4
-     - 532.89
-     - 580.34
-     - 489.34
+     - 522.37
+     - 569.02
+     - 479.74
    * - R3r
-     - 96.238
-     - 104.81
-     - 88.373
+     - 35.568
+     - 38.744
+     - 32.665
    * - upper
      - 1225.3
      - 1778.3
@@ -356,14 +380,17 @@ strip_divider --samples 300`` and compares the divider's sigma with the value
 worked from the kit's rhigh mismatch terms, the sheet term of 5 %·µm over the
 square root of each segment's area with its width and length terms, which is
 0.0964 %. The extracted netlist gave 0.0929 % (0.964 of it) in that test's
-run. One draw per divider part would give about nine times as much, and one
-draw shared by all the segments nothing, so the test shows that every segment
-draws its own mismatch. A 300-sample run of ``strip_core`` at tt gave 0.97 to
-1.08 times the kit-term sigma of each core ratio.
+run at commit bf5d785. One draw per divider part would give about nine
+times as much, and one draw shared by all the segments nothing, so the test
+shows that every segment draws its own mismatch. ``signoff sim
+signoff/primitives.toml strip_core strip_divider --corner tt --samples 300``
+at the same commit gave 0.90 to 1.04 times the kit-term sigma of each
+core ratio (R2/R1 0.1082 %, R2/R3 0.1268 %, R4/(R1 + R2) 0.0562 %, R3r/R3
+0.1856 %, the tap 0.0390 %).
 
 Note that the kit's mismatch sections draw each instance's number of
 standard deviations as ``gauss(1, 1, ...)``, whose mean is 1, so every sample
 moves every resistor by about one sigma of its own terms (the upper part
-averaged 1242.32 kΩ over the 300 divider samples against 1225.29 kΩ). Ratios
-of equal segments do not move, but the mean of a Monte Carlo run of the
-band-gap carries the offset.
+averaged 1242.22 kΩ over the 300 divider samples of that run against
+1225.29 kΩ). Ratios of equal segments do not move, but the mean of a Monte
+Carlo run of the band-gap carries the offset.

@@ -36,7 +36,7 @@ These commands make the band-gap core's data and design file. None of them is pa
 | `.venv/bin/python -m cistern.bandgap.characterise` | `cistern/bandgap/npn13g2.csv`, `resistors.csv` and `hvnmos.csv` (generated, committed) | about 10 s |
 | `.venv/bin/python -m cistern.bandgap.sizing --jobs 8` | `cells/bandgap_design.toml` (generated, committed), with the compared variants, the choice and its runners-up | about 4 minutes on 8 cores |
 | `.venv/bin/python -m cistern.bandgap.core_bench` | the sized core on the kit's models at three corners and the crossing of hbt_bcs with res_wcs, to the terminal | about 17 minutes |
-| `.venv/bin/python -m cistern.bandgap.core_bench --monte-carlo 300 --temp 125 --seed S --jobs 8` | a Monte Carlo of the sized core on the kit's mismatch sections at tt, compared with the sizing's estimate | several minutes on 8 cores |
+| `.venv/bin/python -m cistern.bandgap.core_bench --monte-carlo 300 --temp 125 --seed S --jobs 8` | a Monte Carlo of the sized core on the kit's mismatch sections at tt, compared with the sizing's estimate | about 20 minutes at 27 °C on 3 cores, and over 2 hours at 125 °C, where some samples converge slowly |
 
 After a new design file, run `.venv/bin/python tests/cases/make_sizing_cases.py` to write the design file cases of the sizing tests again. The tests check that the three tables, the design file and those cases equal what their generators write.
 
