@@ -749,5 +749,9 @@ Open points
 * Q2 runs below the model card's 0.4 V of VCE at 125 °C (0.342 to 0.360 V).
   The block's own benches must show how much VREF and the TC move when Q2's
   collector is held higher.
+* The sizing holds the box TC at the nominal corners only. With mismatch the
+  TC at ss_cold exceeds 50 ppm/°C on about one die in six, and hbt_wcs with
+  res_bcs sits at 46.8 ppm/°C nominal (design review, W1 and W2).
+* The 300-sample Monte Carlo at 125 °C is still to be finished.
 * The npn13G2 model of the kit depends on Nx only, so le and we of the drawn
   units do not change the simulated figures.

@@ -597,3 +597,113 @@ now does about each, are below.
        about 240 pA, so the two differ by more than k explains, and the
        study run of VREF with and without the start-up at ff_hot decides.
        That run comes with step 4 (pending ``bandgap:spec:startup``).
+
+Review of the core sized again for 125 °C
+=========================================
+
+Before the new sizing was kept, the design file and the requirements alone
+(the locked specification and the architecture's budgets) were given to a
+separate reviewer who tried to break the new core. The reviewer rebuilt it
+from the design file in ngspice decks of its own on the kit's models, every
+npn unit and resistor segment its own instance, with the feed either the real
+4/10 µm sg13_hv_pmos mirror of one input and 14 output units or an ideal copy,
+and a stand-in start-up current into z. The decks were scratch work and are
+not part of the project. At the nominal corners every budget held and the
+rebuild agreed with the sizing and the kit check: box TC 11.15, 37.07 and
+23.25 ppm/°C at tt, ss_cold and ff_hot (11.10, 36.78 and 23.05 with the real
+mirror), largest supply current 22.63 µA, Q3's VCE 0.803 to 0.958 V, the
+impedance at z at most 12.88 kΩ, PSRR at 1 kHz at least 67.4 dB over the 18
+points with the real mirror, and a VREF sigma of 3.66 mV at −40 °C and
+4.70 mV at 27 °C from 100 samples each. The loop has only the zero state, one
+unstable state and the live state. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 30 7 33
+
+   * - ID
+     - Case
+     - Figures
+     - Severity
+     - Fix, or why there is none yet
+   * - W1
+     - The box TC fails on mismatched dies at ss_cold.
+     - 80 samples at ss_cold and 3.0 V with the real mirror: 14 above
+       50 ppm/°C, the worst 66.75 ppm/°C, mean 37.1 and sigma 13.1 ppm/°C.
+       A sample's TC follows its VREF at 27 °C (correlation 0.97, about
+       2.5 ppm/°C per mV).
+     - high
+     - Not fixed. The tc row is judged at the nominal corners, where the
+       design meets it, but the block must meet it on real dies too. The
+       fix is a smaller Q1 part of the VREF sigma or a trim at 27 °C, and
+       the sizing should then hold the TC with mismatch as a budget. Listed
+       as a miss of this sizing.
+   * - W2
+     - hbt_wcs crossed with res_bcs lies close to the TC limit, and the
+       sizing does not predict that crossing.
+     - 46.83 ppm/°C at 3.3 V, 46.44 at 3.0 V with mos_ss and 46.98 at 3.6 V
+       with mos_ff. With mismatch 17 of 40 samples exceed 50 ppm/°C, the
+       worst 76.8.
+     - medium
+     - Not fixed. The sizing and the kit check predict and run hbt_bcs with
+       res_wcs (36.2 ppm/°C). The other crossing goes into the sizing's
+       corner list with W1. Carried in the pending row
+       ``unbuilt:crossings``.
+   * - W3
+     - A 40-sample sigma at 125 °C can exceed the 7 mV budget.
+     - 120 samples with the real mirror gave 6.30 mV (sizing 6.54 mV), and
+       the first 40 of them 7.13 mV. The 10 mV row passes.
+     - medium
+     - None needed for the row. The budget is judged on the estimate and on
+       runs of 120 samples or more, never on a block of 40.
+   * - W4
+     - Escaping the zero state needs a strong start-up at −40 °C.
+     - The unstable state sits at VZ 1.345 V at −40 °C (1.105 V at 27 °C,
+       0.73 V at 125 °C). A 0.5 µA stand-in start-up at ss_cold, −40 °C and
+       a 10 µs ramp settled at 20.8 µs against 20 µs, and 1 µA at 13.5 µs.
+     - medium
+     - For the start-up of step 4: it must lift z above 1.4 V with about
+       1 µA, or also pull the mirror gate down. Carried in the pending row
+       ``bandgap:spec:startup``.
+   * - W5
+     - VREF turns up above 105 °C.
+     - +2.25 mV at tt and +3.35 mV at ss_cold from 105 to 125 °C, about a
+       third of the ss_cold box. Lifting Q2's collector by 0.3 V moves the
+       TC only from 37.07 to 38.64 ppm/°C, so Q2's low VCE is not the cause.
+     - low
+     - Not explained yet. To be found before the core is centred again for
+       W1.
+   * - W6
+     - Q2 runs below the model card's VCE range.
+     - 0.342 to 0.360 V at 125 °C, against 0.4 V. Lifting Q2's collector
+       moves VREF at 27 °C by 0.2 mV.
+     - low
+     - Accepted with a note in the datasheet; the kit check prints it.
+   * - W7
+     - hbt_shift cannot be met untrimmed.
+     - VREF at 27 °C moves −7.98 mV at hbt_bcs and +10.65 mV at hbt_wcs,
+       against 2 mV.
+     - low
+     - As U6. Carried in the pending row ``unbuilt:hbt-shift-bench``.
+   * - W8
+     - R3 drawn one segment short.
+     - VREF 1.380 V and a TC of 400 ppm/°C at tt, because each of R3's four
+       segments is a quarter of it.
+     - low
+     - lvs of the strip catches it. Carried in the pending row
+       ``unbuilt:fault-r3-halved``.
+   * - W9
+     - A shared ground under Q1.
+     - 10 Ω in Q1's emitter return moves VREF by +0.53 mV and the TC by
+       +0.24 ppm/°C.
+     - low
+     - The block's layout gives Q1's emitters their own return to the
+       cell's ground point (step 5).
+
+The reviewer found sound a 1 % error of k (+0.85 mV on VREF at 27 °C, against
+the sizing's 0.86, and +3.17 ppm/°C on the TC at ss_cold), the feed mirror's
+own mismatch (0.33 mV at 125 °C over the same 120 draws), R1's trimmed
+segment drawn 1 % off (under 0.01 mV) and the largest VCE of any npn13G2
+(0.967 V in DC, 1.03 V in its start-up runs). It did not check the real
+start-up circuit, any layout, self-heating, the sf and fs MOS corners or the
+mismatch sigma at ss_cold and ff_hot.
