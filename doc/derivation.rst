@@ -698,39 +698,43 @@ run can be repeated exactly. A dead or failed sample fails the run. The feed
 is the ideal copy, so the mirror's own mismatch is left out here as it is in
 the estimate.
 
-.. list-table:: Samples at tt, seed 13, at commit d5a9606
+.. list-table:: Samples at tt, seed 13
    :header-rows: 1
 
    * - Temperature
+     - Commit
      - Samples
      - Mean VREF
      - Sigma of VREF
      - Sizing's estimate
      - Ratio
    * - 27 °C
+     - d5a9606
      - 300
      - 1.22269 V
      - 4.930 mV
      - 4.883 mV
      - 1.010
    * - 125 °C
-     - 133 of 300
-     - 1.22263 V
-     - 6.18 mV
+     - ab2479a
+     - 224 of 300
+     - 1.22322 V
+     - 6.639 mV
      - 6.536 mV
-     - 0.946
+     - 1.016
 
 The 27 °C run lies within 15 % of the estimate, as the run requires, and a
 first run at commit 053f3ad, before the fallback was cut, gave every sample's
 VREF again to the microvolt. The 125 °C run did not finish. At 125 °C some
 samples spend 10 to 30 minutes in ngspice's gmin stepping from the nominal
-nodeset before the next set of solver options converges, so the run at
-commit d5a9606 was stopped after 133 samples (0 to 135 without 89, 118 and
-131), and the table gives the sigma of those, which the command itself did
-not print. This is a listed miss: the 300-sample figure at 125 °C is still to
-be made. A sigma from 300 samples is itself uncertain by about 4 %, from 133
-by about 6 % and from 40 by about 11 %, so the 133 samples agree with the
-estimate within their own uncertainty.
+nodeset before a later set of solver options converges, so the run was
+stopped with 224 of its 300 samples done, and the table gives the sigma of
+those, which the command itself did not print. Commit ab2479a runs the same
+code as d5a9606, and the 133 samples that an earlier, stopped run at d5a9606
+had finished came out identical. This is a listed miss: the 300-sample figure
+at 125 °C is still to be made. A sigma from 300 samples is itself uncertain by
+about 4 %, from 224 by about 5 % and from 40 by about 11 %, so the 224 samples
+agree with the estimate within their own uncertainty.
 
 A shortcut that solved each sample first from no nodeset was tried and
 dropped (commit ab2479a). It was fast at 125 °C, but at 27 °C two of 300

@@ -546,10 +546,11 @@ now does about each, are below.
        It chose I1 = 9 µA and I2 = 2 µA with 16/16/128 units, 3.82, 4.88
        and 6.54 mV (``doc/derivation.rst``). The kit check's Monte Carlo at
        tt and seed 13 (``python -m cistern.bandgap.core_bench
-       --monte-carlo 300 --temp T --seed 13`` at commit d5a9606) gave
-       4.930 mV from 300 samples at 27 °C (ratio 1.010), and 6.18 mV from the
-       133 samples that the 125 °C run finished before it was stopped
-       (ratio 0.946). The 300-sample run at 125 °C is a listed miss. The rows
+       --monte-carlo 300 --temp T --seed 13``) gave, at commit d5a9606,
+       4.930 mV from 300 samples at 27 °C (ratio 1.010), and the same command
+       at commit ab2479a, which runs the same code, gave 6.639 mV from the
+       224 samples that the 125 °C run finished before it was stopped
+       (ratio 1.016). The 300-sample run at 125 °C is a listed miss. The rows
        come with step 4 (pending ``bandgap:spec:vref_sigma``,
        ``bandgap:spec:vref_sigma_cold`` and ``bandgap:spec:vref_sigma_hot``).
    * - V3
