@@ -20,6 +20,9 @@ MOS_CELLS = hvp_mirror hvn_group
 CELLS = $(NPN_CELLS) $(STRIP_CELLS) $(MOS_CELLS)
 CELL_SPICE = $(CELLS:%=cells/%.spice)
 CELL_GDS = $(CELLS:%=build/gds/%.gds)
+# Band-gap schematic, from the design file and the cell files of its strips and rows
+BANDGAP_SPICE = cells/bandgap.spice
+BANDGAP_CELLS = cells/rppd_strip.toml cells/rhigh_strip.toml cells/hvp_mirror.toml cells/hvn_group.toml
 
 .PHONY: all install build signoff test png clean
 
@@ -46,7 +49,7 @@ $(STAMP): pyproject.toml | $(PY)
 	touch $@
 
 # Sample cells: schematics from their generator, layouts from the templates
-build: $(CELL_SPICE) $(CELL_GDS)
+build: $(CELL_SPICE) $(BANDGAP_SPICE) $(CELL_GDS)
 
 $(NPN_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/npn_array_schematic.py $(STAMP)
 	$(PY) cells/npn_array_schematic.py $< $@
@@ -56,6 +59,9 @@ $(STRIP_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/bandgap_design
 
 $(MOS_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/bandgap_design.toml cells/mos_row_schematic.py cells/cell_file.py $(STAMP)
 	$(PY) cells/mos_row_schematic.py $< $@
+
+$(BANDGAP_SPICE): cells/bandgap_design.toml $(BANDGAP_CELLS) cells/bandgap_schematic.py cells/npn_array_schematic.py cells/resistor_strip_schematic.py cells/mos_row_schematic.py cells/cell_file.py cistern/bandgap/sizing.py $(STAMP)
+	$(PY) cells/bandgap_schematic.py $< $@
 
 build/gds/%.gds: cells/%.toml cells/bandgap_design.toml $(SOURCES) $(STAMP)
 	mkdir -p $(dir $@)

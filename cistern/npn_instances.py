@@ -30,6 +30,8 @@ class Element:
 class Netlist:
     subcircuits: list = field(default_factory=list)
     elements: list = field(default_factory=list)
+    ports: dict = field(default_factory=dict)
+    bodies: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -101,7 +103,8 @@ def parse_element(number, text, label):
     raise NetlistError(f"{label}:{number}: not an element, continuation or comment that is read here: {text}")
 
 
-def read_netlist(path):
+def parse_netlist(path):
+    """Return the netlist of a file, its subcircuits with their ports and elements, one level at most."""
     path = Path(path)
     label = str(path)
     try:
@@ -123,7 +126,11 @@ def read_netlist(path):
             if len(words) < 2 or NODE.fullmatch(words[1]) is None:
                 raise NetlistError(f"{label}:{number}: .subckt without a name")
             inside = words[1].lower()
+            if inside in netlist.bodies:
+                raise NetlistError(f"{label}:{number}: subcircuit {inside} is defined twice")
             netlist.subcircuits.append(inside)
+            netlist.ports[inside] = [word.lower() for word in words[2:] if "=" not in word]
+            netlist.bodies[inside] = []
         elif keyword == ".ends":
             if inside is None:
                 raise NetlistError(f"{label}:{number}: .ends outside a subcircuit")
@@ -135,9 +142,18 @@ def read_netlist(path):
         elif keyword.startswith("."):
             raise NetlistError(f"{label}:{number}: control line that is not read here: {line}")
         else:
-            netlist.elements.append(parse_element(number, line, label))
+            element = parse_element(number, line, label)
+            netlist.elements.append(element)
+            if inside is not None:
+                netlist.bodies[inside].append(element)
     if inside is not None:
         raise NetlistError(f"{label}: subcircuit {inside} has no .ends")
+    return netlist
+
+
+def read_netlist(path):
+    label = str(path)
+    netlist = parse_netlist(path)
 
     # refuse instances of subcircuits that the file defines itself
     for element in netlist.elements:
@@ -145,6 +161,39 @@ def read_netlist(path):
             raise NetlistError(f"{label}:{element.line}: {element.name} instantiates {element.model} of the same file, "
                                "the netlist is not flat")
     return netlist
+
+
+def flatten(netlist, top, label):
+    """Return the elements under subcircuit top, with every instance of the file's own subcircuits expanded.
+
+    Nets keep the names of top's ports, and an inner net takes its instance path (xnpn.di1).
+    """
+    top = top.lower()
+    if top not in netlist.bodies:
+        raise NetlistError(f"{label}: has no subcircuit {top}")
+    leaves = []
+
+    def expand(name, prefix, nets, trail):
+        for element in netlist.bodies[name]:
+            nodes = [nets.get(node, node if node == "0" else prefix + node) for node in element.nodes]
+            if element.model not in netlist.bodies:
+                leaves.append(Element(prefix + element.name.lower(), nodes, element.model, element.parameters, element.line))
+                continue
+
+            # refuse what a flat count cannot follow
+            ports = netlist.ports[element.model]
+            if element.model in trail:
+                raise NetlistError(f"{label}:{element.line}: {element.name} places {element.model} inside itself")
+            if len(nodes) != len(ports):
+                raise NetlistError(f"{label}:{element.line}: {element.name} has {len(nodes)} nodes, "
+                                   f"subcircuit {element.model} has {len(ports)} ports")
+            if element.parameters:
+                raise NetlistError(f"{label}:{element.line}: {element.name} passes "
+                                   f"{' '.join(element.parameters)} to {element.model}, which is not followed here")
+            expand(element.model, f"{prefix}{element.name.lower()}.", dict(zip(ports, nodes)), trail + [element.model])
+
+    expand(top, "", {port: port for port in netlist.ports[top]}, [top])
+    return leaves
 
 
 def npn_instances(netlist, label):
@@ -248,8 +297,21 @@ def count(netlist_path, cell_path):
     instances = npn_instances(netlist, label)
     if not instances:
         raise NetlistError(f"{label}: holds no npn13G2 instance")
+    return tally(instances, devices, schematic_dummies)
 
-    # count one instance per line, whatever its m or Nx
+
+def count_flat(netlist_path, top, devices):
+    """Count the npn13G2 instances of each device in a netlist with hierarchy, flattened from subcircuit top."""
+    label = str(netlist_path)
+    leaves = flatten(parse_netlist(netlist_path), top, label)
+    instances = npn_instances(Netlist(elements=leaves), label)
+    if not instances:
+        raise NetlistError(f"{label}: holds no npn13G2 instance under {top}")
+    return tally(instances, devices)
+
+
+def tally(instances, devices, schematic_dummies=0):
+    """Count one instance per line on each device's collector, base and emitter nets, whatever its m or Nx."""
     by_nets = {device.nets: device for device in devices}
     result = Count(devices, schematic_dummies=schematic_dummies)
     for element in instances:

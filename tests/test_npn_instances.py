@@ -96,7 +96,7 @@ def test_case_netlists_are_the_generators(tmp_path):
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     written = sorted(tmp_path.glob("npn_instances_*.spice"))
-    assert len(written) == 13
+    assert len(written) == 18
     for path in written:
         assert path.read_text() == (CASES / path.name).read_text(), f"{path.name} differs from its generator"
 
@@ -192,3 +192,96 @@ def test_command_line_exit_codes():
     run = command(CASE_CELL)
     assert run.returncode == 2
     assert run.stderr.startswith("usage:")
+
+
+# Netlists with hierarchy, flattened from their top subcircuit
+
+def case_devices(c1="c1", b1="b1", e1="e1", c2="c2", b2="b2", e2="e2"):
+    return [npn_instances.Device("Q1", (c1, b1, e1), 2), npn_instances.Device("Q2", (c2, b2, e2), 16)]
+
+
+def test_flat_count_of_one_level():
+    print("npn instances: the hierarchical case counts 2 and 16 units once flattened")
+    result = npn_instances.count_flat(CASES / "npn_instances_hierarchical.spice", "npn_instances_cell", case_devices())
+    print("\n".join(npn_instances.report(result, "hierarchical")[0]))
+    assert counts(result) == [2, 16]
+    assert (result.dummies, result.stray) == (0, [])
+
+
+def test_flat_count_of_two_levels():
+    print("npn instances: the nested case counts 2 and 16 units and 3 dummies on the top's nets")
+    path = CASES / "npn_instances_nested.spice"
+    devices = case_devices("q1c", "q1b", "q1e", "q2c", "q2b", "q2e")
+    result = npn_instances.count_flat(path, "npn_top", devices)
+    lines, passed = npn_instances.report(result, "nested")
+    print("\n".join(lines))
+    assert counts(result) == [2, 16]
+    assert result.dummies == 3
+    assert passed
+
+    # name inner nets and instances by their path
+    leaves = npn_instances.flatten(npn_instances.parse_netlist(path), "npn_top", "nested")
+    assert len(leaves) == 21
+    assert [(leaf.name, leaf.nodes) for leaf in leaves if "xarray.d" in leaf.nodes] == [
+        ("xarray.x9.x0", ["xarray.d"] * 3 + ["gnd"]), ("xarray.x9.x1", ["xarray.d"] * 3 + ["gnd"]),
+    ]
+    assert ("xarray.x10", ["gnd"] * 4) in [(leaf.name, leaf.nodes) for leaf in leaves]
+
+
+def test_flat_count_keeps_the_flat_refusal():
+    print("npn instances: the flat count of a cell still refuses the nested case")
+    with pytest.raises(NetlistError, match="not flat"):
+        npn_instances.count(CASES / "npn_instances_nested.spice", CASE_CELL)
+
+
+# Hierarchical inputs that cannot be flattened, with words that the error must hold
+REFUSED_FLAT = {
+    "short instance": ("npn_instances_nested_ports.spice", "npn_top", "xarray has 6 nodes, subcircuit array has 7 ports"),
+    "scaled instance": ("npn_instances_nested_scaled.spice", "npn_top", "xarray passes m to array"),
+    "loop": ("npn_instances_nested_loop.spice", "npn_top", "X2 places pair inside itself"),
+    "defined twice": ("npn_instances_nested_twice.spice", "npn_top", "subcircuit pair is defined twice"),
+    "missing top": ("npn_instances_nested.spice", "absent", "has no subcircuit absent"),
+    "no npn13G2": ("npn_instances_no_npn.spice", "npn_instances_cell", "no npn13G2 instance under npn_instances_cell"),
+    "garbled": ("npn_instances_garbled.spice", "npn_instances_cell", "cannot read 's{b'"),
+    "missing": ("npn_instances_absent.spice", "npn_instances_cell", "cannot be read"),
+}
+
+
+@pytest.mark.parametrize("case", REFUSED_FLAT)
+def test_refused_flat_inputs(case):
+    netlist, top, words = REFUSED_FLAT[case]
+    print(f"npn instances: refusing to flatten the {case} input")
+    with pytest.raises(NetlistError, match=words.replace("{", r"\{")):
+        npn_instances.count_flat(CASES / netlist, top, case_devices())
+
+
+# The band-gap netlist, whose Monte Carlo draws one area sample per npn13G2 instance
+
+BANDGAP_NETS = {
+    "q1": ("b0", "b0", "vss"),
+    "q5": ("a", "a", "b0"),
+    "q2": ("y", "b0", "e2"),
+    "q4": ("x", "b4", "y"),
+    "q3": ("c3", "y", "vss"),
+    "q2r": ("cr", "b0", "er"),
+}
+
+
+def test_bandgap_keeps_one_instance_per_unit():
+    units = tomllib.loads((ROOT / "cells" / "bandgap_design.toml").read_text())["units"]
+    devices = [npn_instances.Device(name.upper(), nets, units[name]) for name, nets in BANDGAP_NETS.items()]
+    print(f"npn instances: counting cells/bandgap.spice flattened from bandgap against [units] {units}")
+    result = npn_instances.count_flat(ROOT / "cells" / "bandgap.spice", "bandgap", devices)
+    lines, passed = npn_instances.report(result, "cells/bandgap.spice")
+    print("\n".join(lines))
+    assert counts(result) == [units[name] for name in BANDGAP_NETS]
+    assert [device.scaled for device in result.devices] == [0] * len(devices)
+    assert result.stray == []
+    assert passed
+
+    # every dummy ends on vss
+    leaves = npn_instances.flatten(npn_instances.parse_netlist(ROOT / "cells" / "bandgap.spice"), "bandgap", "bandgap")
+    dummies = [leaf for leaf in leaves if leaf.model == "npn13g2" and npn_instances.is_dummy(leaf)]
+    generator, counted = load_generator(), [units[name] for name in BANDGAP_NETS]
+    assert len(dummies) == result.dummies == generator.dummy_count(counted, 1) + generator.inner_dummy_count(counted)
+    assert all(leaf.nodes == ["vss"] * 4 for leaf in dummies)

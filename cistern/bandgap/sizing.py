@@ -41,6 +41,34 @@ MIRROR_LENGTH = 10e-6
 MIRROR_FINGERS = 1
 MIRROR_INPUT_UNITS = 1
 
+# Start-up as device, width, length, fingers and equal devices in series. The pull-up of sn has
+# its gate on z, so it is strong while z is low and weak at the live point. The switch draws
+# current out of the mirror gate mi while z is low.
+STARTUP_DEVICES = {
+    "pull_up": ("sg13_hv_pmos", 0.3e-6, 10e-6, 1, 2),
+    "sense": ("sg13_hv_nmos", 1e-6, 2e-6, 1, 1),
+    "level": ("sg13_hv_nmos", 1e-6, 2e-6, 1, 1),
+    "switch": ("sg13_hv_nmos", 0.3e-6, 10e-6, 1, 2),
+}
+
+# Decoupling as cap_cmim units of width by length, from mi to vdd (mirror_gate) and from z to vss (rail).
+# None is placed, because the ac and start-up benches showed neither worth its area. The PSRR at 1 kHz
+# was 67 to 75 dB with or without them, and 2 pF on mi slowed the start-up at ss, -40 C and 3.0 V.
+CMIM = "cap_cmim"
+DECOUPLING_PARTS = ("mirror_gate", "rail")
+DECOUPLING_UNITS = {}
+
+# Least sizes from the kit's PCell parameters, and the MIM width and area rules MIM.a and MIM.g
+LEAST_GATE_LENGTH = {"sg13_hv_pmos": 0.4e-6, "sg13_hv_nmos": 0.45e-6}
+LEAST_FINGER_WIDTH = 0.3e-6
+CMIM_LEAST_SIDE = 1.14e-6
+CMIM_MOST_AREA = 5625e-12
+# Longest gates from pmosHV_maxL and nmosHV_maxL in the techParams of the kit's KLayout PCell library
+# (libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json). A longer gate is built from devices in series.
+MOST_GATE_LENGTH = {"sg13_hv_pmos": 10e-6, "sg13_hv_nmos": 10e-6}
+# Keep every finger on a 10 nm step, because the kit's PCell draws an off-step finger without contacts
+FINGER_STEP = 10e-9
+
 # Corners of the specification as (HBT section, resistor section)
 CORNERS = {
     "tt": ("hbt_typ", "res_typ"),
@@ -201,6 +229,82 @@ class Resistor:
         return math.sqrt(variance)
 
 
+def microns(value):
+    return f"{value * 1e6:.6g}"
+
+
+def check_drawn(key, value, least, device):
+    """Refuse a drawn size in metres that is not a number, lies below the device's least or is off the grid."""
+    if not is_number(value) or not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{key} must be a positive number of um, got {value!r}")
+    if value < least * (1 - 1e-9):
+        raise SizingError(f"{key} = {microns(value)} is below the {device} least of {microns(least)} um")
+    steps = value / LAYOUT_GRID
+    if abs(steps - round(steps)) > 1e-6:
+        raise SizingError(f"{key} = {microns(value)} is off the 5 nm grid")
+
+
+@dataclass(frozen=True)
+class Transistor:
+    """Equal sg13_hv_pmos or sg13_hv_nmos devices in series, each its own instance of width over its fingers."""
+
+    device: str
+    width: float
+    length: float
+    fingers: int
+    series: int
+
+    def __post_init__(self):
+        if self.device not in LEAST_GATE_LENGTH:
+            raise SizingError(f"device must be {' or '.join(LEAST_GATE_LENGTH)}, got {self.device!r}")
+        if not is_count(self.fingers) or self.fingers < 1:
+            raise SizingError(f"ng must be a whole number of at least 1, got {self.fingers!r}")
+        if not is_count(self.series) or self.series < 1:
+            raise SizingError(f"series must be a whole number of at least 1, got {self.series!r}")
+        check_drawn("l_um", self.length, LEAST_GATE_LENGTH[self.device], self.device)
+        longest = MOST_GATE_LENGTH[self.device]
+        if self.length > longest * (1 + 1e-9):
+            raise SizingError(f"l_um = {microns(self.length)} is over the {self.device} longest of "
+                              f"{microns(longest)} um")
+        check_drawn("w_um", self.width, LEAST_FINGER_WIDTH, self.device)
+
+        # check one finger against the kit
+        finger = self.width / self.fingers
+        if finger < LEAST_FINGER_WIDTH * (1 - 1e-9):
+            raise SizingError(f"the finger width w_um / ng = {microns(self.width)} / {self.fingers} is below the "
+                              f"least of {microns(LEAST_FINGER_WIDTH)} um")
+        steps = finger / FINGER_STEP
+        if abs(steps - round(steps)) > 1e-6:
+            raise SizingError(f"the finger width w_um / ng = {microns(self.width)} / {self.fingers} is not a "
+                              f"multiple of {microns(FINGER_STEP)} um")
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    """cap_cmim units of one size, each its own instance."""
+
+    width: float
+    length: float
+    units: int
+
+    def __post_init__(self):
+        if not is_count(self.units) or self.units < 1:
+            raise SizingError(f"units must be a whole number of at least 1, got {self.units!r}")
+        check_drawn("w_um", self.width, CMIM_LEAST_SIDE, CMIM)
+        check_drawn("l_um", self.length, CMIM_LEAST_SIDE, CMIM)
+        if self.width * self.length > CMIM_MOST_AREA * (1 + 1e-9):
+            raise SizingError(f"one unit of {microns(self.width)} by {microns(self.length)} um is over the largest "
+                              f"{CMIM} of {CMIM_MOST_AREA * 1e12:g} um2")
+
+
+def default_startup():
+    return {name: Transistor(*values) for name, values in STARTUP_DEVICES.items()}
+
+
+def default_decoupling():
+    return {name: Capacitor(*values) for name, values in DECOUPLING_UNITS.items()}
+
+
 @dataclass
 class Design:
     choices: Choices
@@ -216,6 +320,8 @@ class Design:
     tap_segments: int
     feed_ratio: int
     figures: dict = field(default_factory=dict)
+    startup: dict = field(default_factory=default_startup)
+    decoupling: dict = field(default_factory=default_decoupling)
 
 
 # operating point
@@ -835,6 +941,15 @@ def unit_figures(design, npn, resistors):
 # design file
 
 RESISTOR_NAMES = ("r1", "r2", "r3", "r4", "r3r", "upper", "lower")
+PART_NOTES = {
+    "pull_up": "weak pull-up of sn, gate on z",
+    "sense": "pulls sn down once z is up",
+    "level": "diode from dn to vss",
+    "switch": "draws current out of mi while sn is high",
+    "mirror_gate": "units from mi (PLUS) to vdd (MINUS)",
+    "rail": "units from z (PLUS) to vss (MINUS)",
+}
+NO_DECOUPLING = "# no decoupling capacitors, because the ac and start-up benches showed none worth its area"
 
 
 def number(value):
@@ -874,6 +989,29 @@ def design_text(design, variants=()):
         f"input_units = {MIRROR_INPUT_UNITS}",
         f"output_units = {MIRROR_INPUT_UNITS * design.feed_ratio}   # feed_ratio times the input's",
     ]
+
+    # start-up and decoupling
+    for name, transistor in design.startup.items():
+        lines += [
+            "",
+            f"{f'[startup.{name}]':17s}   # {PART_NOTES[name]}",
+            f'device = "{transistor.device}"',
+            f"w_um = {microns(transistor.width)}",
+            f"l_um = {microns(transistor.length)}",
+            f"ng = {transistor.fingers}",
+            f"series = {transistor.series}   # equal devices in series",
+        ]
+    if not design.decoupling:
+        lines += ["", NO_DECOUPLING]
+    for name, capacitor in design.decoupling.items():
+        lines += [
+            "",
+            f"{f'[decoupling.{name}]':17s}   # {PART_NOTES[name]}",
+            f'device = "{CMIM}"',
+            f"w_um = {microns(capacitor.width)}",
+            f"l_um = {microns(capacitor.length)}",
+            f"units = {capacitor.units}",
+        ]
     for name in RESISTOR_NAMES:
         resistor = getattr(design, name)
         lines += [
@@ -943,6 +1081,68 @@ def whole(value, what):
     return value
 
 
+def part_table(data, group, name, device):
+    """Return the table [group.name] of a design file, refusing one that is absent or of another device."""
+    where = f"[{group}.{name}]"
+    table = data.get(group)
+    table = table.get(name) if isinstance(table, dict) else None
+    if not isinstance(table, dict):
+        raise SizingError(f"section {where} is missing")
+    if "device" not in table:
+        raise SizingError(f"{where} has no entry 'device'")
+    if table["device"] != device:
+        raise SizingError(f"{where}: device is {table['device']!r}, the {name.replace('_', ' ')} must be {device}")
+    return table
+
+
+def part_size(table, key, where):
+    """Return a size in um of a design file table in metres, divided so that it equals the constant it came from."""
+    if key not in table:
+        raise SizingError(f"{where} has no entry '{key}'")
+    value = table[key]
+    if not is_number(value) or not math.isfinite(value) or value <= 0:
+        raise SizingError(f"{where}: {key} must be a positive number of um, got {value!r}")
+    return value / 1e6
+
+
+def read_transistor(data, name):
+    device = STARTUP_DEVICES[name][0]
+    where = f"[startup.{name}]"
+    table = part_table(data, "startup", name, device)
+    for key in ("ng", "series"):
+        if key not in table:
+            raise SizingError(f"{where} has no entry '{key}'")
+    width, length = part_size(table, "w_um", where), part_size(table, "l_um", where)
+    try:
+        return Transistor(device, width, length, table["ng"], table["series"])
+    except SizingError as error:
+        raise SizingError(f"{where}: {error}") from None
+
+
+def read_capacitor(data, name):
+    where = f"[decoupling.{name}]"
+    table = part_table(data, "decoupling", name, CMIM)
+    if "units" not in table:
+        raise SizingError(f"{where} has no entry 'units'")
+    width, length = part_size(table, "w_um", where), part_size(table, "l_um", where)
+    try:
+        return Capacitor(width, length, table["units"])
+    except SizingError as error:
+        raise SizingError(f"{where}: {error}") from None
+
+
+def read_decoupling(data):
+    """Return the [decoupling.*] tables of a design file that has them, and none for a file without."""
+    group = data.get("decoupling", {})
+    if not isinstance(group, dict):
+        raise SizingError(f"decoupling must be a table of [decoupling.PART] sections, got {group!r}")
+    unknown = sorted(set(group) - set(DECOUPLING_PARTS))
+    if unknown:
+        parts = " and ".join(DECOUPLING_PARTS)
+        raise SizingError(f"[decoupling.{unknown[0]}] is not a decoupling part, which are {parts}")
+    return {name: read_capacitor(data, name) for name in DECOUPLING_PARTS if name in group}
+
+
 def read_design(path=DESIGN_FILE):
     """Return the Design of a design file, with its predicted figures in the layout size() gives."""
     import tomllib
@@ -988,7 +1188,12 @@ def read_design(path=DESIGN_FILE):
         feed = whole(data["feed_ratio"], "the feed ratio")
         if feed < 1:
             raise SizingError(f"{path}: the feed ratio must be at least 1, got {feed}")
-        design = Design(choices, material, units, *(resistors[name] for name in RESISTOR_NAMES), tap, feed)
+
+        # start-up and decoupling
+        startup = {name: read_transistor(data, name) for name in STARTUP_DEVICES}
+        decoupling = read_decoupling(data)
+        design = Design(choices, material, units, *(resistors[name] for name in RESISTOR_NAMES), tap, feed,
+                        startup=startup, decoupling=decoupling)
 
         # predicted figures
         predicted = data["predicted"]

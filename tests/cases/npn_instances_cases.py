@@ -55,7 +55,24 @@ def cases():
     hierarchy += [f"X{index} c2 b2 e2 sub unit" for index in range(16)]
     hierarchy += ["X16 c1 b1 e1 sub unit", "X17 c1 b1 e1 sub unit", f".ends {CELL}"]
     texts["hierarchical"] = "\n".join(hierarchy) + "\n"
+
+    # add two levels of hierarchy, whose flat count is Q1 with 2 units, Q2 with 16 and 3 dummies
+    texts["nested"] = nested("two levels of hierarchy")
+    texts["nested_ports"] = nested("the array placed with one node short", top="xarray q1c q1b q1e q2c q2b gnd array")
+    texts["nested_scaled"] = nested("the array placed with m=2", top="xarray q1c q1b q1e q2c q2b q2e gnd array m=2")
+    texts["nested_loop"] = nested("the pair placing itself", pair=["X2 c b e bn pair"])
+    texts["nested_twice"] = nested("the pair defined twice", twice=True)
     return texts
+
+
+def nested(title, top="xarray q1c q1b q1e q2c q2b q2e gnd array", pair=(), twice=False):
+    unit = "npn13g2 nx=1"
+    pair_lines = [".subckt pair c b e bn", f"X0 c b e bn {unit}", f"X1 c b e bn {unit}", *pair, ".ends pair"]
+    lines = [f"* {CELL}, {title}", GENERATED, *pair_lines, *(pair_lines if twice else []), ports("array")]
+    lines += ["X0 c1 b1 e1 sub pair", *[f"X{index} c2 b2 e2 sub pair" for index in range(1, 9)], "X9 d d d sub pair",
+              f"X10 sub sub sub sub {unit}", ".ends array", ".subckt npn_top q1c q1b q1e q2c q2b q2e gnd", top,
+              ".ends npn_top"]
+    return "\n".join(lines) + "\n"
 
 
 def main(arguments):

@@ -29,6 +29,36 @@ ng = 1
 input_units = 1
 output_units = 14   # feed_ratio times the input's
 
+[startup.pull_up]   # weak pull-up of sn, gate on z
+device = "sg13_hv_pmos"
+w_um = 0.3
+l_um = 10
+ng = 1
+series = 2   # equal devices in series
+
+[startup.sense]     # pulls sn down once z is up
+device = "sg13_hv_nmos"
+w_um = 1
+l_um = 2
+ng = 1
+series = 1   # equal devices in series
+
+[startup.level]     # diode from dn to vss
+device = "sg13_hv_nmos"
+w_um = 1
+l_um = 2
+ng = 1
+series = 1   # equal devices in series
+
+[startup.switch]    # draws current out of mi while sn is high
+device = "sg13_hv_nmos"
+w_um = 0.3
+l_um = 10
+ng = 1
+series = 2   # equal devices in series
+
+# no decoupling capacitors, because the ac and start-up benches showed none worth its area
+
 [resistors.r1]
 material = "rppd"
 w_um = 1
