@@ -1,10 +1,11 @@
 bandgap ac bench, supply rejection at 1 kHz at the DC operating point
 
 * options
-* Tighten the tolerances, because the TC is a few hundred uV over the sweep. gmin at 1e-12 adds
-* about 2 uV to VREF and lets gmin stepping converge at ff, -40 C and 3.6 V. With the default
-* iteration limits the sweep fell back to a failing transient operating point at tt.
-.options gmin=1e-12 abstol=1e-14 reltol=1e-6 vntol=1e-9 itl1=500 itl2=500
+* Tighten the tolerances, because the TC is a few hundred uV over the sweep. Without rshunt the
+* inner nodes of the shorted dummies left the matrix singular and the sweep fell back to a failing
+* transient operating point at some corners and samples. 1 Tohm from every node to ground moves
+* VREF by under 10 uV.
+.options gmin=1e-12 abstol=1e-14 reltol=1e-6 vntol=1e-9 itl1=500 itl2=500 rshunt=1e12
 
 * sources
 vsupply supply 0 dc {vdd} ac 1

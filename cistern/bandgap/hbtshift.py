@@ -31,7 +31,7 @@ def deck(header, netlist):
 .include {netlist}
 
 * options
-.options gmin=1e-12 abstol=1e-14 reltol=1e-6 vntol=1e-9 itl1=500 itl2=500
+.options gmin=1e-12 abstol=1e-14 reltol=1e-6 vntol=1e-9 itl1=500 itl2=500 rshunt=1e12
 
 * sources and the load on VREF: 1 pF and a 1 nA sink
 vsupply supply 0 dc {{vdd}}

@@ -11,6 +11,7 @@ cistern is a Python library of laygo2 templates and grids for IHP SG13G2. It dra
 | Row of fingers shared among devices, for mirrors and cascode pairs | sg13_hv_pmos, sg13_hv_nmos | Built, drawn in the sample cells hvp_mirror (the feed mirror) and hvn_group (the cascodes MN1 and MN2) |
 | Start-up devices of the NMOS group | sg13_hv_nmos | Planned |
 | Decoupling tile | cap_cmim | Planned |
+| Band-gap reference `bandgap` | all of the above | Schematic built and signed off on the schematic (`cells/bandgap.spice`); layout planned |
 | N-well guard ring | n-well tap | Built, drawn around the PMOS rows of hvp_mirror |
 
 ## Building
@@ -66,6 +67,7 @@ Every figure, cell and fault of the specification that is not yet met is listed 
 | `doc/npn_array.rst` | The npn13G2 array template, its parameters and its sample cells |
 | `doc/resistor_strip.rst` | The rppd and rhigh ratio strip template, its sample cells, their strap resistance and their bench |
 | `doc/mos_row.rst` | The MOS row and n-well ring templates, the feed mirror and the cascode pair, and the mirror bench |
+| `doc/bandgap.rst` | The band-gap block as designed: its schematic, start-up, benches and every figure against its row |
 | `doc/derivation.rst` | The notes' derivation in code, the Gummel-Poon study, the npn13G2 and resistor model data, and the sizing of the band-gap core |
 | `doc/design_review.rst` | The findings of the reviews of the plan, each with the test or run that covers it |
 | `DEVELOPERS.md` | How the project is worked on |
