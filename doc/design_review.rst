@@ -527,9 +527,11 @@ now does about each, are below.
        merged m = 16 device, 15 of 16 units, two Nx = 8 instances, a garbled
        line and an empty or missing file all fail. The Monte Carlo of the
        kit check writes the drawn area of every npn13G2 instance of every
-       sample and fails when two share a draw. The same count on the
-       netlist of the block's Monte Carlo rows comes with step 4 (pending
-       ``bandgap:spec:vref_sigma``).
+       sample and fails when two share a draw. The same test flattens the
+       block's schematic ``cells/bandgap.spice``, the netlist that the three
+       Monte Carlo rows simulate until the layout exists, and finds exactly
+       one npn13G2 instance per unit of each of the six devices, none
+       scaled, and every dummy on vss.
    * - V2
      - The VREF sigma was budgeted at 27 °C, but the rows hold over −40 to
        125 °C and the HBT part grows with absolute temperature.
@@ -550,9 +552,10 @@ now does about each, are below.
        4.930 mV from 300 samples at 27 °C (ratio 1.010), and the same command
        at commit ab2479a, which runs the same code, gave 6.639 mV from the
        224 samples that the 125 °C run finished before it was stopped
-       (ratio 1.016). The 300-sample run at 125 °C is a listed miss. The rows
-       come with step 4 (pending ``bandgap:spec:vref_sigma``,
-       ``bandgap:spec:vref_sigma_cold`` and ``bandgap:spec:vref_sigma_hot``).
+       (ratio 1.016). The 300-sample run at 125 °C is a listed miss. On the
+       schematic the three rows give 4.41, 3.55 and 5.77 mV at 27, −40 and
+       125 °C from 40 samples (``signoff run signoff/bandgap.toml`` at commit
+       a72da5b). They stay pending for the layout.
    * - V3
      - The start-up time budget was miscounted, and a capacitor on vref
        breaks it.
@@ -564,8 +567,17 @@ now does about each, are below.
      - The start-up's own delay has about 3.5 µs at ss_cold, and vref
        carries no capacitor unless the startup row keeps 5 µs to spare with
        the 1 pF and 1 nA load.
-     - Not built yet (step 4). The divider is unchanged by the new sizing.
-       Carried in the pending row ``bandgap:spec:startup``.
+     - Built in part. VREF carries no capacitor, and the schematic has no
+       decoupling at all (the band-gap block guide gives the reasons). The
+       startup row is met on the schematic at every condition, worst
+       17.38 µs at ss_cold, −40 °C, 3.0 V and a 10 µs ramp
+       (``signoff run signoff/bandgap.toml`` at commit a72da5b), so it keeps
+       2.6 µs to spare, not 5 µs. The start-up's own delay is therefore
+       about 5.9 µs against the ideal start-up's 11.5 µs, not 3.5 µs. This is
+       a listed miss of the budget, not of the row. A stronger switch (one
+       1/2 µm device) settled that condition in 15.2 µs but never settled
+       with 1 µs ramps at −40 °C, where the block fell into a relaxation
+       cycle.
    * - V4
      - A fixed push threshold cannot be met by a sense made of VGS or VBE
        stacks.
@@ -577,10 +589,17 @@ now does about each, are below.
        positive for every forced z from 0 V to 50 mV below the live point
        at every corner, temperature and mismatch sample, and it is off at
        the live point.
-     - Not built yet (step 4). Carried in the pending rows
-       ``bandgap:spec:startup`` and ``unbuilt:hv-nmos-group``. The new
-       design's live point lies at a VZ of 2.057 to 2.095 V over the three
-       corners and −40 to 125 °C in the sizing's solution.
+     - Built in the schematic. The sense of the start-up is z through two
+       gate-source drops (XMSENSE over the diode XMLEVEL), which fall with
+       temperature as the trap boundary does. The study
+       ``python -m cistern.bandgap.schematic_study trap`` forces z from
+       2.2 V to 0 V at tt, ss_cold and ff_hot at −40, 27 and 125 °C and in
+       40 mismatch samples at ss_cold: the net current into z is positive
+       over 0 V to 50 mV below the live point in every run, least 2.05 µA,
+       and the switch lets go at 1.61 to 1.63 V at −40 °C and 1.35 to
+       1.36 V at 125 °C (the band-gap block guide, runs outside CI). The
+       start-up devices are not drawn yet (pending
+       ``unbuilt:hv-nmos-group``).
    * - V5
      - The replica figures of the plan were stale, so the start-up's
        off-state had no budget.
@@ -597,7 +616,11 @@ now does about each, are below.
        about 130 pA at k = 26, which the change of k alone would raise to
        about 240 pA, so the two differ by more than k explains, and the
        study run of VREF with and without the start-up at ff_hot decides.
-       That run comes with step 4 (pending ``bandgap:spec:startup``).
+       The study ``python -m cistern.bandgap.schematic_study
+       startup_off`` then measured VREF with and without the start-up at
+       tt, ss_cold and ff_hot at −40, 27 and 125 °C. The switch leaves at
+       most 1.8e-14 A in the mirror input at the live point, far under
+       either budget, and VREF moves by under 0.01 µV.
 
 Review of the core sized again for 125 °C
 =========================================

@@ -29,7 +29,7 @@ The Makefile sets `PDK=ihp-sg13g2` for its recipes and stops at once when `PDK_R
 
 ## Band-gap study and sizing
 
-These commands make the band-gap core's data and design file. None of them is part of `make`, and `doc/derivation.rst` gives the figures of each run.
+These commands make the band-gap core's data and design file and study the block. None of them is part of `make`. `doc/derivation.rst` gives the figures of the core's runs and `doc/bandgap.rst` those of the block's.
 
 | Command | Writes | Time |
 |---|---|---|
@@ -38,6 +38,8 @@ These commands make the band-gap core's data and design file. None of them is pa
 | `.venv/bin/python -m cistern.bandgap.sizing --jobs 8` | `cells/bandgap_design.toml` (generated, committed), with the compared variants, the choice and its runners-up | about 4 minutes on 8 cores |
 | `.venv/bin/python -m cistern.bandgap.core_bench` | the sized core on the kit's models at three corners and the crossing of hbt_bcs with res_wcs, to the terminal | about 17 minutes |
 | `.venv/bin/python -m cistern.bandgap.core_bench --monte-carlo 300 --temp 125 --seed S --jobs 8` | a Monte Carlo of the sized core on the kit's mismatch sections at tt, compared with the sizing's estimate | about 20 minutes at 27 °C on 3 cores, and over 2 hours at 125 °C, where some samples converge slowly |
+| `.venv/bin/python -m cistern.bandgap.schematic_study STUDY --jobs 3` | studies of the block's schematic outside CI (trap, startup_off, q2_collector, mismatch, feed, psrr) into `build/schematic_study/`, with a table on the terminal | from under a minute (psrr) to about 30 minutes (mismatch) |
+| `signoff sim signoff/bandgap.toml BENCH --corner C --schematic --samples 0` | one bench of the block at one corner, without the Monte Carlo samples | about 1 to 5 minutes |
 
 After a new design file, run `.venv/bin/python tests/cases/make_sizing_cases.py` to write the design file cases of the sizing tests again. The tests check that the three tables, the design file and those cases equal what their generators write.
 
