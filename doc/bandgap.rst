@@ -371,10 +371,13 @@ startup_off studies were also run once without it. Every run loads VREF with
        the transient hold gives the figure (run without ``rshunt``)
    * - ``mismatch``, 40 samples on the ss sections at −40 °C and 40 at
        125 °C (seed 15), each swept over −40 to 125 °C
-     - VREF sigma 4.29 mV at −40 °C, 5.49 mV at 27 °C and 7.38 mV at 125 °C
-       (36 cold samples), and 4.11, 5.25 and 7.05 mV (40 hot samples). Worst
-       box TC 69.07 ppm/°C. Least Q3 current 2.185 µA, least Q3 VCE 0.794 V,
-       least Q2 VCE 0.355 V
+     - The cold set solves at −40 °C and sweeps upwards, the hot set solves
+       at 125 °C and sweeps downwards, on the same 40 draws. VREF sigma
+       4.29 mV at −40 °C, 5.49 mV at 27 °C and 7.38 mV at 125 °C (36 cold
+       samples), and 4.11, 5.25 and 7.05 mV (40 hot samples). Worst box TC
+       69.07 ppm/°C, 8 of 40 samples above 50 ppm/°C, median 38.4 ppm/°C.
+       Least Q3 current 2.185 µA, least Q3 VCE 0.794 V, least Q2 VCE
+       0.355 V. Every finished sample is live at every point
      - the 125 °C sigma lies 0.05 to 0.38 mV above the 7 mV budget (row
        limit 10 mV), and mismatched dies at ss miss the 50 ppm/°C of the tc
        row (finding W1). Four cold samples did not converge before the
@@ -385,7 +388,10 @@ startup_off studies were also run once without it. Every run loads VREF with
        and 90.9 at ss_cold, 102.6, 22.3 and 25.2 at ff_hot. Least Q3 current
        0.69 to 0.72 µA at 0.8
      - a feed error of 20 % breaks the tc row at every corner, so k must
-       come from the mirror ratio, as it does (finding R2)
+       come from the mirror ratio, as it does (finding R2). Without
+       ``rshunt`` the 0.8 runs at tt and ff_hot did not converge, and one
+       re-solve at tt landed on a false state with VREF at 0.99 V and Q3
+       starved, so a feed 20 % short leaves the loop a second state
    * - ``psrr``, 10 Hz to 10 MHz at tt (27 °C, 3.3 V) and ss_cold (−40 °C,
        3.0 V)
      - 75.4 and 75.1 dB at 1 kHz. Least over the band 46.3 dB at 3.2 MHz

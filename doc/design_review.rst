@@ -731,3 +731,23 @@ segment drawn 1 % off (under 0.01 mV) and the largest VCE of any npn13G2
 (0.967 V in DC, 1.03 V in its start-up runs). It did not check the real
 start-up circuit, any layout, self-heating, the sf and fs MOS corners or the
 mismatch sigma at ss_cold and ff_hot.
+
+Review of the band-gap schematic
+================================
+
+The schematic, its benches and the requirements (the locked specification,
+the load and live rules, the start-up's requirement by effect and the
+budgets) were given to a separate reviewer who had no part in them, to break
+them with concrete failing cases: the start-up at the worst corner and ramp, a
+mismatch tail, the VREF load and the trap. The review had not reported its
+findings when this step was closed, so none are tabled here yet. This is a
+listed miss.
+
+What the reviewer's own decks had shown by then, from their logs, agrees with
+the benches. Its rerun of the startup bench at ss_cold and ff_hot, at −40 and
+125 °C, 3.0 and 3.6 V and both ramps, gave the same t_start_us and vce_peak as
+``signoff run signoff/bandgap.toml`` at commit a72da5b (worst 17.38 µs and
+1.400 V). Its trap decks at tt, ss_cold and ff_hot found the net current into
+z positive everywhere from 0 V to 50 mV below the live point with the
+start-up, and negative without it up to 1.10 V at 27 °C, 1.34 V at −40 °C
+and 0.74 V at 125 °C, the traps that the start-up must clear.

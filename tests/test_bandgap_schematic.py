@@ -284,7 +284,7 @@ def test_startup_chain(part, design, netlist):
 
 
 def test_startup_sizes_as_given(design):
-    # the start-up sizes, written out by hand
+    # compare with the start-up sizes typed out apart from the constants
     assert {part: (entry["device"], entry["w_um"], entry["l_um"], entry["ng"], entry["series"])
             for part, entry in design["startup"].items()} == {
         "pull_up": ("sg13_hv_pmos", 0.3, 10, 1, 2),
