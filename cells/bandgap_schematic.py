@@ -106,7 +106,7 @@ def npn_array(design, design_path):
     cell = dict(NPN_ARRAY, units=[design.units[device] for device in NPN_NETS])
     # Turn self-heating off. A unit dissipates under 0.2 uW, about 2 mK, and with the thermal node
     # ngspice's gmin stepping stops on a NaN in the model's temperature limiter at ss and -40 C.
-    text = npn_array_schematic.schematic(cell, design_path, inner_dummy_net="sub", instance_options="selft=0")
+    text = npn_array_schematic.schematic(cell, design_path, instance_options="selft=0")
     nets = {"sub": "vss"}
     for index, device in enumerate(NPN_NETS, start=1):
         nets |= {f"{terminal}{index}": net for terminal, net in zip("cbe", NPN_NETS[device])}

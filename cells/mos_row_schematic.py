@@ -176,7 +176,36 @@ def read_cell(path):
 
     row["transistors"] = [read_transistor(entry, number, design, path) for number, entry in enumerate(entries, start=1)]
     check_nets(row, path)
+    row["dummy_fingers"] = listed_dummies(cell, row, path)
     return row
+
+
+def listed_dummies(cell, row, path):
+    """Return the dummy fingers of the rows: those at each row end and those that fill the last places of the rows."""
+    rows = take(cell, "rows", "whole", path, 1)
+    dummies = take(cell, "dummies", "whole", path, 1)
+    if rows < 1 or dummies < 1:
+        raise CellFileError(f"{path}: keys 'rows' and 'dummies' must be positive, not {rows} and {dummies}")
+    fingers = [transistor["units"] * row["size"]["ng"] for transistor in row["transistors"]]
+    total = sum(fingers)
+    pattern = cell.get("pattern", "centroid")
+
+    # count the places of the rows as the centroid and interdigitated patterns size them
+    if isinstance(pattern, list):
+        if not all(isinstance(line, str) for line in pattern):
+            raise CellFileError(f"{path}: key 'pattern' must be 'centroid', 'interdigitated' or a list of rows")
+        inner = sum(line.count("D") for line in pattern)
+    elif pattern in ("centroid", "interdigitated"):
+        columns = -(-total // rows)
+        odd = any(count % 2 for count in fingers)
+        if pattern == "centroid" and odd and columns % 2 == 0:
+            columns += 1
+        if pattern == "centroid" and not odd and rows % 2 and columns % 2 and total == rows * columns:
+            columns += 1
+        inner = rows * columns - total
+    else:
+        raise CellFileError(f"{path}: key 'pattern' must be 'centroid', 'interdigitated' or a list of rows, not {pattern!r}")
+    return 2 * rows * dummies + inner
 
 
 def micrometres(value):
@@ -206,6 +235,12 @@ def schematic(row):
         nets = " ".join(transistor[key] for key in TERMINALS)
         for index in range(1, transistor["units"] + 1):
             lines.append(f"{prefix}_{index} {nets} {row['ring_net']} {row['device']} {parameters}")
+
+    # list every dummy finger with all four terminals on the ring net, as the layout ties it
+    net = row["ring_net"]
+    finger = micrometres(size["w_um"] / size["ng"])
+    for index in range(1, row["dummy_fingers"] + 1):
+        lines.append(f"XD{index} {net} {net} {net} {net} {row['device']} w={finger} l={micrometres(size['l_um'])} ng=1")
 
     lines.append(f".ends {row['name']}")
     return "\n".join(lines) + "\n"

@@ -89,7 +89,7 @@ def project_path(path):
     return path.name
 
 
-def schematic(cell, source, inner_dummy_net=None, instance_options=""):
+def schematic(cell, source, instance_options=""):
     devices = range(1, len(cell["units"]) + 1)
     ports = [f"{terminal}{device}" for device in devices for terminal in "cbe"]
     device = f"{cell['model']} Nx=1 le={cell['le']} we={cell['we']}"
@@ -109,10 +109,9 @@ def schematic(cell, source, inner_dummy_net=None, instance_options=""):
     for dummy in range(1, dummy_count(cell["units"], cell["dummy_rings"]) + 1):
         lines.append(f"XD{dummy} sub sub sub sub {device}")
 
-    # short each inner dummy on a net of its own, as the layout leaves it, or on the given net
+    # tie the inner dummies that fill the centre's corners to the substrate, as the layout straps them
     for dummy in range(1, inner_dummy_count(cell["units"]) + 1):
-        net = inner_dummy_net or f"di{dummy}"
-        lines.append(f"XDI{dummy} {net} {net} {net} sub {device}")
+        lines.append(f"XDI{dummy} sub sub sub sub {device}")
 
     lines.append(f".ends {cell['name']}")
     return "\n".join(lines) + "\n"

@@ -169,7 +169,29 @@ def read_cell(path):
     strip["resistors"] = resistors
 
     check_nets(strip, path)
+    strip["dummy_segments"] = listed_dummies(cell, path)
     return strip
+
+
+def listed_dummies(cell, path):
+    """Return the dummy segments that the cell file itself fixes: those at the row ends and those of a given pattern.
+
+    An automatic pattern may leave more dummies inside its rows, which only the template's dealing knows, so they
+    are not listed.
+    """
+    rows = take(cell, "rows", "whole", path, 2)
+    dummies = take(cell, "dummies", "whole", path, 1)
+    if rows < 1 or dummies < 1:
+        raise CellFileError(f"{path}: keys 'rows' and 'dummies' must be positive, not {rows} and {dummies}")
+    pattern = cell.get("pattern", "interleaved")
+    inner = 0
+    if isinstance(pattern, list):
+        if not all(isinstance(row, str) for row in pattern):
+            raise CellFileError(f"{path}: key 'pattern' must be 'interleaved' or a list of rows of letters")
+        inner = sum(row.count("D") for row in pattern)
+    elif pattern != "interleaved":
+        raise CellFileError(f"{path}: key 'pattern' must be 'interleaved' or a list of rows of letters, not {pattern!r}")
+    return 2 * rows * dummies + inner
 
 
 def chain(resistor):
@@ -236,6 +258,11 @@ def schematic(strip):
             lines.append(
                 f"{prefix}_{index} {start} {end} {strip['dummy_net']} {strip['material']} w={width} l={micrometres(length)}"
             )
+
+    # list the cell file's dummy segments with both ends on the dummy net, as the layout ties them
+    net = strip["dummy_net"]
+    for index in range(1, strip["dummy_segments"] + 1):
+        lines.append(f"XD{index} {net} {net} {net} {strip['material']} w={width} l={micrometres(strip['l_um'])}")
 
     lines.append(f".ends {strip['name']}")
     return "\n".join(lines) + "\n"

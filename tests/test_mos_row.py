@@ -409,3 +409,32 @@ def test_rows_share_one_pitch_so_the_centroid_holds_in_nm():
     print("row origins", origins, "centroids", drawn["centroid_nm"])
     assert origins[1] - origins[0] == origins[2] - origins[1]
     assert drawn["centroid_nm"] == {"mi": 0, "mo": 0}
+
+
+# Finger counts, rows and pattern of rows that the template draws
+LISTED_CASES = [
+    ({"a": 4, "b": 4}, 1, "centroid"),
+    ({"a": 7, "b": 4}, 3, "centroid"),
+    ({"a": 6, "b": 6}, 3, "centroid"),
+    ({"a": 5, "b": 3}, 3, "interdigitated"),
+    ({"a": 2, "b": 2}, 2, ["ADA", "BDB"]),
+]
+
+
+@pytest.mark.parametrize("fingers, rows, pattern", LISTED_CASES)
+def test_schematic_lists_every_drawn_dummy(fingers, rows, pattern):
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("mos_row_schematic", Path(__file__).resolve().parent.parent / "cells" / "mos_row_schematic.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+
+    print(f"mos row: {fingers} in {rows} row(s), {pattern}: drawn dummies against the schematic generator's count")
+    transistors = [
+        {"name": f"m{letter}", "d": f"d{letter}", "g": "g", "s": "sub", "fingers": count} for letter, count in fingers.items()
+    ]
+    drawn = draw_mos_row("sg13_hv_nmos", 1000, 1000, transistors, rows=rows, pattern=pattern, dummies=1, ring_net="sub")
+    count = sum(row.count("D") for row in drawn["pattern"])
+    cell = {"rows": rows, "pattern": pattern, "dummies": 1}
+    row = {"size": {"ng": 1}, "transistors": [{"units": value} for value in fingers.values()]}
+    assert generator.listed_dummies(cell, row, "case") == count

@@ -2,6 +2,7 @@
 
 import ast
 import importlib.util
+import re
 import subprocess
 import sys
 import tomllib
@@ -31,10 +32,10 @@ def generate(source, target):
 
 
 def instances(text):
-    """Group the instance lines by transistor, in file order."""
+    """Group the instance lines by transistor, in file order, leaving out the dummies."""
     found = {}
     for line in text.splitlines():
-        if not line.startswith("X"):
+        if not line.startswith("X") or re.fullmatch(r"XD\d+", line.split()[0]):
             continue
         name, drain, gate, source, body, model, *parameters = line.split()
         transistor, index = name[1:].rsplit("_", 1)
@@ -44,6 +45,11 @@ def instances(text):
             {"index": int(index), "nets": (drain, gate, source, body), "model": model, **values}
         )
     return found
+
+
+def dummies(text):
+    """Return the dummy lines XD1, XD2 and so on, in file order."""
+    return [line for line in text.splitlines() if re.fullmatch(r"XD\d+", line.split()[0])]
 
 
 def ports(text):
@@ -75,7 +81,9 @@ def test_hvp_mirror_from_the_design_file(tmp_path):
     assert outputs == feed_ratio * inputs
     found = instances(text)
     assert {name: len(units) for name, units in found.items()} == {"MI": inputs, "MO": outputs}
-    assert len(lines) == 2 + inputs + outputs + 1
+    print("mos schematic: two dummy fingers at the ends of each of the three rows")
+    assert dummies(text) == [f"XD{index} vdd vdd vdd vdd sg13_hv_pmos w=4u l=10u ng=1" for index in range(1, 7)]
+    assert len(lines) == 2 + inputs + outputs + 6 + 1
     for name, nets in (("MI", ("mi", "mi", "vdd", "vdd")), ("MO", ("mo", "mi", "vdd", "vdd"))):
         assert [unit["index"] for unit in found[name]] == list(range(1, len(found[name]) + 1))
         for unit in found[name]:
@@ -100,6 +108,8 @@ def test_hvn_group_from_the_design_file(tmp_path):
             ".subckt hvn_group z t c3 mi cr sub",
             "XMN1_1 z t c3 sub sg13_hv_nmos w=20u l=1u ng=2",
             "XMN2_1 mi t cr sub sg13_hv_nmos w=20u l=1u ng=2",
+            "XD1 sub sub sub sub sg13_hv_nmos w=10u l=1u ng=1",
+            "XD2 sub sub sub sub sg13_hv_nmos w=10u l=1u ng=1",
             ".ends hvn_group",
         ]
     ) + "\n"
@@ -126,6 +136,10 @@ def test_standalone_row_with_layout_keys(tmp_path):
         f"XMC_1 c a z sub {parameters}",
         f"XMC_2 c a z sub {parameters}",
         f"XMC_3 c a z sub {parameters}",
+        "XD1 sub sub sub sub sg13_hv_nmos w=0.8u l=17.565u ng=1",
+        "XD2 sub sub sub sub sg13_hv_nmos w=0.8u l=17.565u ng=1",
+        "XD3 sub sub sub sub sg13_hv_nmos w=0.8u l=17.565u ng=1",
+        "XD4 sub sub sub sub sg13_hv_nmos w=0.8u l=17.565u ng=1",
         ".ends mos_row_standalone",
     ]
     assert text == "\n".join(expected) + "\n"
@@ -138,6 +152,33 @@ def test_design_row_with_named_and_written_units(tmp_path):
     assert ports(text) == ["mi", "vdd", "mo", "mx"]
     found = instances(text)
     assert {name: len(units) for name, units in found.items()} == {"MI": 1, "MO": 3, "MX": 2}
+
+
+# Finger counts, rows and pattern, and the dummies the schematic must list
+DUMMY_CASES = [
+    ({"a": 4, "b": 4}, 1, "centroid", 1, 2),
+    ({"a": 7, "b": 4}, 1, "centroid", 1, 2),
+    ({"a": 7, "b": 4}, 3, "centroid", 2, 16),
+    ({"a": 6, "b": 6}, 3, "centroid", 1, 6),
+    ({"a": 5, "b": 3}, 3, "interdigitated", 1, 7),
+    ({"a": 2, "b": 2}, 2, ["DaD", "bDb"], 1, 7),
+]
+
+
+@pytest.mark.parametrize("fingers, rows, pattern, ends, expected", DUMMY_CASES)
+def test_listed_dummies_follow_rows_and_pattern(fingers, rows, pattern, ends, expected):
+    print(f"mos schematic: {fingers} in {rows} row(s), {pattern}, {ends} at each end: {expected} dummies")
+    cell = {"rows": rows, "pattern": pattern, "dummies": ends}
+    row = {"size": {"ng": 1}, "transistors": [{"units": count} for count in fingers.values()]}
+    assert generator.listed_dummies(cell, row, "case") == expected
+
+
+@pytest.mark.parametrize("cell", [{"rows": 0}, {"dummies": 0}, {"pattern": "spiral"}, {"pattern": [1, 2]}])
+def test_listed_dummies_refuse_bad_layout_keys(cell):
+    print(f"mos schematic: layout keys {cell} are refused")
+    row = {"size": {"ng": 1}, "transistors": [{"units": 2}]}
+    with pytest.raises(generator.CellFileError):
+        generator.listed_dummies(cell, row, "case")
 
 
 def test_sizes_at_the_kit_minimum_pass(tmp_path):

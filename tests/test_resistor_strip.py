@@ -413,3 +413,24 @@ def test_pcell_lengths_keep_every_nm():
     assert pcell_params(1000, round(length * 1000)) == {"w": "1u", "l": f"{length:g}u", "b": 0}
     assert pcell_params(1005, 1234565)["l"] == "1234.565u"
     assert pcell_params(500, 4750)["w"] == "0.5u"
+
+
+# Drawn dummies of each sample strip, and those its schematic lists
+LISTED_DUMMIES = {"rppd_strip": (14, 14), "rhigh_strip": (4, 4), "rppd_narrow": (16, 12)}
+
+
+@pytest.mark.parametrize("cell", sorted(LISTED_DUMMIES))
+def test_schematic_lists_the_dummies_the_cell_file_fixes(cell):
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("resistor_strip_schematic", ROOT / "cells" / "resistor_strip_schematic.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+
+    # The interleaved dealing of rppd_narrow leaves 4 dummies inside its rows, which the schematic does not list
+    drawn, listed = LISTED_DUMMIES[cell]
+    print(f"resistor strip: {cell} draws {drawn} dummies and its schematic lists {listed}")
+    config = tomllib.loads((ROOT / "cells" / f"{cell}.toml").read_text())
+    pattern = draw_resistor_strip(**build.strip_params(config))["pattern"]
+    assert sum(row.count("D") for row in pattern) == drawn
+    assert generator.listed_dummies(config, cell) == listed

@@ -32,10 +32,10 @@ def generate(source, target):
 
 
 def instances(text):
-    """Group the instance lines by resistor, in file order."""
+    """Group the instance lines by resistor, in file order, leaving out the dummies."""
     found = {}
     for line in text.splitlines():
-        if not line.startswith("X"):
+        if not line.startswith("X") or re.fullmatch(r"XD\d+", line.split()[0]):
             continue
         name, start, end, dummy, model, width, length = line.split()
         resistor, index = name[1:].rsplit("_", 1)
@@ -44,6 +44,11 @@ def instances(text):
             {"index": int(index), "a": start, "b": end, "dummy": dummy, "model": model, "w": width[2:], "l": length[2:]}
         )
     return found
+
+
+def dummies(text):
+    """Return the dummy lines XD1, XD2 and so on, in file order."""
+    return [line for line in text.splitlines() if re.fullmatch(r"XD\d+", line.split()[0])]
 
 
 def ports(text):
@@ -136,6 +141,10 @@ def test_standalone_strip_with_a_parallel_resistor(tmp_path):
         "XRB_3 rb_a rb_b sub rppd w=2u l=5.5u",
         "XRB_4 rb_a rb_b sub rppd w=2u l=5.5u",
         "XRC_1 rc_a rc_b sub rppd w=2u l=5.5u",
+        "XD1 sub sub sub rppd w=2u l=5.5u",
+        "XD2 sub sub sub rppd w=2u l=5.5u",
+        "XD3 sub sub sub rppd w=2u l=5.5u",
+        "XD4 sub sub sub rppd w=2u l=5.5u",
         ".ends strip_standalone",
     ]
     assert text == "\n".join(expected) + "\n"
@@ -163,7 +172,41 @@ def test_sizes_at_the_kit_minimum_pass(tmp_path):
 
     print("strip schematic: rhigh at 0.5 x 0.96 um with a trim of 0.96 um")
     text = generate(CASES / "strip_rhigh_minimum.toml", tmp_path / "strip_rhigh_minimum.spice")
-    assert text.splitlines()[-2] == "XRA_4 ra_3 ra_b sub rhigh w=0.5u l=0.96u"
+    assert instances(text)["RA"][-1] == {
+        "index": 4, "a": "ra_3", "b": "ra_b", "dummy": "sub", "model": "rhigh", "w": "0.5u", "l": "0.96u"
+    }
+
+
+def test_sample_strips_list_their_dummies(tmp_path):
+    print("strip schematic: rppd_strip lists the 14 dummies of its given pattern and row ends")
+    text = generate(ROOT / "cells" / "rppd_strip.toml", tmp_path / "rppd_strip.spice")
+    assert dummies(text) == [f"XD{index} sub sub sub rppd w=1u l=45.875u" for index in range(1, 15)]
+
+    print("strip schematic: rhigh_strip lists one dummy at each end of its two rows")
+    text = generate(ROOT / "cells" / "rhigh_strip.toml", tmp_path / "rhigh_strip.spice")
+    assert dummies(text) == [f"XD{index} sub sub sub rhigh w=1u l=10u" for index in range(1, 5)]
+
+
+# Rows, pattern, dummies at each row end, and the dummies the schematic lists
+DUMMY_CASES = [
+    ({}, 4),
+    ({"rows": 3, "dummies": 2}, 12),
+    ({"rows": 2, "pattern": ["DAAB", "BAAD"]}, 6),
+    ({"rows": 1, "pattern": "interleaved"}, 2),
+]
+
+
+@pytest.mark.parametrize("cell, expected", DUMMY_CASES)
+def test_listed_dummies_follow_rows_and_pattern(cell, expected):
+    print(f"strip schematic: layout keys {cell} list {expected} dummies")
+    assert generator.listed_dummies(cell, "case") == expected
+
+
+@pytest.mark.parametrize("cell", [{"rows": 0}, {"dummies": 0}, {"pattern": "spiral"}, {"pattern": [1]}, {"rows": 1.5}])
+def test_listed_dummies_refuse_bad_layout_keys(cell):
+    print(f"strip schematic: layout keys {cell} are refused")
+    with pytest.raises(generator.CellFileError):
+        generator.listed_dummies(cell, "case")
 
 
 def test_lengths_print_without_trailing_zeros():

@@ -23,6 +23,8 @@ BUS_CLEARANCE = 600      # from the units' pSD to the first bus
 PIN_LENGTH = 800
 RING_CLEARANCE = 1000    # from the array and buses to the ring's Activ
 DUMMY_STRAP_WIDTH = 300
+# Metal1 over the shared p+ ties between units; at 0.3 um it stays clear of the wide-line spacing rule M1.e
+TIE_LINE_WIDTH = 300
 
 DEFAULT_NETS = {"A": ("c1", "b1", "e1"), "B": ("c2", "b2", "e2"), "sub": "sub"}
 
@@ -164,8 +166,37 @@ def draw_npn_array(units, pattern="centroid", dummy_rings=1, ring_width=780, rin
             elif edge == "right":
                 strap = [[origin[0], origin[1] - half_strap], [box[1][0] + ring_width // 2, origin[1] + half_strap]]
             else:
-                continue
+                # Tie an inner dummy to the tie line on its left
+                strap = [[column * pitch[0], origin[1] - half_strap], [origin[0], origin[1] + half_strap]]
             elements[f"{name}_strap"] = Rect(xy=np.array(strap), layer=["Metal1", "drawing"])
+
+    # Contact the p+ ties that the units share, at every crossing and half way between, and run them to the ring
+    half_line = TIE_LINE_WIDTH // 2
+    reach = ring_width // 2
+    for k in range(columns + 1):
+        x = k * pitch[0]
+        elements[f"tie_line_v{k}"] = Rect(
+            xy=np.array([[x - half_line, box[0][1] - reach], [x + half_line, box[1][1] + reach]]), layer=["Metal1", "drawing"]
+        )
+    for k in range(rows + 1):
+        y = k * pitch[1]
+        elements[f"tie_line_h{k}"] = Rect(
+            xy=np.array([[box[0][0] - reach, y - half_line], [box[1][0] + reach, y + half_line]]), layer=["Metal1", "drawing"]
+        )
+    points = set()
+    for column in range(columns + 1):
+        for row in range(rows + 1):
+            x, y = column * pitch[0], row * pitch[1]
+            points.add((x, y))
+            if column < columns:
+                points.add((x + pitch[0] // 2, y))
+            if row < rows:
+                points.add((x, y + pitch[1] // 2))
+    half_cut = rule("Cnt.a") // 2
+    for k, (x, y) in enumerate(sorted(points)):
+        elements[f"tie_cont_{k}"] = Rect(
+            xy=np.array([[x - half_cut, y - half_cut], [x + half_cut, y + half_cut]]), layer=["Cont", "drawing"]
+        )
 
     # Run the Metal3 tracks up to their buses, with Via2 onto each bus
     xs = {}
