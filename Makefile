@@ -24,7 +24,7 @@ CELL_GDS = $(CELLS:%=build/gds/%.gds)
 BANDGAP_SPICE = cells/bandgap.spice
 BANDGAP_CELLS = cells/rppd_strip.toml cells/rhigh_strip.toml cells/hvp_mirror.toml cells/hvn_group.toml
 
-.PHONY: all install build signoff test png clean
+.PHONY: all install build checks signoff test png clean
 
 # Check the kit before any goal but clean
 ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
@@ -36,7 +36,7 @@ $(error $(PDK_ROOT)/$(PDK) is missing. Install the IHP SG13G2 kit under PDK_ROOT
 endif
 endif
 
-all: install build signoff
+all: install build checks signoff
 
 # Python environment
 install: $(STAMP)
@@ -66,6 +66,10 @@ $(BANDGAP_SPICE): cells/bandgap_design.toml $(BANDGAP_CELLS) cells/bandgap_schem
 build/gds/%.gds: cells/%.toml cells/bandgap_design.toml $(SOURCES) $(STAMP)
 	mkdir -p $(dir $@)
 	$(PY) -m cistern.build $< $@
+
+# The project's own layout checks (LU.b, wide-line spacing, guard rings, emitter size) on every sample cell
+checks: $(CELL_SPICE) $(CELL_GDS)
+	$(PY) -m cistern.checks $(CELLS)
 
 # Sign-off runs both specifications and keeps the worse exit code
 signoff: build

@@ -140,9 +140,14 @@ Schematic
 
 ``cells/mos_row_schematic.py`` writes a cell's SPICE subcircuit from the same
 parameter file and design file, with no code shared with the layout. Every
-unit is its own instance (``XMO_1`` to ``XMO_14`` in the mirror), and the
-dummies are left out, because lvs drops shorted dummies. The ports are the
-transistors' nets in the order they first appear, then the ring net.
+unit is its own instance (``XMO_1`` to ``XMO_14`` in the mirror). The dummy
+fingers follow as ``XD1``, ``XD2`` and so on, one finger each (``ng=1``) with
+drain, gate, source and body on the ring net: those at the row ends, and those
+that fill the last places of the rows, which the generator counts the way the
+centroid and interdigitated patterns size their rows. lvs drops these shorted
+dummies on both sides, and the guard-ring check of ``make checks`` counts them
+in the layout. The ports are the transistors' nets in the order they first
+appear, then the ring net.
 
 Sample cells
 ============

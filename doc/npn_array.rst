@@ -20,10 +20,19 @@ vertical Metal3 tracks, one for each terminal of each device. A unit of Q1
 drops its collector and base to Metal2 stubs on the left of the column and
 its emitter plate meets the track directly, and a unit of Q2 does the same on
 the right. The tracks run up to six horizontal Metal2 buses above the array,
-one per terminal, and each port is labelled on its bus. Every dummy has its
-collector, base and emitter joined on Metal1 and strapped to the substrate
-ring through the nearest edge of the array. ``make png`` draws each sample
-cell into ``build/png/`` so that you can look at this arrangement.
+one per terminal, and each port is labelled on its bus.
+
+The shared ties are contacted at every crossing and half way between, and a
+0.3 µm Metal1 line runs along each of them out to the substrate ring, so that
+no unit lies more than a few micrometres from a contacted tie (rule LU.b, which
+the project measures with contacted ties only). The lines stay at 0.3 µm, so
+that the wide-line spacing of rule M1.e does not apply beside them. Every
+dummy has its collector, base and emitter joined on Metal1. A dummy at the
+edge of the array is strapped to the substrate ring through the nearest edge,
+and an inner dummy, such as those that a 1:4 array leaves in the corners of
+its centre, to the tie line on its left. The schematic generator ties the
+inner dummies to ``sub`` as well (``XDI1`` and so on). ``make png`` draws each
+sample cell into ``build/png/`` so that you can look at this arrangement.
 
 Parameters
 ==========
@@ -99,10 +108,14 @@ card.
 Substrate ties
 ==============
 
-The substrate ties that the npn13G2 PCell draws around each unit are Activ
-and pSD without contacts, so only the template's substrate ring ties the
-substrate to a net. In npn_16to128 the centre units lie about 40 µm inside
-that ring, twice the 20 µm of rule LU.b, yet the kit's deck reports no
-violation, which suggests that it counts the uncontacted ties. The project's
-own LU.b measurement (pending ``unbuilt:rule-lu-b``) is where you will see
-whether such an array needs contacted ties inside it.
+Before the ties between the units were contacted, the PCell's ties were Activ
+and pSD without contacts, and only the template's substrate ring tied the
+substrate to a net. The centre units of npn_16to128 then lay about 40 µm
+inside that ring, twice the 20 µm of rule LU.b, although the kit's deck
+reported no violation because it counts uncontacted ties. With the contacted
+tie lines, ``make checks`` measures the farthest N+ Activ (the collector
+contacts) 2.1 µm from a contacted tie in both sample cells. The pair bench gave
+the same figures before and after the change, 55.063, 55.073 and 55.054 mV at
+tt, ss_cold and ff_hot (``signoff run signoff/primitives.toml --only pex,spec``
+on commit 18a0d72 and on the change), and the npn_1to8 wiring capacitance went
+from 46.37 to 48.27 fF in that run's pex.

@@ -128,8 +128,14 @@ When it names the sizing's design-parameter file in ``design``, the material,
 unit size, segment counts, trims and tap position come from that file's
 ``[resistors.NAME]`` tables. The schematic generator
 ``cells/resistor_strip_schematic.py`` reads the same two files and shares no
-code with the layout. It lists no dummies, because the sign-off's lvs drops
-shorted dummies.
+code with the layout. It lists the dummies that the cell file fixes, those at
+the row ends and the ``D`` cells of a given pattern, as ``XD1``, ``XD2`` and so
+on with both ends and the body on ``dummy_net``. The sign-off's lvs drops
+these shorted dummies on both sides, so they serve the guard-ring check of
+``make checks`` (see the layout checks guide), which counts them in the
+layout. An interleaved pattern can leave more dummies inside its rows, which
+only the template's dealing knows and the schematic does not list: rppd_narrow
+draws 16 dummies and its schematic lists 12.
 
 Sample cells
 ============

@@ -1,0 +1,214 @@
+=============
+Layout checks
+=============
+
+The project runs four layout checks of its own on every built cell, beside the
+drc and lvs of ``signoff``. They measure what the kit's decks do not measure as
+the specification words it: rule LU.b with contacted ties only, the wide-line
+spacing rules, closed and contacted guard rings with every dummy drawn and
+tied, and the emitter size of every npn13G2. Each check reads the cell's GDS
+and its schematic, never the records of the template that drew it, so a
+template fault shows up in its output.
+
+Running the checks
+==================
+
+``make checks`` builds what it needs and runs the four checks on every sample
+cell, and CI runs it as a stage of its own. You can run them on cells of your
+own with::
+
+   .venv/bin/python -m cistern.checks CELL [CELL ...] \
+       --layout 'build/gds/{cell}.gds' --schematic 'cells/{cell}.spice'
+
+The command prints one progress line per cell, then a table with one line per
+rule and cell: the worst figure, the limit, the verdict and where the worst
+figure lies, in micrometres from the cell's origin. A ``FAIL`` line follows the
+table for every rule that failed, and the last line is ``CHECKS PASS`` or
+``CHECKS FAIL``. The exit code is 0 when every rule passes, 1 when a rule
+fails and 2 when a cell cannot be checked at all (a missing, empty or garbled
+GDS file, a top cell of another name, a schematic without the cell's
+subcircuit, or a shape that a check cannot measure).
+
+What the checks read
+====================
+
+The top cell of the GDS is flattened, and the layers are read by their GDS
+numbers from the kit's layer map, drawing datatypes only. Nets are extracted
+from diffusion and poly up through Cont, Metal1 and the vias to TopMetal2,
+with the gates cut out of Activ and the resistor bodies (PolyRes) cut out of
+GatPoly, and named by the labels on the metals' pin and text datatypes. The
+schematic is the subcircuit of the cell's name, flattened. Its kit devices
+give the substrate nets (the bodies of npn13G2, rppd, rhigh and the NMOS
+devices) and the well nets (the bodies of the PMOS devices). Net names are
+compared without case, as SPICE compares them.
+
+Rule LU.b
+=========
+
+Every part of an N+ Activ area outside an NWell must lie within 20 µm of a
+substrate tie. A tie is p+ Activ outside an NWell with contacts and Metal1 on
+a substrate net of the schematic, so uncontacted p+ Activ, p+ Activ on another
+net and p+ Activ inside an NWell are not ties. N+ Activ is Activ without pSD,
+which includes the collector contact of every npn13G2 and the source, drain
+and channel of every NMOS.
+
+The figure is the largest Euclidean distance from any point of N+ Activ to
+the nearest tie, found by refining each N+ rectangle until its bound lies
+within 0.5 nm of the figure, with where that point is. The rule passes at
+20 µm or less. A cell with no N+ Activ outside an NWell passes with that said,
+and a cell whose N+ Activ has no tie to measure against (no substrate net in
+the schematic, no label of it in the layout, or no p+ Activ on it) fails.
+
+The kit's own deck checks only the N+ of transistors and counts uncontacted
+p+ as a tie, which is why the npn arrays passed it while the centre of
+npn_16to128 lay about 40 µm from a contacted tie. The npn array template now
+contacts the ties between its units (see the npn array guide).
+
+Wide-line spacing
+=================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 16 16 16
+
+   * - Rule
+     - Metal
+     - Line wider than
+     - Parallel run above
+     - Least space
+   * - M1.e
+     - Metal1
+     - 0.3 µm
+     - 1 µm
+     - 0.22 µm
+   * - M2.e to M5.e
+     - Metal2 to Metal5
+     - 0.39 µm
+     - 1 µm
+     - 0.24 µm
+   * - M1.f to M5.f
+     - Metal1 to Metal5
+     - 10 µm
+     - 10 µm
+     - 0.6 µm
+   * - TM2.bR
+     - TopMetal2
+     - 5 µm
+     - 50 µm
+     - 5 µm
+
+A line is wide where a square wider than the rule's width fits inside the
+merged metal, so a line that narrows is wide, and its run counted, only along
+its wide stretch. Each edge of a wide stretch is measured against the nearest
+metal edge that faces it, and the run is the length over which that edge stays
+the nearest. A notch inside one shape counts as a space. The check prints the
+least margin (space minus the rule's space) of each of the eleven rules in each
+cell, with where it lies. A rule with no wide line, or with no neighbour
+within twice its space over a run above its run, passes and says so. Only
+Manhattan shapes are measured, and a non-Manhattan edge on a checked metal
+stops the check. Metal fill (datatype 22) is not read, and the TopMetal2 rule
+is measured everywhere, also where the kit leaves out inductor areas.
+
+The verdicts were compared with the kit's own deck on 38 small cases written
+by ``tests/cases/wide_metal_cases.py``, through ``signoff run
+tests/cases/wide_metal_drc/wide_metal_drc.toml --only drc``, which
+``tests/test_wide_metal.py`` runs and compares case by case (about 8 s). They
+agree on 36. On the other two the kit's deck misses a violation that this
+check reports: two 0.31 µm Metal1 lines 0.219 µm apart (case ``both_wide``)
+and two 0.4 µm Metal3 lines 0.239 µm apart (``both_wide_m3``). A rerun of the
+deck's separation step in KLayout with shielding turned off finds both pairs.
+These two cases stay in the test as expected failures, and the item is open in
+``signoff/pending`` under ``checks:wide-metal-kit-deck``, with this check
+standing in.
+
+Guard rings and dummies
+=======================
+
+The check finds the devices in the layout: an npn13G2 is one TRANS polygon, a
+resistor one PolyRes polygon with the two poly heads that touch it, and a MOS
+finger one gate (GatPoly over Activ), NMOS outside an NWell and PMOS inside
+one. Every npn13G2, resistor and NMOS finger must lie in a closed p+ ring on a
+substrate net of the schematic. Every PMOS finger must lie in a closed n+ ring
+(Activ without pSD) inside the finger's own NWell polygon, on the body net
+that the schematic gives the PMOS.
+
+A ring is closed when it is one p+ (or n+) polygon with a hole that holds the
+device's whole footprint. For an npn13G2 the footprint is TRANS with the tie
+that the PCell draws around it (TRANS grown by 0.7 µm), so the tie mesh of an
+array, whose holes each hold one TRANS only, is not the ring around the array.
+The ring must stand apart from that mesh. For a resistor the footprint is the
+body with its heads, and for a finger the Activ that holds it. A ring is
+contacted when every point of its Activ lies within 6 µm of a Cont with Metal1
+over it (rule LU.d1 for a substrate tie, LU.d for an n-well tie). The check
+prints, for each kind of device, the farthest ring Activ from a Cont, or the
+gravest problem (no closed ring, a ring on the wrong net, a ring too far from
+its contacts) with the first device it concerns.
+
+A dummy in the schematic is a kit device whose terminals are all on its body
+net (an npn13G2 with collector, base and emitter on ``sub``, a resistor with
+both ends on it, a MOS finger with drain, gate and source on the ring net). In
+the layout a device is a tied dummy when all its terminals lie on the net of
+its ring. For each kind, the working devices (those that are not tied dummies)
+must equal the schematic's in number, and the tied dummies must be at least as
+many as the schematic lists. A strip's schematic does not list the dummies
+that the interleaved dealing adds inside its rows, which is why the count is
+at least the schematic's, not equal to it. When a count differs, the check
+names the first dummy that floats or sits on another net.
+
+This check catches what a random draw of layout mutations on the sample cells
+left to drc and lvs: a ring with one side deleted, and a dummy deleted or left
+floating, both of which lvs passes because it drops shorted dummies.
+
+Emitter size
+============
+
+Every npn13G2 in the layout must have the emitter that the schematic gives:
+Nx emitter windows (EmWind) of le × we in its TRANS. The drawn sizes are
+compared with the schematic's instances within 1 nm, because the PCell rounds
+half of le and we to the grid (le = 0.905 µm is drawn 0.906 µm long). lvs
+compares npn13G2 by Nx only, so a unit drawn with an emitter 0.99 µm long
+passed it. The item is open in ``signoff/pending`` under
+``checks:emitter-size``, with this check standing in.
+
+Planted faults
+==============
+
+Two faults of ``signoff/primitives.toml`` plant a guard-ring fault in a copy
+of the project and expect ``make checks`` to fail on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 42 30
+
+   * - Fault
+     - Patch
+     - Caught as
+   * - ``npn_ring_missing``
+     - the npn array template leaves out the substrate ring, keeping its pin
+     - ``FAIL npn_1to8 ring npn: in no closed p+ ring``
+   * - ``npn_ring_side_missing``
+     - the npn array template leaves out the ring's top side and its contacts
+     - the same line
+
+Figures of the sample cells
+===========================
+
+RUN_PLACEHOLDER
+
+Limits of the checks
+====================
+
+These are known and listed, each with a test or a note:
+
+* rppd_narrow's schematic lists 12 of its 16 dummies, so one of its dummies
+  can be deleted and the dummy count still passes (an expected failure in
+  ``tests/test_guard_ring.py``).
+* One rhigh segment drawn 10 % long moves its resistor by 0.09 to 0.12 % and
+  the divider ratio by 0.03 to 0.05 %, inside the strip's 0.1 % row and lvs's
+  1 %. None of the checks looks at segment lengths, so it survives.
+* A device of the right kind but the wrong type (an rhigh where the schematic
+  has rppd, a low-voltage finger where it has a high-voltage one) is counted as
+  the same kind.
+* LU.b's figure can lie up to 0.5 nm below the true largest distance.
+* Activ butted onto a ring would put a MOS finger's footprint into the ring
+  polygon, so the finger would be found in no ring.

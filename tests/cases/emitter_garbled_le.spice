@@ -1,0 +1,5 @@
+* Emitter check case: an emitter length that is not a length
+.subckt pair c b e sub
+XQ1 c b e sub npn13G2 Nx=1 le=0.9x we=0.07u
+XQ2 c b e sub npn13G2 Nx=1 le=0.9u we=0.07u
+.ends pair

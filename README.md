@@ -19,11 +19,14 @@ cistern is a Python library of laygo2 templates and grids for IHP SG13G2. It dra
 Two commands are used:
 
 ```sh
-make        # builds every view and signs it off
-make test   # runs the tests
+make          # builds every view, runs the layout checks and signs it off
+make test     # runs the tests
+make checks   # runs the project's own layout checks on every sample cell
 ```
 
-The first run of either command creates the virtual environment `.venv` in the checkout and installs the package with its test extra. The build writes the schematic netlist `cells/CELL.spice` and the layout `build/gds/CELL.gds` of every sample cell from its parameter file `cells/CELL.toml`. Each schematic comes from its own short generator, `cells/npn_array_schematic.py` for the npn arrays, `cells/resistor_strip_schematic.py` for the resistor strips and `cells/mos_row_schematic.py` for the MOS rows, and none shares code with the layout, so that lvs can catch a layout fault. The strips take their resistor values, and the MOS rows their finger sizes and unit counts, from the sizing's design file `cells/bandgap_design.toml`, and `.venv/bin/python -m cistern.strip_report cells/rppd_strip.toml` prints a strip's pattern, centroids and strap resistance. `make png` draws every sample cell with the kit's layer colours into `build/png/`, and `make clean` removes `build/`.
+The first run of either command creates the virtual environment `.venv` in the checkout and installs the package with its test extra. The build writes the schematic netlist `cells/CELL.spice` and the layout `build/gds/CELL.gds` of every sample cell from its parameter file `cells/CELL.toml`. Each schematic comes from its own short generator, `cells/npn_array_schematic.py` for the npn arrays, `cells/resistor_strip_schematic.py` for the resistor strips and `cells/mos_row_schematic.py` for the MOS rows, and none shares code with the layout, so that lvs and the layout checks can catch a layout fault. Each schematic lists the dummies that its cell file fixes. The strips take their resistor values, and the MOS rows their finger sizes and unit counts, from the sizing's design file `cells/bandgap_design.toml`, and `.venv/bin/python -m cistern.strip_report cells/rppd_strip.toml` prints a strip's pattern, centroids and strap resistance. `make png` draws every sample cell with the kit's layer colours into `build/png/`, and `make clean` removes `build/`.
+
+`make checks` measures rule LU.b with contacted ties only, the wide-line spacing of Metal1 to Metal5 and TopMetal2, the guard rings and dummies of every cell against its schematic, and the emitter size of every npn13G2, and prints one table for all cells. It exits non-zero when a rule fails or a cell cannot be read. `doc/checks.rst` describes the four checks.
 
 The Makefile sets `PDK=ihp-sg13g2` for its recipes and stops at once when `PDK_ROOT` is not set or `$PDK_ROOT/ihp-sg13g2` is missing.
 
@@ -69,6 +72,7 @@ Every figure, cell and fault of the specification that is not yet met is listed 
 | `doc/npn_array.rst` | The npn13G2 array template, its parameters and its sample cells |
 | `doc/resistor_strip.rst` | The rppd and rhigh ratio strip template, its sample cells, their strap resistance and their bench |
 | `doc/mos_row.rst` | The MOS row and n-well ring templates, the feed mirror and the cascode pair, and the mirror bench |
+| `doc/checks.rst` | The project's own layout checks (LU.b, wide-line spacing, guard rings and dummies, emitter size) and their figures on the sample cells |
 | `doc/bandgap.rst` | The band-gap block as designed: its schematic, start-up, benches and every figure against its row |
 | `doc/derivation.rst` | The notes' derivation in code, the Gummel-Poon study, the npn13G2 and resistor model data, and the sizing of the band-gap core |
 | `doc/design_review.rst` | The findings of the reviews of the plan, each with the test or run that covers it |
