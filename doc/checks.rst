@@ -193,7 +193,64 @@ of the project and expect ``make checks`` to fail on it.
 Figures of the sample cells
 ===========================
 
-RUN_PLACEHOLDER
+``make checks`` at commit a82c9fb gave these figures, and every rule passed.
+Every cell's emitter check passed too: npn_1to8 and npn_16to128 draw 25 and
+196 npn13G2 with one 0.9 × 0.07 µm emitter each, as their schematics give, and
+the other cells have no npn13G2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 26 16 22
+
+   * - Cell
+     - LU.b, largest distance
+     - Least wide-line margin
+     - Ring Activ to a Cont, farthest
+     - Devices with tied dummies
+   * - npn_1to8
+     - 2.100 µm
+     - 0.160 µm (M2.e, 0.4 µm over 13 µm)
+     - 0.393 µm
+     - 25 npn13G2, 16 tied
+   * - npn_16to128
+     - 2.100 µm
+     - 0.160 µm (M2.e, 0.4 µm over 71 µm)
+     - 0.347 µm
+     - 196 npn13G2, 52 tied
+   * - rppd_strip
+     - no N+ Activ
+     - 0.060 µm (M1.e and M2.e)
+     - 0.419 µm
+     - 111 resistors, 14 tied
+   * - rhigh_strip
+     - no N+ Activ
+     - 0.060 µm (M2.e); M1.e 0.070 µm
+     - 0.385 µm
+     - 204 resistors, 4 tied
+   * - rppd_narrow
+     - no N+ Activ
+     - no wide line near a neighbour
+     - 0.398 µm
+     - 36 resistors, 16 tied (12 listed)
+   * - hvp_mirror
+     - no N+ Activ
+     - no wide line near a neighbour
+     - 0.462 µm (n+ ring)
+     - 21 PMOS fingers, 6 tied
+   * - hvn_group
+     - 8.110 µm
+     - no wide line near a neighbour
+     - 0.402 µm
+     - 6 NMOS fingers, 2 tied
+
+The LU.b figure of the npn arrays is the collector contact of a unit next to
+a contacted tie line. No cell has a line wider than 10 µm, nor any TopMetal2.
+The LU.b distance of one case was checked against a hand figure: an N+ corner
+11.5 µm and 9 µm from a tie's corner measures 14.603 µm, against
+√(11.5² + 9²) = 14.6031 µm (``tests/test_latchup.py``). The ring's contact
+distance was checked the same way on rings whose farthest Activ lies 5995.8
+and 6005.8 nm from a contact by Pythagoras. They pass and fail, and the
+measured figure agrees within 2 nm (``tests/test_guard_ring.py``).
 
 Limits of the checks
 ====================

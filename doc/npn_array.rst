@@ -113,9 +113,9 @@ and pSD without contacts, and only the template's substrate ring tied the
 substrate to a net. The centre units of npn_16to128 then lay about 40 µm
 inside that ring, twice the 20 µm of rule LU.b, although the kit's deck
 reported no violation because it counts uncontacted ties. With the contacted
-tie lines, ``make checks`` measures the farthest N+ Activ (the collector
+tie lines, ``make checks`` at commit a82c9fb measures the farthest N+ Activ (the collector
 contacts) 2.1 µm from a contacted tie in both sample cells. The pair bench gave
 the same figures before and after the change, 55.063, 55.073 and 55.054 mV at
 tt, ss_cold and ff_hot (``signoff run signoff/primitives.toml --only pex,spec``
-on commit 18a0d72 and on the change), and the npn_1to8 wiring capacitance went
+on commit 18a0d72 and on the change in commit 04e73f4), and the npn_1to8 wiring capacitance went
 from 46.37 to 48.27 fF in that run's pex.

@@ -193,13 +193,13 @@ def test_reach_just_within_and_just_past_6um(tmp_path, size, passed):
 
 
 def test_reach_matches_hand_figures(tmp_path):
-    print("check: reach of small and large synthetic rings against hypot()")
+    print("check: reach of small and large synthetic rings against Pythagoras")
     for size in (4500, 9000, 14000):
         gds, spice = cases.write_ring_cell(tmp_path, [size], name=f"rings{size}")
         ring = run(gds, spice, f"rings{size}")["ring resistor"]
         measured = float(ring.worst.split()[2]) * 1000
         exact = cases.far_corner_reach(size)
-        print(f"check: {size} nm ring, {measured:.0f} nm measured, {exact:.1f} nm by hand")
+        print(f"check: {size} nm ring, {measured:.0f} nm measured, {exact:.1f} nm by Pythagoras")
         assert abs(measured - exact) <= 2
 
 

@@ -165,7 +165,7 @@ def test_diagonal_corner_by_hand(tmp_path):
 
     # hand figure: from the tie corner (2, 2) to the N+ corner (13.5, 11)
     hand = math.sqrt((13.5 - 2) ** 2 + (11 - 2) ** 2)
-    print(f"latchup: {result.worst} at {result.where}, by hand {hand:.4f} um")
+    print(f"latchup: {result.worst} at {result.where}, by Pythagoras {hand:.4f} um")
     assert abs(figure(result) - hand) < 0.005
     assert where(result) == pytest.approx((13.5, 11), abs=0.005)
 
@@ -180,7 +180,7 @@ def test_point_between_two_ties_by_hand(tmp_path):
 
     # hand figure: from either inner tie corner, (1, 1) or (30, 1), to (15.5, 11)
     hand = math.sqrt((15.5 - 1) ** 2 + (11 - 1) ** 2)
-    print(f"latchup: {result.worst} at {result.where}, by hand {hand:.4f} um")
+    print(f"latchup: {result.worst} at {result.where}, by Pythagoras {hand:.4f} um")
     assert abs(figure(result) - hand) < 0.005
     assert where(result) == pytest.approx((15.5, 11), abs=0.005)
 

@@ -6,34 +6,10 @@ from pathlib import Path
 import klayout.db as db
 
 from ..npn_instances import NetlistError, flatten, parse_netlist
+from ..tech.layers import DRAWING
 
-# GDS numbers of the layers the checks read, from the kit's layer map (sg13g2.map)
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "nSD": (7, 0),
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "TRANS": (26, 0),
-    "SalBlock": (28, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "EmWind": (33, 0),
-    "ThickGateOx": (44, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "PolyRes": (128, 0),
-    "TopVia2": (133, 0),
-    "TopMetal2": (134, 0),
-}
+# GDS numbers of the layers the checks read: the templates' drawing layers and four more from the kit's layer map
+LAYERS = {**DRAWING, "SalBlock": (28, 0), "PolyRes": (128, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
 
 # Metal stack from the bottom, each with the cut above it
 STACK = [
