@@ -25,9 +25,12 @@ rule and cell: the worst figure, the limit, the verdict and where the worst
 figure lies, in micrometres from the cell's origin. A ``FAIL`` line follows the
 table for every rule that failed, and the last line is ``CHECKS PASS`` or
 ``CHECKS FAIL``. The exit code is 0 when every rule passes, 1 when a rule
-fails and 2 when a cell cannot be checked at all (a missing, empty or garbled
-GDS file, a top cell of another name, a schematic without the cell's
-subcircuit, or a shape that a check cannot measure).
+fails and 2 when a cell or one of its checks cannot run. A cell cannot run
+with a missing, empty or garbled GDS file, a top cell of another name, or a
+schematic without the cell's subcircuit or with an element outside every
+subcircuit. A single check cannot run on a shape that it cannot measure (a
+non-Manhattan metal edge stops the wide-line check), and then the table shows
+that check as ``cannot be checked`` beside the figures of the others.
 
 What the checks read
 ====================
@@ -36,11 +39,13 @@ The top cell of the GDS is flattened, and the layers are read by their GDS
 numbers from the kit's layer map, drawing datatypes only. Nets are extracted
 from diffusion and poly up through Cont, Metal1 and the vias to TopMetal2,
 with the gates cut out of Activ and the resistor bodies (PolyRes) cut out of
-GatPoly, and named by the labels on the metals' pin and text datatypes. The
+GatPoly, and named by the labels on the metals' pin and text datatypes.
+Shapes that touch at a corner only are kept apart. The
 schematic is the subcircuit of the cell's name, flattened. Its kit devices
 give the substrate nets (the bodies of npn13G2, rppd, rhigh and the NMOS
-devices) and the well nets (the bodies of the PMOS devices). Net names are
-compared without case, as SPICE compares them.
+devices) and the well nets (the bodies of the PMOS devices). cap_cmim
+instances are read too, and need no ring. Net names are compared without case,
+as SPICE compares them.
 
 Rule LU.b
 =========
@@ -99,9 +104,12 @@ Wide-line spacing
 
 A line is wide where a square wider than the rule's width fits inside the
 merged metal, so a line that narrows is wide, and its run counted, only along
-its wide stretch. Each edge of a wide stretch is measured against the nearest
-metal edge that faces it, and the run is the length over which that edge stays
-the nearest. A notch inside one shape counts as a space. The check prints the
+its wide stretch. Along each edge of a wide stretch, the space to the nearest
+metal that faces it is followed piece by piece. The space that applies is the
+largest space within the window, longer than the rule's run, in which that
+largest space is least. A neighbour that jogs or carries a via pad is
+therefore measured over its whole run, not piece by piece. A notch inside one
+shape counts as a space. The check prints the
 least margin (space minus the rule's space) of each of the eleven rules in each
 cell, with where it lies. A rule with no wide line, or with no neighbour
 within twice its space over a run above its run, passes and says so. Only
@@ -109,16 +117,22 @@ Manhattan shapes are measured, and a non-Manhattan edge on a checked metal
 stops the check. Metal fill (datatype 22) is not read, and the TopMetal2 rule
 is measured everywhere, also where the kit leaves out inductor areas.
 
-The verdicts were compared with the kit's own deck on 38 small cases written
+The verdicts were compared with the kit's own deck on 41 small cases written
 by ``tests/cases/wide_metal_cases.py``, through ``signoff run
 tests/cases/wide_metal_drc/wide_metal_drc.toml --only drc``, which
 ``tests/test_wide_metal.py`` runs and compares case by case (about 8 s). They
-agree on 36. On the other two the kit's deck misses a violation that this
-check reports: two 0.31 µm Metal1 lines 0.219 µm apart (case ``both_wide``)
-and two 0.4 µm Metal3 lines 0.239 µm apart (``both_wide_m3``). A rerun of the
-deck's separation step in KLayout with shielding turned off finds both pairs.
-These two cases stay in the test as expected failures, and the item is open in
-``signoff/pending`` under ``checks:wide-metal-kit-deck``, with this check
+agree on 37. On the other four the kit's deck misses a violation that this
+check reports:
+
+* two 0.31 µm Metal1 lines 0.219 µm apart (case ``both_wide``) and two 0.4 µm
+  Metal3 lines 0.239 µm apart (``both_wide_m3``). A rerun of the deck's
+  separation step in KLayout with shielding turned off finds both pairs.
+* a neighbour 0.20 µm and then 0.21 µm from a wide line, over 0.99 µm each,
+  on Metal1 (``jog``) and Metal2 (``jog_m2``). The deck takes the run of each
+  pair of edges on its own, and each run is under 1 µm.
+
+These four cases stay in the test as expected failures, and the item is open
+in ``signoff/pending`` under ``checks:wide-metal-kit-deck``, with this check
 standing in.
 
 Guard rings and dummies
@@ -147,8 +161,8 @@ its contacts) with the first device it concerns.
 A dummy in the schematic is a kit device whose terminals are all on its body
 net (an npn13G2 with collector, base and emitter on ``sub``, a resistor with
 both ends on it, a MOS finger with drain, gate and source on the ring net). In
-the layout a device is a tied dummy when all its terminals lie on the net of
-its ring. For each kind, the working devices (those that are not tied dummies)
+the layout a device is a tied dummy when all its terminals lie on one net that
+is a body net of the schematic (a substrate net, or a well net for a PMOS). For each kind, the working devices (those that are not tied dummies)
 must equal the schematic's in number, and the tied dummies must be at least as
 many as the schematic lists. A strip's schematic does not list the dummies
 that the interleaved dealing adds inside its rows, which is why the count is
@@ -255,7 +269,12 @@ measured figure agrees within 2 nm (``tests/test_guard_ring.py``).
 Limits of the checks
 ====================
 
-These are known and listed, each with a test or a note:
+A probe of the checks with layouts drawn to break them found the faults that
+the checks now handle (a jogged neighbour, a ring cut down to a corner, a dummy
+tied to an inner ring of another net, a cmim tile, an element after
+``.ends``, one non-Manhattan shape) and the limits below. Each limit is an
+expected failure in ``tests/test_check_probes.py`` or one of the other check
+tests:
 
 * rppd_narrow's schematic lists 12 of its 16 dummies, so one of its dummies
   can be deleted and the dummy count still passes (an expected failure in
@@ -267,5 +286,15 @@ These are known and listed, each with a test or a note:
   has rppd, a low-voltage finger where it has a high-voltage one) is counted as
   the same kind.
 * LU.b's figure can lie up to 0.5 nm below the true largest distance.
-* Activ butted onto a ring would put a MOS finger's footprint into the ring
-  polygon, so the finger would be found in no ring.
+* A MOS finger whose Activ is butted onto its ring, and an npn array whose
+  ring is merged with the tie mesh between its units, are found in no closed
+  ring, because the device's footprint and the ring become one polygon. The
+  templates keep both apart.
+* Ring nets are compared with all the body nets of the schematic, not with
+  each device's own. Two PMOS rows in separate wells whose ring labels are
+  swapped pass, and lvs is left to find the swapped bodies.
+* Emitter sizes are compared as a whole set, so two npn13G2 of different sizes
+  drawn in each other's place pass. Every unit of the library has the same
+  emitter, so this cannot happen in the sample cells.
+* A second label on a ring's metal (a ring shorted to another port) passes
+  these checks, and lvs is left to find the short.

@@ -61,6 +61,9 @@ EXPECTED = {
     "two_neighbours": {"M1.e": (-10, (2100, 415))},
     "shadow_long": {"M1.e": (-170, (2000, 335))},
     "shadow_short": {"M1.e": (170, (750, 505))},
+    "jog": {"M1.e": (-10, (990, 415))},
+    "jog_m2": {"M2.e": (-30, (990, 505))},
+    "jog_short": {},
     "both_wide": {"M1.e": (-1, (1500, 419.5))},
     "both_wide_m3": {"M3.e": (-1, (519.5, 1500))},
     "no_wide": {},
@@ -72,7 +75,10 @@ EXPECTED = {
 SHIELDED = ("the kit's deck finds nothing between two wide lines {} um apart, because its separation check "
             "of the metal against the metal's wide part runs shielded, and the same KLayout check unshielded "
             "finds both pairs")
-KIT_MISSES = {"both_wide": SHIELDED.format("0.219"), "both_wide_m3": SHIELDED.format("0.239")}
+JOGGED = ("the kit's deck finds nothing beside a neighbour that steps 10 nm away half way along, because it takes "
+          "the run of each pair of edges on its own, and each of the two runs is under 1 um")
+KIT_MISSES = {"both_wide": SHIELDED.format("0.219"), "both_wide_m3": SHIELDED.format("0.239"), "jog": JOGGED,
+              "jog_m2": JOGGED}
 
 
 def place(text):

@@ -11,20 +11,33 @@ HEADER = ("cell", "rule", "worst", "limit", "verdict", "where")
 
 
 def check_cell(name, gds, schematic_path):
-    """Run the four checks on one cell and return their results."""
+    """Run the four checks on one cell and return their results, and the messages of those that could not run."""
     cell = CellLayout(gds)
     if cell.name != name:
         raise CheckError(f"{gds}: top cell is {cell.name}, not {name}")
     schematic = read_schematic(schematic_path, name)
     nets = Nets(cell)
-    results = []
-    results += latchup.check(cell, nets, schematic)
-    results += wide_metal.check(cell)
-    results += guard_ring.check(cell, nets, schematic)
-    results += emitter.check(cell, schematic)
-    if not results:
-        raise CheckError(f"{gds}: the checks returned no figure")
-    return results
+    checks = {
+        "LU.b": lambda: latchup.check(cell, nets, schematic),
+        "wide metal": lambda: wide_metal.check(cell),
+        "guard ring": lambda: guard_ring.check(cell, nets, schematic),
+        "emitter": lambda: emitter.check(cell, schematic),
+    }
+
+    # run each check on its own, so that one that cannot run leaves the others' figures
+    results, errors = [], []
+    for title, run in checks.items():
+        try:
+            found = run()
+        except CheckError as error:
+            errors.append(f"{title}: {error}")
+            results.append(Result(name, title, "cannot be checked", "-", False, str(error).splitlines()[0]))
+            continue
+        if not found:
+            errors.append(f"{title}: returned no figure")
+            results.append(Result(name, title, "returned no figure", "-", False))
+        results += found
+    return results, errors
 
 
 def table(results):
@@ -45,6 +58,12 @@ def main(arguments=None):
     parser.add_argument("--layout", default="build/gds/{cell}.gds", help="layout path pattern")
     parser.add_argument("--schematic", default="cells/{cell}.spice", help="schematic path pattern")
     options = parser.parse_args(arguments)
+    for key in ("layout", "schematic"):
+        pattern = getattr(options, key)
+        try:
+            pattern.format(cell="x")
+        except (AttributeError, IndexError, KeyError, ValueError):
+            parser.error(f"--{key} {pattern!r} may hold the field {{cell}} and no other")
 
     results, broken = [], []
     for name in options.cells:
@@ -52,12 +71,16 @@ def main(arguments=None):
         schematic = Path(options.schematic.format(cell=name))
         print(f"checks: {name} ({gds}, {schematic})", flush=True)
         try:
-            found = check_cell(name, gds, schematic)
+            found, errors = check_cell(name, gds, schematic)
         except CheckError as error:
             print(f"checks: {name} cannot be checked: {error}", flush=True)
             broken.append(name)
             results.append(Result(name, "all", "cannot be checked", "-", False, str(error).splitlines()[0]))
             continue
+        for error in errors:
+            print(f"checks: {name} cannot be checked by {error}", flush=True)
+        if errors:
+            broken.append(name)
         failed = [result.rule for result in found if not result.passed]
         print(f"checks: {name}: {len(found) - len(failed)} of {len(found)} rules pass"
               + (f", failing {', '.join(failed)}" if failed else ""), flush=True)

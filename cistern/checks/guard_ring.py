@@ -35,6 +35,8 @@ MODEL_KINDS = {
     "sg13_hv_pmos": "pmos",
     "sg13_lv_pmos": "pmos",
 }
+# Capacitors need no ring and are no dummies
+UNRINGED = {"cap_cmim"}
 TERMINAL_COUNTS = {"npn": 3, "resistor": 2, "nmos": 3, "pmos": 3}
 WHOLE = re.compile(r"[+]?(\d+)(\.0*)?")
 
@@ -337,6 +339,8 @@ def schematic_counts(schematic):
     """Return, kind by kind, the schematic's devices (MOS by fingers) and its dummies tied to their body net."""
     drawn, tied = Counter(), Counter()
     for element in schematic.devices:
+        if element.model in UNRINGED:
+            continue
         kind = MODEL_KINDS.get(element.model)
         if kind is None:
             raise CheckError(f"line {element.line}: {element.name} is a {element.model}, which this check does not know")
@@ -351,14 +355,6 @@ def schematic_counts(schematic):
 
 
 # The check
-
-def _ring_names(rings):
-    """Return the net names to which a device's dummy terminals must be tied: its innermost named ring's."""
-    for ring in rings:
-        if ring.net.names:
-            return ring.net.names
-    return None
-
 
 def _ring_problem(device, rings, body_nets, limit):
     """Return (rank, text, where, reach) of a device's rings, rank 0 when one of them is good."""
@@ -441,8 +437,7 @@ def _dummy_result(cell, devices, rings_of, schematic):
         body = set(schematic.well_nets if kind == "pmos" else schematic.substrate_nets)
         flags = []
         for device in mine:
-            names = _ring_names(rings_of[id(device)]) or body
-            flags.append(_single_net(device) and bool(device.terminals[0].names & names))
+            flags.append(_single_net(device) and bool(device.terminals[0].names & body))
         drawn, tied = len(mine), sum(flags)
         working, want_working = drawn - tied, want_drawn[kind] - want_tied[kind]
         extra = f" ({tied - want_tied[kind]} more than the schematic lists)" if tied > want_tied[kind] else ""

@@ -32,6 +32,9 @@ DEVICE_BODIES = {
     "sg13_lv_pmos": (3, "well"),
 }
 
+# Kit devices without a body node, by model name, with their node count
+UNBODIED = {"cap_cmim": 2}
+
 UM = 1000
 
 
@@ -103,7 +106,9 @@ class CellLayout:
     def region(self, name):
         """Return the merged drawing shapes of a layer."""
         if name not in self._regions:
+            # Keep shapes that touch at a corner only apart, so that a ring cut down to a corner stays open
             region = db.Region(self.top.shapes(self.layer_index(name)))
+            region.min_coherence = True
             region.merge()
             self._regions[name] = region
         return self._regions[name].dup()
@@ -238,9 +243,21 @@ def read_schematic(path, cell):
     except NetlistError as error:
         raise CheckError(str(error)) from None
 
+    # refuse an element outside every subcircuit, which no check would read
+    inside = {id(element) for body in netlist.bodies.values() for element in body}
+    outside = [element for element in netlist.elements if id(element) not in inside]
+    if outside:
+        raise CheckError(f"{label}:{outside[0].line}: {outside[0].name} stands outside every subcircuit")
+
     # keep the kit devices and read their bodies
     devices, substrate, wells = [], set(), set()
     for element in leaves:
+        if element.model in UNBODIED:
+            if len(element.nodes) != UNBODIED[element.model]:
+                raise CheckError(f"{label}:{element.line}: {element.name} has {len(element.nodes)} nodes, "
+                                 f"the kit's {element.model} has {UNBODIED[element.model]}")
+            devices.append(element)
+            continue
         if element.model not in DEVICE_BODIES:
             continue
         index, kind = DEVICE_BODIES[element.model]

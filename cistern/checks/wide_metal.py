@@ -118,7 +118,7 @@ class FacingIndex:
 
 
 def facing_runs(wide, candidates):
-    """Split a wide edge into runs, each facing the nearest candidate edge over it without a break."""
+    """Split a wide edge into stretches with a neighbour, each a list of (low, high, space to the nearest)."""
     cuts = {wide.low, wide.high}
     for _, edge in candidates:
         cuts.update(value for value in (edge.low, edge.high) if wide.low < value < wide.high)
@@ -131,23 +131,49 @@ def facing_runs(wide, candidates):
                     if edge.low <= low and edge.high >= high]
         pieces.append((low, high, min(covering, key=lambda item: item[0]) if covering else None))
 
-    # join neighbouring pieces that face the same edge
-    runs = []
-    start = None
-    for index, (low, high, nearest) in enumerate(pieces):
+    # split the pieces into stretches with a neighbour all along
+    stretches, current = [], []
+    for low, high, nearest in pieces:
         if nearest is None:
-            continue
-        if start is None:
-            start = low
-        following = pieces[index + 1][2] if index + 1 < len(pieces) else None
-        if following is None or following[1] is not nearest[1]:
-            distance = nearest[0]
-            middle_along = (start + high) / 2
-            middle_across = wide.level + wide.sign * distance / 2
-            where = (middle_across, middle_along) if wide.axis == 0 else (middle_along, middle_across)
-            runs.append(Facing(distance, high - start, where))
-            start = None
-    return runs
+            if current:
+                stretches.append(current)
+            current = []
+        else:
+            current.append((low, high, nearest[0]))
+    if current:
+        stretches.append(current)
+    return stretches
+
+
+def bottleneck(wide, stretch, run):
+    """Return the Facing of a stretch: the least space that the neighbours keep over a run longer than run.
+
+    The neighbours of a wide edge may change along it (a jog, a via pad), so the space that applies is the
+    largest one over the window of the stretch, longer than run, in which that largest space is least.
+    """
+    best = None
+    for first in range(len(stretch)):
+        start, widest = stretch[first][0], 0
+        for last in range(first, len(stretch)):
+            widest = max(widest, stretch[last][2])
+            if stretch[last][1] - start > run:
+                if best is None or widest < best[0]:
+                    best = (widest, first, last)
+                break
+    if best is None:
+        return None
+
+    # widen the window over the neighbours at that same space, for the run and place it prints
+    space, first, last = best
+    while first > 0 and stretch[first - 1][2] == space:
+        first -= 1
+    while last + 1 < len(stretch) and stretch[last + 1][2] == space:
+        last += 1
+    low, high = stretch[first][0], stretch[last][1]
+    middle_along = (low + high) / 2
+    middle_across = wide.level + wide.sign * space / 2
+    where = (middle_across, middle_along) if wide.axis == 0 else (middle_along, middle_across)
+    return Facing(space, high - low, where)
 
 
 def rule_result(cell_name, rule, metal, metal_edges, index, label):
@@ -162,8 +188,9 @@ def rule_result(cell_name, rule, metal, metal_edges, index, label):
     # measure every run of a wide edge that is long enough, and keep the least margin
     least = None
     for wide in wide_edges(metal_edges, wide_region, label):
-        for facing in facing_runs(wide, index.in_front(wide, rule.reach)):
-            if facing.run <= rule.run:
+        for stretch in facing_runs(wide, index.in_front(wide, rule.reach)):
+            facing = bottleneck(wide, stretch, rule.run)
+            if facing is None:
                 continue
             key = (facing.space, facing.where[0], facing.where[1])
             if least is None or key < (least.space, least.where[0], least.where[1]):

@@ -92,6 +92,13 @@ def cases():
     found["shadow_short"] = [("Metal1", line), ("Metal1", above(line, 50, 1000, 160, start=1500)),
                              ("Metal1", above(line, 390, 4000, 200))]
 
+    # a neighbour that steps 10 nm away half way along, over runs that together pass 1 um or stay under it
+    jogs = {"jog": ("Metal1", (0, 0, 3000, 310), 990), "jog_m2": ("Metal2", (0, 0, 3000, 400), 990),
+            "jog_short": ("Metal1", (0, 0, 3000, 310), 490)}
+    for name, (metal, line, length) in jogs.items():
+        found[name] = [(metal, line), (metal, above(line, 200, length, 200)),
+                       (metal, above(line, 210, length, 200, start=length))]
+
     # two wide lines, narrow lines only, one wide line alone, and Metal2 lines close beside a wide Metal1 line
     found["both_wide"] = space_pair("Metal1", wide, above, 219, 3000, 310)
     found["both_wide_m3"] = space_pair("Metal3", (0, 0, 400, 3000), right, 239, 3000, 400)
