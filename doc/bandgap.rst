@@ -210,7 +210,11 @@ Figures against the rows
 
 The figures below come from ``signoff run signoff/bandgap.toml`` at commit
 a72da5b, run by ``.ci/run`` on a clean clone (the run's table is
-``build/signoff/bandgap/spec/table.md``).
+``build/signoff/bandgap/spec/table.md``). Commit 04e73f4 added the dummies of
+the strips and MOS rows to their schematics, and so to the block's. The same
+run at commit a82c9fb gave the same figures but for the three σ rows, whose 40
+samples now draw their mismatch in another order: 4.34, 3.48 and 5.71 mV in
+place of 4.41, 3.55 and 5.77 mV.
 Every row is met on the schematic. Each row also stays open in
 ``signoff/pending`` until the layout exists, because a row must hold on the
 extracted netlist.

@@ -555,7 +555,9 @@ now does about each, are below.
        (ratio 1.016). The 300-sample run at 125 °C is a listed miss. On the
        schematic the three rows give 4.41, 3.55 and 5.77 mV at 27, −40 and
        125 °C from 40 samples (``signoff run signoff/bandgap.toml`` at commit
-       a72da5b). They stay pending for the layout.
+       a72da5b), and 4.34, 3.48 and 5.71 mV at commit a82c9fb, whose
+       schematic also lists the dummies of the strips and MOS rows. They stay
+       pending for the layout.
    * - V3
      - The start-up time budget was miscounted, and a capacitor on vref
        breaks it.
