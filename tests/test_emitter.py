@@ -22,20 +22,6 @@ def size(**changes):
     return dict(UNIT, **changes)
 
 
-@pytest.fixture(scope="module")
-def sample(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("emitter_samples")
-    built = {}
-
-    def get(name):
-        if name not in built:
-            print(f"check: building {name}")
-            built[name] = guard_ring_cases.build_sample(name, folder)
-        return built[name]
-
-    return get
-
-
 def run(gds, spice, name="pair"):
     (result,) = emitter.check(CellLayout(gds), read_schematic(spice, name))
     state = "pass" if result.passed else "FAIL"

@@ -27,20 +27,6 @@ SAMPLES = {
 
 
 @pytest.fixture(scope="module")
-def sample(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("guard_ring_samples")
-    built = {}
-
-    def get(name):
-        if name not in built:
-            print(f"check: building {name}")
-            built[name] = cases.build_sample(name, folder)
-        return built[name]
-
-    return get
-
-
-@pytest.fixture(scope="module")
 def unchanged(sample):
     checked = {}
 
