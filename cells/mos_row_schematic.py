@@ -13,9 +13,16 @@ from cell_file import ABSENT, ROOT, CellFileError, load, project_path, run, take
 LEAST_LENGTH_UM = {"sg13_hv_pmos": Decimal("0.4"), "sg13_hv_nmos": Decimal("0.45")}
 LEAST_FINGER_UM = Decimal("0.3")
 GRID_UM = Decimal("0.005")
+NM_UM = Decimal("0.001")
 
 # Keep every finger on a 10 nm step, because the kit's PCell draws an off-step finger without contacts
 FINGER_STEP_UM = Decimal("0.01")
+
+# Net and transistor names begin with a letter or an underscore, as the template asks
+LEADING = "abcdefghijklmnopqrstuvwxyzABCDEFGHIJKLMNOPQRSTUVWXYZ_"
+
+# Letters of the transistors in a given pattern, in their order, with D left for the dummies
+LETTERS = [letter for letter in "ABCDEFGHIJKLMNOPQRSTUVWXYZ" if letter != "D"]
 
 TERMINALS = {"d": "drain", "g": "gate", "s": "source"}
 SIZE_KEYS = ("w_um", "l_um", "ng")
@@ -33,10 +40,17 @@ def take_count(table, key, where):
     return value
 
 
+def take_net(table, key, where):
+    name = take(table, key, "name", where)
+    if name[0] not in LEADING:
+        raise CellFileError(f"{where}: key '{key}' = '{name}' must begin with a letter or an underscore")
+    return name
+
+
 def refuse_unknown(table, known, where):
     for key in table:
         if key not in known:
-            raise CellFileError(f"{where}: key '{key}' is not known")
+            raise CellFileError(f"{where}: key '{key}' is not known; the known keys are {', '.join(known)}")
 
 
 def read_size(table, device, where):
@@ -101,12 +115,12 @@ def read_units(entry, design, where):
 
 def read_transistor(entry, number, design, path):
     where = f"{path}: transistor {number}"
-    name = take(entry, "name", "name", where)
+    name = take_net(entry, "name", where)
     where = f"{path}: transistor '{name}'"
     refuse_unknown(entry, TRANSISTOR_KEYS, where)
     transistor = {"name": name}
     for key in TERMINALS:
-        transistor[key] = take(entry, key, "name", where)
+        transistor[key] = take_net(entry, key, where)
     if transistor["d"].casefold() == transistor["s"].casefold():
         raise CellFileError(f"{where}: drain '{transistor['d']}' and source '{transistor['s']}' are one net")
     transistor["units"] = read_units(entry, design, where)
@@ -156,12 +170,14 @@ def read_cell(path):
     row = {
         "name": take(cell, "name", "name", path),
         "device": take(cell, "device", "text", path),
-        "ring_net": take(cell, "ring_net", "name", path),
+        "ring_net": take_net(cell, "ring_net", path),
         "sources": [path],
     }
     if row["device"] not in LEAST_LENGTH_UM:
         raise CellFileError(f"{path}: key 'device' must be sg13_hv_pmos or sg13_hv_nmos, not '{row['device']}'")
     entries = take(cell, "transistor", "entries", path)
+    if len(entries) > len(LETTERS):
+        raise CellFileError(f"{path}: {len(entries)} transistors, more than the {len(LETTERS)} that a row holds")
 
     # take the unit size from the design file or from the cell itself
     design = None
@@ -177,6 +193,7 @@ def read_cell(path):
     row["transistors"] = [read_transistor(entry, number, design, path) for number, entry in enumerate(entries, start=1)]
     check_nets(row, path)
     row["dummy_fingers"] = listed_dummies(cell, row, path)
+    check_layout(cell, row, path)
     return row
 
 
@@ -196,16 +213,106 @@ def listed_dummies(cell, row, path):
             raise CellFileError(f"{path}: key 'pattern' must be 'centroid', 'interdigitated' or a list of rows")
         inner = sum(line.count("D") for line in pattern)
     elif pattern in ("centroid", "interdigitated"):
-        columns = -(-total // rows)
-        odd = any(count % 2 for count in fingers)
-        if pattern == "centroid" and odd and columns % 2 == 0:
-            columns += 1
-        if pattern == "centroid" and not odd and rows % 2 and columns % 2 and total == rows * columns:
-            columns += 1
-        inner = rows * columns - total
+        inner = rows * grid_columns(pattern, fingers, rows) - total
     else:
         raise CellFileError(f"{path}: key 'pattern' must be 'centroid', 'interdigitated' or a list of rows, not {pattern!r}")
     return 2 * rows * dummies + inner
+
+
+def grid_columns(pattern, fingers, rows):
+    """Return the columns of the rows that the centroid and interdigitated patterns fill."""
+    total = sum(fingers)
+    columns = -(-total // rows)
+    odd = any(count % 2 for count in fingers)
+    if pattern == "centroid" and odd and columns % 2 == 0:
+        columns += 1
+    if pattern == "centroid" and not odd and rows % 2 and columns % 2 and total == rows * columns:
+        columns += 1
+    return columns
+
+
+def centroid_rows(fingers, rows, path):
+    """Return for each row, top first, whether the common centroid puts a finger in it."""
+    odd = [name for name, count in fingers.items() if count % 2]
+    if len(odd) > 1:
+        counts = " and ".join(str(fingers[name]) for name in odd)
+        raise CellFileError(
+            f"{path}: transistors {', '.join(repr(name) for name in odd)} have odd finger counts ({counts}), and only "
+            "one can take the centre cell of a common centroid"
+        )
+    if odd and rows % 2 == 0:
+        raise CellFileError(
+            f"{path}: transistor '{odd[0]}' has an odd finger count ({fingers[odd[0]]}), so a common centroid needs "
+            f"an odd count of rows, not key 'rows' = {rows}"
+        )
+    columns = grid_columns("centroid", list(fingers.values()), rows)
+
+    # fill the cells nearest the centre in point-symmetric pairs, and the centre cell for an odd count
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    cells = sorted(
+        ((r, c) for r in range(rows) for c in range(columns)),
+        key=lambda cell: ((cell[0] - centre[0]) ** 2 + (cell[1] - centre[1]) ** 2, cell[0], cell[1]),
+    )
+    filled = [False] * rows
+    pairs, seen = [], set()
+    for r, c in cells:
+        if (r, c) in seen:
+            continue
+        mate = (rows - 1 - r, columns - 1 - c)
+        seen.update({(r, c), mate})
+        if mate == (r, c):
+            filled[r] = bool(odd)
+        else:
+            pairs.append((r, mate[0]))
+    for pair in pairs[:sum(fingers.values()) // 2]:
+        for r in pair:
+            filled[r] = True
+    return filled
+
+
+def check_layout(cell, row, path):
+    """Refuse the rows, patterns and ring sizes that the MOS row template refuses to draw."""
+    for key in ("ring_width", "ring_contact_pitch"):
+        value = take(cell, key, "length", path, None)
+        if value is not None and value % NM_UM:
+            raise CellFileError(f"{path}: key '{key}' = {value} is not a whole number of nm")
+    rows = take(cell, "rows", "whole", path, 1)
+    pattern = cell.get("pattern", "centroid")
+    fingers = {transistor["name"]: transistor["units"] * row["size"]["ng"] for transistor in row["transistors"]}
+    letters = dict(zip(LETTERS, fingers))
+
+    # check a given pattern's rows and its count of each transistor's fingers
+    if isinstance(pattern, list):
+        if len(pattern) != rows:
+            raise CellFileError(f"{path}: key 'pattern' has {len(pattern)} rows, not the {rows} of key 'rows'")
+        if len({len(line) for line in pattern}) != 1 or not pattern[0]:
+            raise CellFileError(f"{path}: the rows of key 'pattern' must have one length, and not zero")
+        stray = sorted(set("".join(pattern)) - set(letters) - {"D"})
+        if stray:
+            named = ", ".join(f"{letter} for '{name}'" for letter, name in letters.items())
+            raise CellFileError(
+                f"{path}: key 'pattern' holds letters {', '.join(stray)}, which name no transistor ({named}, D for a dummy)"
+            )
+        for letter, name in letters.items():
+            found = "".join(pattern).count(letter)
+            if found != fingers[name]:
+                raise CellFileError(
+                    f"{path}: key 'pattern' holds {found} fingers of transistor '{name}' (letter {letter}), "
+                    f"not its {fingers[name]}"
+                )
+        filled = [line.strip("D") != "" for line in pattern]
+    elif pattern == "interdigitated":
+        columns = grid_columns(pattern, list(fingers.values()), rows)
+        filled = [r * columns < sum(fingers.values()) for r in range(rows)]
+    else:
+        filled = centroid_rows(fingers, rows, path)
+
+    # refuse a row of dummies only
+    if not all(filled):
+        raise CellFileError(
+            f"{path}: row {filled.index(False) + 1} of the pattern (from the top) holds no transistor finger, so "
+            f"key 'rows' = {rows} is too many"
+        )
 
 
 def micrometres(value):

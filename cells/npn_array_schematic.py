@@ -15,6 +15,9 @@ REQUIRED = {
     "le": str,
     "we": str,
 }
+# Keys of the layout only, read by the template
+LAYOUT_KEYS = ("ring_width", "ring_contact_pitch")
+DEVICE = {"model": "npn13G2", "le": "0.9u", "we": "0.07u"}
 
 
 class CellFileError(ValueError):
@@ -32,6 +35,10 @@ def read_cell(path):
         raise CellFileError(f"{path}: not a readable TOML file ({error})") from error
 
     # check keys and types
+    unknown = sorted(set(cell) - set(REQUIRED) - set(LAYOUT_KEYS))
+    if unknown:
+        known = ", ".join(sorted((*REQUIRED, *LAYOUT_KEYS)))
+        raise CellFileError(f"{path}: unknown keys {', '.join(unknown)}; the known keys are {known}")
     for key, kind in REQUIRED.items():
         if key not in cell:
             raise CellFileError(f"{path}: key '{key}' is missing")
@@ -46,6 +53,21 @@ def read_cell(path):
             raise CellFileError(f"{path}: 'units' must hold integers, not {count!r}")
         if count <= 0:
             raise CellFileError(f"{path}: every entry of 'units' must be positive, not {count}")
+    for key, value in DEVICE.items():
+        if cell[key] != value:
+            raise CellFileError(
+                f"{path}: key '{key}' must be '{value}', because the array draws npn13G2 units with le = 0.9u and "
+                "we = 0.07u only"
+            )
+    if len(cell["units"]) != 2:
+        raise CellFileError(f"{path}: 'units' must give the unit counts of two devices, not {len(cell['units'])}")
+    first, second = cell["units"]
+    if second % first:
+        raise CellFileError(f"{path}: 'units' = {cell['units']} is no 1:N ratio, because {second} is no multiple of {first}")
+    try:
+        check_centre(cell["units"])
+    except CellFileError as error:
+        raise CellFileError(f"{path}: {error}") from None
     if cell["dummy_rings"] < 0:
         raise CellFileError(f"{path}: 'dummy_rings' must not be negative, not {cell['dummy_rings']}")
     if cell["pattern"] != "centroid":
@@ -53,8 +75,21 @@ def read_cell(path):
     return cell
 
 
+def check_centre(units):
+    """Fail unless at most one device has an odd unit count, because only one can take the centre cell."""
+    odd = [index for index, count in enumerate(units, start=1) if count % 2]
+    if len(odd) > 1:
+        devices = ", ".join(f"Q{index}" for index in odd[:-1]) + f" and Q{odd[-1]}"
+        counts = " and ".join(str(units[index - 1]) for index in odd)
+        raise CellFileError(
+            f"devices {devices} have odd unit counts ({counts}), and only one device can take the centre cell, "
+            "so the pattern cannot be centred"
+        )
+
+
 def grid_shape(units):
     """Rows and columns of the unit grid: least longer side, then fewest cells, then wider than tall."""
+    check_centre(units)
     total = sum(units)
     odd = any(count % 2 for count in units)
     shapes = []

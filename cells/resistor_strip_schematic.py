@@ -17,6 +17,11 @@ MINIMUM = {
 GRID_UM = Decimal("0.005")
 MODES = ("series", "parallel")
 
+# Keys of the cell and of each resistor, with the ring keys that only the template reads
+CELL_KEYS = ("name", "material", "design", "w_um", "l_um", "rows", "pattern", "dummies", "dummy_net", "ring_width",
+             "ring_contact_pitch", "resistor")
+RESISTOR_KEYS = ("name", "a", "b", "tap", "mode", "segments", "trim_l_um", "tap_after")
+
 # Keys that only the design file may give once a cell names one
 DESIGN_KEYS = {"cell": ("w_um", "l_um"), "resistor": ("segments", "trim_l_um", "tap_after")}
 
@@ -29,10 +34,17 @@ def check_size(value, key, material, where):
         raise CellFileError(f"{where}: key '{key}' = {value} is off the 5 nm grid")
 
 
+def refuse_unknown(table, known, where):
+    for key in table:
+        if key not in known:
+            raise CellFileError(f"{where}: key '{key}' is not known; the known keys are {', '.join(known)}")
+
+
 def read_resistor(entry, number, strip, design, path):
     where = f"{path}: resistor {number}"
     name = take(entry, "name", "name", where)
     where = f"{path}: resistor '{name}'"
+    refuse_unknown(entry, RESISTOR_KEYS, where)
     resistor = {
         "name": name,
         "a": take(entry, "a", "name", where),
@@ -109,6 +121,7 @@ def segment_count(resistor):
 def read_cell(path):
     path = Path(path)
     cell = load(path, path)
+    refuse_unknown(cell, CELL_KEYS, path)
 
     # check strip keys
     strip = {

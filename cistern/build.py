@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from .klayout_writer import write_gds
+from .primitives.cmim_tile import CmimTileError, cmim_tile_template, tile_params
 from .primitives.mos_row import MosRowError, mos_row_template
 from .primitives.npn_array import NpnArrayError, npn_array_template
 from .primitives.resistor_strip import StripError, resistor_strip_template
@@ -31,6 +32,13 @@ def ring_params(config, convert):
     return {key: convert(config[key], key) for key in ("ring_width", "ring_contact_pitch") if key in config}
 
 
+def refuse_unknown(table, known, subject, error):
+    """Fail on keys of a cell file table that the template does not read, naming them and the known ones."""
+    unknown = sorted(set(table) - set(known))
+    if unknown:
+        raise error(f"{subject} unknown keys {', '.join(unknown)}; the known keys are {', '.join(sorted(known))}")
+
+
 def build_cell(template, params, config, gds_path):
     """Draw one template instance and its pins, as the cell's ports, into a GDS file and return the instance."""
     instance = template.generate(name="cell", params=params)
@@ -38,13 +46,22 @@ def build_cell(template, params, config, gds_path):
     return instance
 
 
+NPN_CELL_KEYS = {"name", "units", "pattern", "dummy_rings", "model", "le", "we", "ring_width", "ring_contact_pitch"}
+
+
 def npn_array_params(config):
     """Return the npn array template parameters of a cell's TOML parameters."""
+    refuse_unknown(config, NPN_CELL_KEYS, "the cell parameters have", NpnArrayError)
     for key in ("name", "units", "pattern", "dummy_rings", "model", "le", "we"):
         if key not in config:
             raise NpnArrayError(f"the cell parameters have no '{key}'")
     if (config["model"], config["le"], config["we"]) != ("npn13G2", "0.9u", "0.07u"):
         raise NpnArrayError("the npn array draws npn13G2 units with le = 0.9u and we = 0.07u only")
+    if not isinstance(config["units"], list):
+        raise NpnArrayError(f"units must list the unit counts of Q1 and Q2, not {config['units']!r}")
+    rings = config["dummy_rings"]
+    if isinstance(rings, bool) or not isinstance(rings, int) or rings < 0:
+        raise NpnArrayError(f"dummy_rings must be a whole number of 0 or more, not {rings!r}")
     params = {
         "units": tuple(config["units"]),
         "pattern": config["pattern"],
@@ -73,15 +90,34 @@ def read_design(path, section, error):
     return design[section]
 
 
+STRIP_CELL_KEYS = {"name", "material", "design", "w_um", "l_um", "rows", "pattern", "dummies", "dummy_net", "ring_width",
+                   "ring_contact_pitch", "resistor"}
+STRIP_RESISTOR_KEYS = {"name", "a", "b", "tap", "mode", "segments", "trim_l_um", "tap_after"}
+
+# Keys that a strip takes from the design file once it names one, in the cell and in each [[resistor]]
+STRIP_DESIGN_KEYS = {"cell": ("w_um", "l_um"), "resistor": ("segments", "trim_l_um", "tap_after")}
+
+
 def strip_params(config):
     """Return the resistor strip template parameters of a cell's TOML parameters."""
+    refuse_unknown(config, STRIP_CELL_KEYS, "the cell parameters have", StripError)
     for key in ("name", "material", "resistor"):
         if key not in config:
             raise StripError(f"the cell parameters have no '{key}'")
     entries = config["resistor"]
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise StripError("the cell parameters must list each resistor in a [[resistor]] table")
+    for entry in entries:
+        refuse_unknown(entry, STRIP_RESISTOR_KEYS, f"resistor {entry.get('name')} has", StripError)
     design = read_design(config["design"], "resistors", StripError) if "design" in config else None
+
+    # Refuse sizes and counts that the design file overrides
+    if design is not None:
+        given = [key for key in STRIP_DESIGN_KEYS["cell"] if key in config]
+        given += [f"{key} of resistor {entry.get('name')}" for entry in entries for key in STRIP_DESIGN_KEYS["resistor"]
+                  if key in entry]
+        if given:
+            raise StripError(f"{', '.join(given)} come from the design file {config['design']}, not from the cell")
     sizes = set()
     resistors = []
     for entry in entries:
@@ -150,9 +186,7 @@ MOS_TRANSISTOR_KEYS = {"name", "d", "g", "s", "units"}
 
 def mos_row_params(config):
     """Return the MOS row template parameters of a cell's TOML parameters."""
-    unknown = sorted(set(config) - MOS_CELL_KEYS)
-    if unknown:
-        raise MosRowError(f"the cell parameters have unknown keys {', '.join(unknown)}")
+    refuse_unknown(config, MOS_CELL_KEYS, "the cell parameters have", MosRowError)
     for key in ("name", "device", "transistor", "ring_net"):
         if key not in config:
             raise MosRowError(f"the cell parameters have no '{key}'")
@@ -160,9 +194,7 @@ def mos_row_params(config):
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise MosRowError("the cell parameters must list each transistor in a [[transistor]] table")
     for entry in entries:
-        unknown = sorted(set(entry) - MOS_TRANSISTOR_KEYS)
-        if unknown:
-            raise MosRowError(f"transistor {entry.get('name')} has unknown keys {', '.join(unknown)}")
+        refuse_unknown(entry, MOS_TRANSISTOR_KEYS, f"transistor {entry.get('name')} has", MosRowError)
 
     # Read the finger size from the design file's section, or from the cell itself
     if "design" in config:
@@ -186,6 +218,8 @@ def mos_row_params(config):
     for entry in entries:
         units = entry.get("units")
         if isinstance(units, str):
+            if "design" not in config:
+                raise MosRowError(f"transistor {entry.get('name')} takes its units from '{units}', but the cell names no design file")
             if units not in section:
                 raise MosRowError(f"transistor {entry.get('name')} takes its units from '{units}', which is not in the design")
             units = section[units]
@@ -210,6 +244,36 @@ def build_mos_row_cell(config, gds_path):
     return build_cell(mos_row_template(), mos_row_params(config), config, gds_path)
 
 
+def build_cmim_tile_cell(config, gds_path):
+    """Draw a cmim tile sample cell into a GDS file and return the tile instance."""
+    return build_cell(cmim_tile_template(), tile_params(config), config, gds_path)
+
+
+# Key that selects each template, with the template's name and the builder of its cells
+TEMPLATES = {
+    "units": ("npn array", build_npn_array_cell),
+    "material": ("resistor strip", build_strip_cell),
+    "device": ("MOS row", build_mos_row_cell),
+    "unit_w_um": ("cmim tile", build_cmim_tile_cell),
+}
+
+
+class TemplateChoiceError(ValueError):
+    """A cell file whose keys select no template or several."""
+
+
+def template_builder(config):
+    """Return the builder of the one template that a cell file's keys select."""
+    found = [key for key in TEMPLATES if key in config]
+    choices = ", ".join(f"'{key}' ({name})" for key, (name, _) in TEMPLATES.items())
+    if not found:
+        raise TemplateChoiceError(f"no key selects a template; give exactly one of {choices}")
+    if len(found) > 1:
+        keys = ", ".join(repr(key) for key in found[:-1]) + f" and {found[-1]!r}"
+        raise TemplateChoiceError(f"keys {keys} select {len(found)} templates; give exactly one of {choices}")
+    return TEMPLATES[found[0]][1]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw a sample cell from its parameter file.")
     parser.add_argument("parameters", type=Path, help="the cell's TOML parameter file")
@@ -217,20 +281,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         config = tomllib.loads(args.parameters.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
         print(f"error: cannot read {args.parameters}: {error}", file=sys.stderr)
         return 1
     print(f"building {config.get('name')} from {args.parameters}")
-    args.gds.parent.mkdir(parents=True, exist_ok=True)
     partial = args.gds.with_suffix(".partial.gds")
     try:
-        if "device" in config:
-            build_mos_row_cell(config, partial)
-        elif "material" in config:
-            build_strip_cell(config, partial)
-        else:
-            build_npn_array_cell(config, partial)
-    except (MosRowError, NpnArrayError, RingError, StripError) as error:
+        builder = template_builder(config)
+        args.gds.parent.mkdir(parents=True, exist_ok=True)
+        builder(config, partial)
+    except (TemplateChoiceError, CmimTileError, MosRowError, NpnArrayError, RingError, StripError) as error:
         partial.unlink(missing_ok=True)
         print(f"error: {args.parameters}: {error}", file=sys.stderr)
         return 1

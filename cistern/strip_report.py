@@ -20,23 +20,28 @@ def resistor_values(config):
     return {entry["name"]: getattr(design, entry["name"]).resistance(table, "res_typ", 27) for entry in config["resistor"]}
 
 
+def counted(count, noun):
+    """Return a count with its noun, singular for one."""
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
 def report(config):
     """Return the report lines of one strip cell."""
     drawn = draw_resistor_strip(**strip_params(config))
     geometry = drawn["geometry"]
     values = resistor_values(config) if "design" in config else {}
     kinds = Counter((link.resistor, link.kind) for link in drawn["links"])
-    lines = [f"{config['name']}: {geometry.rows} rows of {geometry.columns} segments, pitch {geometry.pitch_x} nm, "
-             f"strip {geometry.width / 1000:.1f} x {geometry.height / 1000:.1f} um inside the ring, "
+    lines = [f"{config['name']}: {counted(geometry.rows, 'row')} of {counted(geometry.columns, 'segment')}, "
+             f"pitch {geometry.pitch_x} nm, strip {geometry.width / 1000:.1f} x {geometry.height / 1000:.1f} um inside the ring, "
              f"{geometry.cuts} x {geometry.cuts} via arrays"]
     lines += [f"  {row}" for row in drawn["pattern"]]
     lines.append(f"  sheet {SHEET_OHM} ohm/sq, vias {VIA_OHM} ohm per cut")
     for resistor in drawn["resistors"]:
         wiring = drawn["wiring_ohm"][resistor.name]
-        line = (f"  {resistor.name} ({resistor.letter}): {resistor.segments} segments"
+        links = ", ".join(counted(kinds[(resistor.name, kind)], kind) for kind in ("bridge", "stack", "jump"))
+        line = (f"  {resistor.name} ({resistor.letter}): {counted(resistor.segments, 'segment')}"
                 f"{' and a trim' if resistor.trim else ''}, length-weighted centroid {drawn['centroid_nm'][resistor.name]:.0f} nm from the centre, "
-                f"{kinds[(resistor.name, 'bridge')]} bridges, {kinds[(resistor.name, 'stack')]} stacks, "
-                f"{kinds[(resistor.name, 'jump')]} jumps, straps and vias {wiring:.2f} ohm")
+                f"{links}, straps and vias {wiring:.2f} ohm")
         if resistor.name in values:
             line += f", {values[resistor.name] / 1e3:.2f} kohm, share {100 * wiring / values[resistor.name]:.4f} %"
         lines.append(line)

@@ -438,3 +438,83 @@ def test_schematic_lists_every_drawn_dummy(fingers, rows, pattern):
     cell = {"rows": rows, "pattern": pattern, "dummies": 1}
     row = {"size": {"ng": 1}, "transistors": [{"units": value} for value in fingers.values()]}
     assert generator.listed_dummies(cell, row, "case") == count
+
+
+def schematic_generator():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("mos_row_schematic", ROOT / "cells" / "mos_row_schematic.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    return generator
+
+
+# Cell files at and just past the builder's pattern, row and name limits, and whether the builder draws them
+AGREEMENT_CASES = {
+    "mos_row_centroid_even_rows": False,
+    "mos_row_centroid_odd_rows": True,
+    "mos_row_centroid_two_odd": False,
+    "mos_row_centroid_empty_row": False,
+    "mos_row_centroid_full_rows": True,
+    "mos_row_interdigitated_empty_row": False,
+    "mos_row_interdigitated_full_rows": True,
+    "mos_row_pattern_row_count": False,
+    "mos_row_pattern_ragged": False,
+    "mos_row_pattern_letter": False,
+    "mos_row_pattern_count": False,
+    "mos_row_pattern_dummy_row": False,
+    "mos_row_pattern_two_rows": True,
+    "mos_row_many_transistors": False,
+    "mos_row_most_transistors": True,
+    "mos_row_digit_net": False,
+    "mos_row_fine_ring_width": False,
+    "mos_row_standalone": False,
+    "mos_row_standalone_interdigitated": True,
+    "mos_row_from_design": False,
+    "mos_row_from_design_interdigitated": True,
+    "mos_row_units_key_without_design": False,
+}
+
+
+@pytest.mark.parametrize("case", AGREEMENT_CASES)
+def test_builder_and_schematic_refuse_alike(case, tmp_path, capsys):
+    generator = schematic_generator()
+    source = CASES / f"{case}.toml"
+    built = main([str(source), str(tmp_path / "cell.gds")]) == 0
+    try:
+        generator.read_cell(source)
+        written = True
+    except generator.CellFileError as error:
+        written = False
+        print(f"check: {case}: schematic generator says {error}")
+    print(f"check: {case}: builder {'draws' if built else 'refuses'}: {capsys.readouterr().err.strip()}")
+    assert (built, written) == (AGREEMENT_CASES[case], AGREEMENT_CASES[case])
+
+
+def test_builder_and_schematic_agree_on_rows_and_patterns():
+    generator = schematic_generator()
+    checked = {True: 0, False: 0}
+    for first in (1, 2, 3):
+        for second in (1, 2, 4, 5):
+            for rows in (1, 2, 3, 4):
+                for pattern in ("centroid", "interdigitated"):
+                    transistors = [{"name": "ma", "d": "da", "g": "g", "s": "sub", "fingers": first},
+                                   {"name": "mb", "d": "db", "g": "g", "s": "sub", "fingers": second}]
+                    try:
+                        drawn = draw_mos_row("sg13_hv_nmos", 1000, 1000, transistors, rows=rows, pattern=pattern,
+                                             ring_net="sub")
+                    except MosRowError:
+                        drawn = None
+                    cell = {"rows": rows, "pattern": pattern, "dummies": 1}
+                    row = {"size": {"ng": 1}, "transistors": [{"name": "ma", "units": first}, {"name": "mb", "units": second}]}
+                    try:
+                        listed = generator.listed_dummies(cell, row, "case")
+                        generator.check_layout(cell, row, "case")
+                    except generator.CellFileError:
+                        listed = None
+                    assert (drawn is None) == (listed is None), (first, second, rows, pattern)
+                    if drawn is not None:
+                        assert listed == sum(line.count("D") for line in drawn["pattern"])
+                    checked[drawn is not None] += 1
+    print(f"check: {checked[True]} rows drawn and written, {checked[False]} refused by both")
+    assert checked[True] and checked[False]

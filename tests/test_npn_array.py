@@ -180,3 +180,57 @@ def test_schematic_generator_counts_the_same_dummies(units):
     drawn = sum(row.count("D") for row in full)
     assert drawn == generator.dummy_count(list(units), 1) + generator.inner_dummy_count(list(units))
     assert (len(full) - 2, len(full[0]) - 2) == generator.grid_shape(list(units))
+
+
+# Changes to npn_1to8.toml, and whether the builder draws the cell they give
+AGREEMENT_CASES = {
+    "units [1, 1]": ("units = [1, 1]", False),
+    "units [1, 3]": ("units = [1, 3]", False),
+    "units [3, 9]": ("units = [3, 9]", False),
+    "units [1, 2]": ("units = [1, 2]", True),
+    "units [3, 6]": ("units = [3, 6]", True),
+    "units [2, 3]": ("units = [2, 3]", False),
+    "units [8]": ("units = [8]", False),
+    "units [1, 2, 4]": ("units = [1, 2, 4]", False),
+    "units [0, 8]": ("units = [0, 8]", False),
+    "units [true, 8]": ("units = [true, 8]", False),
+    "no dummy ring": ("dummy_rings = 0", True),
+    "negative dummy rings": ("dummy_rings = -1", False),
+    "dummy rings true": ("dummy_rings = true", False),
+    "unknown key": ("dummy_ring_count = 2", False),
+    "other emitter length": ('le = "1.8u"', False),
+    "other model": ('model = "nokit"', False),
+    "given pattern": ('pattern = ["BBB", "BAB", "BBB"]', True),
+}
+GIVEN_PATTERN_MISS = pytest.mark.xfail(
+    strict=True, reason="the schematic generator lists no dummies of a given pattern, so it refuses one that the builder draws"
+)
+
+
+@pytest.mark.parametrize("case", [pytest.param(case, marks=GIVEN_PATTERN_MISS) if case == "given pattern" else case
+                                  for case in AGREEMENT_CASES])
+def test_builder_and_schematic_refuse_alike(case, tmp_path):
+    change, drawn = AGREEMENT_CASES[case]
+    key = change.split(" = ")[0]
+    lines = (ROOT / "cells" / "npn_1to8.toml").read_text().splitlines()
+    replaced = [change if line.split(" = ")[0] == key else line for line in lines]
+    text = "\n".join(replaced if replaced != lines else [*lines, change]) + "\n"
+    source = tmp_path / "cell.toml"
+    source.write_text(text)
+    config = tomllib.loads(text)
+
+    try:
+        params = build.npn_array_params(config)
+        array_pattern(params["units"], params["pattern"], params["dummy_rings"])
+        built = True
+    except NpnArrayError as error:
+        built = False
+        print(f"check: {case}: builder refuses: {error}")
+    generator = load_generator()
+    try:
+        generator.schematic(generator.read_cell(source), source)
+        written = True
+    except generator.CellFileError as error:
+        written = False
+        print(f"check: {case}: schematic generator refuses: {error}")
+    assert (built, written) == (drawn, drawn)

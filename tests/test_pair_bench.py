@@ -72,6 +72,17 @@ BAD_CELLS = {
     "negative rings": (GOOD_CELL.replace("dummy_rings = 1", "dummy_rings = -1"), "must not be negative"),
     "missing key": (GOOD_CELL.replace('model = "npn13G2"', ""), "'model' is missing"),
     "garbled file": (GOOD_CELL.replace("units = [1, 8]", "units = [1, 8"), "not a readable TOML file"),
+    "both counts odd": (GOOD_CELL.replace("units = [1, 8]", "units = [1, 1]"),
+                        "devices Q1 and Q2 have odd unit counts"),
+    "both counts odd at 1:3": (GOOD_CELL.replace("units = [1, 8]", "units = [3, 9]"), "only one device can take the centre cell"),
+    "ratio not 1:N": (GOOD_CELL.replace("units = [1, 8]", "units = [2, 3]"), "is no 1:N ratio, because 3 is no multiple of 2"),
+    "one device": (GOOD_CELL.replace("units = [1, 8]", "units = [8]"), "unit counts of two devices, not 1"),
+    "three devices": (GOOD_CELL.replace("units = [1, 8]", "units = [1, 2, 4]"), "unit counts of two devices, not 3"),
+    "unknown key": (GOOD_CELL.replace("dummy_rings = 1", "dummy_rings = 1\ndummy_ring_count = 2"),
+                    "unknown keys dummy_ring_count; the known keys are dummy_rings, le, model, name, pattern, "
+                    "ring_contact_pitch, ring_width, units, we"),
+    "other emitter length": (GOOD_CELL.replace('le = "0.9u"', 'le = "1.8u"'), "key 'le' must be '0.9u'"),
+    "other model": (GOOD_CELL.replace('model = "npn13G2"', 'model = "nokit"'), "key 'model' must be 'npn13G2'"),
 }
 
 
@@ -93,6 +104,27 @@ def test_bad_cell_file(case, tmp_path):
     assert result.returncode == 1
     assert message in result.stderr
     assert not target.exists()
+
+
+def test_unknown_key_case_file_is_refused(tmp_path):
+    print("generator: the trial's npn cell file with dummy_ring_count is refused")
+    target = tmp_path / "npn_array_unknown_key.spice"
+    result = run_generator(ROOT / "tests" / "cases" / "npn_array_unknown_key.toml", target)
+    assert result.returncode == 1
+    assert "unknown keys dummy_ring_count" in result.stderr
+    assert not target.exists()
+
+
+@pytest.mark.parametrize("units", [[1, 2], [3, 6], [2, 2], [1, 1]])
+def test_one_odd_count_at_most(units):
+    generator = load_generator()
+    print(f"generator: units {units}, just inside and past one odd count")
+    if sum(count % 2 for count in units) > 1:
+        with pytest.raises(generator.CellFileError, match="cannot be centred"):
+            generator.grid_shape(units)
+    else:
+        rows, columns = generator.grid_shape(units)
+        assert rows * columns >= sum(units)
 
 
 def test_pair_bench_dvbe(tmp_path):

@@ -1,6 +1,7 @@
 # Resistor strip tests
 
 import math
+import re
 import tomllib
 from collections import Counter
 from pathlib import Path
@@ -434,3 +435,21 @@ def test_schematic_lists_the_dummies_the_cell_file_fixes(cell):
     pattern = draw_resistor_strip(**build.strip_params(config))["pattern"]
     assert sum(row.count("D") for row in pattern) == drawn
     assert generator.listed_dummies(config, cell) == listed
+
+
+def test_strip_report_counts_in_the_singular():
+    from cistern.strip_report import counted, report
+
+    print("strip report: one row, one segment and one jump read in the singular, others in the plural")
+    assert [counted(count, "row") for count in (0, 1, 2)] == ["0 rows", "1 row", "2 rows"]
+    config = tomllib.loads((CASES / "layout_strip_good.toml").read_text())
+    lines = report(dict(config, rows=1))
+    print(lines[0])
+    assert re.match(r"strip_small: 1 row of \d+ segments, ", lines[0])
+    lines = report(config)
+    assert re.match(r"strip_small: 2 rows of \d+ segments, ", lines[0])
+    for line in lines[len(lines) - 2:]:
+        print(line)
+        for kind in ("bridge", "stack", "jump"):
+            count = int(re.search(rf"(\d+) {kind}s?\b", line).group(1))
+            assert f" {counted(count, kind)}," in line

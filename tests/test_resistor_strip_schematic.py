@@ -1,7 +1,5 @@
 # Resistor strip schematic generator tests
 
-import ast
-import importlib.util
 import re
 import subprocess
 import sys
@@ -10,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import imported_packages, load_script
+
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = ROOT / "cells" / "resistor_strip_schematic.py"
 CASES = ROOT / "tests" / "cases"
@@ -17,10 +17,7 @@ DESIGN = "tests/cases/strip_design.toml"
 
 
 def load_generator():
-    spec = importlib.util.spec_from_file_location("resistor_strip_schematic", GENERATOR)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(GENERATOR)
 
 
 generator = load_generator()
@@ -222,13 +219,7 @@ def test_lengths_print_without_trailing_zeros():
 
 def test_generator_stands_apart_from_the_layout():
     print("strip schematic: the generator imports nothing from cistern")
-    tree = ast.parse(GENERATOR.read_text())
-    imported = set()
-    for node in ast.walk(tree):
-        if isinstance(node, ast.Import):
-            imported.update(alias.name.split(".")[0] for alias in node.names)
-        elif isinstance(node, ast.ImportFrom):
-            imported.add((node.module or "").split(".")[0])
+    imported = imported_packages(GENERATOR)
     assert "cistern" not in imported
     assert "cistern" not in GENERATOR.read_text()
 
@@ -293,6 +284,9 @@ BAD_INPUTS = {
     "strip_from_design_parallel_trim": ("strip_from_design_parallel_trim.toml", "cannot take key 'trim_l_um'"),
     "strip_from_design_cell_length": ("strip_from_design_cell_length.toml", "key 'l_um' must come from the design"),
     "strip_from_design_cell_segments": ("strip_from_design_cell_segments.toml", "key 'segments' must come from"),
+    "strip_unknown_key": ("strip_unknown_key.toml", "key 'dumies' is not known; the known keys are name, material"),
+    "strip_unknown_resistor_key": ("strip_unknown_resistor_key.toml",
+                                   "resistor 'rb': key 'segmets' is not known; the known keys are name, a, b"),
 }
 
 
