@@ -40,6 +40,14 @@ RULES = {
     "Vn.b": 220,       # min Via(n) space
     "Vn.c": 5,         # min Metal(n) enclosure of Via(n)
     "Vn.c1": 50,       # min Metal(n) endcap enclosure of Via(n)
+    # TopMetal1 (section 5.22)
+    "TM1.a": 1640,     # min TopMetal1 width
+    # MIM capacitor (section 6.11)
+    "MIM.a": 1140,     # min MIM width
+    "MIM.b": 600,      # min MIM space
+    "MIM.c": 600,      # min Metal5 enclosure of MIM
+    "MIM.f": 1300000,  # min MIM area per device, nm^2 (1.3 um^2)
+    "MIM.g": 5625000000,  # max MIM area per device, nm^2 (5625 um^2)
     # npn13G2 (section 6.1.3)
     "npnG2.e": 270,    # min unrelated Cont space to TRANS
     # latch-up

@@ -1,0 +1,5 @@
+name = "1tile"
+unit_w_um = 18.2
+unit_l_um = 18.2
+rows = 2
+columns = 2

@@ -1,0 +1,4 @@
+name = "cmim_tile_bad"
+unit_w_um = 18.2
+unit_l_um = = 18.2
+rows = 2

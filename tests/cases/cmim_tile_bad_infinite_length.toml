@@ -1,0 +1,5 @@
+name = "cmim_tile_bad"
+unit_w_um = 18.2
+unit_l_um = inf
+rows = 2
+columns = 2

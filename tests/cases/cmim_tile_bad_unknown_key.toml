@@ -1,0 +1,7 @@
+# a multiplier, which the tile draws as repeated units instead
+name = "cmim_tile_bad"
+unit_w_um = 18.2
+unit_l_um = 18.2
+rows = 2
+columns = 2
+m = 2
