@@ -12,14 +12,19 @@ export PDK
 PYTHONPATH := $(CURDIR)
 export PYTHONPATH
 
+# Run recipes in bash, for the sign-off summary's pipes
+SHELL := /bin/bash
+
 SOURCES := $(shell find cistern -name '*.py' 2>/dev/null)
-# Sample cells, each drawn from its parameter file cells/CELL.toml
-NPN_CELLS = npn_1to8 npn_16to128
-STRIP_CELLS = rppd_strip rhigh_strip rppd_narrow
-MOS_CELLS = hvp_mirror hvn_group
-CELLS = $(NPN_CELLS) $(STRIP_CELLS) $(MOS_CELLS)
+# Cells, each drawn from its parameter file cells/CELL.toml: every such file but the sizing's design file
+DESIGN_FILE = cells/bandgap_design.toml
+CELL_FILES := $(filter-out $(DESIGN_FILE),$(wildcard cells/*.toml))
+CELLS := $(patsubst cells/%.toml,%,$(CELL_FILES))
 CELL_SPICE = $(CELLS:%=cells/%.spice)
 CELL_GDS = $(CELLS:%=build/gds/%.gds)
+GENERATORS := $(wildcard cells/*.py)
+# Sign-off configurations
+SPECS = primitives bandgap
 # Band-gap schematic, from the design file and the cell files of its strips and rows
 BANDGAP_SPICE = cells/bandgap.spice
 BANDGAP_CELLS = cells/rppd_strip.toml cells/rhigh_strip.toml cells/hvp_mirror.toml cells/hvn_group.toml
@@ -51,19 +56,14 @@ $(STAMP): pyproject.toml | $(PY)
 # Sample cells: schematics from their generator, layouts from the templates
 build: $(CELL_SPICE) $(BANDGAP_SPICE) $(CELL_GDS)
 
-$(NPN_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/npn_array_schematic.py $(STAMP)
-	$(PY) cells/npn_array_schematic.py $< $@
+# Each schematic comes from the generator that the cell file's kind chooses
+$(CELL_SPICE): cells/%.spice: cells/%.toml $(DESIGN_FILE) $(GENERATORS) $(STAMP)
+	$(PY) cells/schematic.py $< $@
 
-$(STRIP_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/bandgap_design.toml cells/resistor_strip_schematic.py cells/cell_file.py $(STAMP)
-	$(PY) cells/resistor_strip_schematic.py $< $@
-
-$(MOS_CELLS:%=cells/%.spice): cells/%.spice: cells/%.toml cells/bandgap_design.toml cells/mos_row_schematic.py cells/cell_file.py $(STAMP)
-	$(PY) cells/mos_row_schematic.py $< $@
-
-$(BANDGAP_SPICE): cells/bandgap_design.toml $(BANDGAP_CELLS) cells/bandgap_schematic.py cells/npn_array_schematic.py cells/resistor_strip_schematic.py cells/mos_row_schematic.py cells/cell_file.py cistern/bandgap/sizing.py $(STAMP)
+$(BANDGAP_SPICE): $(DESIGN_FILE) $(BANDGAP_CELLS) cells/bandgap_schematic.py cells/npn_array_schematic.py cells/resistor_strip_schematic.py cells/mos_row_schematic.py cells/cell_file.py cistern/bandgap/sizing.py $(STAMP)
 	$(PY) cells/bandgap_schematic.py $< $@
 
-build/gds/%.gds: cells/%.toml cells/bandgap_design.toml $(SOURCES) $(STAMP)
+build/gds/%.gds: cells/%.toml $(DESIGN_FILE) $(SOURCES) $(STAMP)
 	mkdir -p $(dir $@)
 	$(PY) -m cistern.build $< $@
 
@@ -71,14 +71,18 @@ build/gds/%.gds: cells/%.toml cells/bandgap_design.toml $(SOURCES) $(STAMP)
 checks: $(CELL_SPICE) $(CELL_GDS)
 	$(PY) -m cistern.checks $(CELLS)
 
-# Sign-off runs both specifications and keeps the worse exit code
+# Sign-off runs every configuration, keeps the worse exit code, and ends with one line for each
 signoff: build
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH"; exit 2; }
-	@worst=0; \
-	for spec in signoff/primitives.toml signoff/bandgap.toml; do \
-	    echo "signoff run $$spec"; \
-	    signoff run $$spec; code=$$?; \
+	@mkdir -p build/logs; worst=0; \
+	for spec in $(SPECS); do \
+	    echo "signoff run signoff/$$spec.toml"; \
+	    signoff run signoff/$$spec.toml 2>&1 | tee build/logs/signoff-$$spec.txt; code=$${PIPESTATUS[0]}; \
 	    if [ $$code -gt $$worst ]; then worst=$$code; fi; \
+	done; \
+	echo; \
+	for spec in $(SPECS); do \
+	    $(PY) -m cistern.signoff_summary $$spec build/logs/signoff-$$spec.txt signoff/pending || worst=2; \
 	done; \
 	exit $$worst
 

@@ -208,6 +208,8 @@ Figures of the sample cells
 ===========================
 
 ``make checks`` at commit a82c9fb gave these figures, and every rule passed.
+The same command at commit 84cd2c9, after the changes that the probe below
+asked for, gave the same figures.
 Every cell's emitter check passed too: npn_1to8 and npn_16to128 draw 25 and
 196 npn13G2 with one 0.9 × 0.07 µm emitter each, as their schematics give, and
 the other cells have no npn13G2.

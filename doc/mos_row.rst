@@ -68,8 +68,198 @@ on the drawn Activ areas (``centroid_nm`` in the instance's parameters).
 Parameters
 ==========
 
-The template takes these parameters. The builder reads them from a cell's
-parameter file, where lengths are in µm.
+A cell is described by a cell file, ``cells/CELL.toml``, which both the
+builder ``python -m cistern.build`` and the schematic generator
+``cells/mos_row_schematic.py`` read. Its lengths are in µm, and it sizes a
+unit of ``ng`` fingers that each transistor repeats. The template itself
+takes one finger's size in nm and each transistor's finger count, and its
+parameters are listed after the cell file for those who call it from Python.
+
+Cell file
+---------
+
+The cell file gives the row's own keys and one ``[[transistor]]`` table for
+each transistor. Every net and transistor name is made of letters, digits and
+underscores.
+
+.. list-table:: Keys of a MOS row cell file
+   :name: mos-row-cell-keys
+   :header-rows: 1
+   :widths: 18 16 6 14 46
+
+   * - Key
+     - Type
+     - Unit
+     - Default
+     - Meaning
+   * - ``name``
+     - string
+     -
+     - required
+     - Name of the cell, which is the top cell of its GDS and its
+       subcircuit.
+   * - ``device``
+     - string
+     -
+     - required
+     - ``"sg13_hv_pmos"`` or ``"sg13_hv_nmos"``.
+   * - ``design``
+     - string
+     -
+     - none
+     - Path of the sizing's design file from the project's root, such as
+       ``"cells/bandgap_design.toml"``. The unit size then comes from the
+       table that ``section`` names, and the cell file must not give it.
+   * - ``section``
+     - string
+     -
+     - required with ``design``
+     - Table of the design file that gives ``w_um``, ``l_um`` and ``ng``,
+       and any unit counts that the transistors name.
+   * - ``w_um``
+     - number
+     - µm
+     - required without ``design``
+     - Width of one unit, all its fingers together. Each finger of
+       ``w_um / ng`` must be at least 0.3 µm and a multiple of 0.01 µm.
+   * - ``l_um``
+     - number
+     - µm
+     - required without ``design``
+     - Gate length, on the 5 nm grid and at least 0.4 µm (PMOS) or
+       0.45 µm (NMOS).
+   * - ``ng``
+     - integer
+     -
+     - required without ``design``
+     - Fingers of one unit.
+   * - ``rows``
+     - integer
+     -
+     - 1
+     - Rows of fingers.
+   * - ``pattern``
+     - string or array of strings
+     -
+     - ``"centroid"``
+     - ``"centroid"``, ``"interdigitated"`` or the rows of a given pattern,
+       as the section on the pattern describes them.
+   * - ``dummies``
+     - integer
+     -
+     - 1
+     - Dummy fingers at each row end, at least 1.
+   * - ``ring_net``
+     - string
+     -
+     - required
+     - Net of the ring, the bodies and the dummies.
+   * - ``ring_width``
+     - number
+     - µm
+     - 1.0 (PMOS), 0.78 (NMOS)
+     - Width of the ring, a multiple of 0.01 µm and at most 4 µm, and at
+       least 1 µm for an n-well ring.
+   * - ``ring_contact_pitch``
+     - number
+     - µm
+     - 0.36
+     - Pitch of the ring's contacts, from 0.34 to 6 µm.
+   * - ``transistor``
+     - array of tables
+     -
+     - required
+     - One ``[[transistor]]`` table for each transistor, with the keys
+       below.
+
+.. list-table:: Keys of each ``[[transistor]]`` table
+   :name: mos-row-transistor-keys
+   :header-rows: 1
+   :widths: 18 16 6 14 46
+
+   * - Key
+     - Type
+     - Unit
+     - Default
+     - Meaning
+   * - ``name``
+     - string
+     -
+     - required
+     - Name of the transistor. Its units are ``XNAME_1``, ``XNAME_2`` and so
+       on in the schematic.
+   * - ``d``
+     - string
+     -
+     - required
+     - Drain net.
+   * - ``g``
+     - string
+     -
+     - required
+     - Gate net.
+   * - ``s``
+     - string
+     -
+     - required
+     - Source net, which must differ from the drain.
+   * - ``units``
+     - integer or string
+     -
+     - required
+     - Units of the transistor, or the name of a key of the design file's
+       section that holds them.
+
+The builder and the schematic generator refuse a key that is in neither
+table, and ``w_um``, ``l_um`` or ``ng`` in a cell file that names a design
+file. The builder also refuses a length that is not a whole number of nm.
+
+This cell file draws a 1:4 sg13_hv_pmos mirror with 2/5 µm units of one
+finger each. Its five fingers stand in one row as D B B A B B D, with the
+input A at the centre, and both centroids lie at the centre.
+
+.. code-block:: toml
+   :caption: cells/hvp_1to4.toml
+   :name: mos-row-cell-file
+
+   # hvp_1to4 parameters
+   name = "hvp_1to4"
+   device = "sg13_hv_pmos"
+   w_um = 2.0                 # one unit of ng fingers
+   l_um = 5.0
+   ng = 1
+   rows = 1
+   pattern = "centroid"
+   dummies = 1                # dummy fingers at each row end, tied to the ring net
+   ring_net = "vdd"           # n-well ring, the body of every finger
+
+   # mirror input, diode-connected, and the output at four times its units
+   [[transistor]]
+   name = "min"
+   d = "in"
+   g = "in"
+   s = "vdd"
+   units = 1
+
+   [[transistor]]
+   name = "mout"
+   d = "out"
+   g = "in"
+   s = "vdd"
+   units = 4
+
+Placed in ``cells/``, it is built by ``make`` with the sample cells. You can
+also build it alone:
+
+.. code-block:: sh
+
+   .venv/bin/python -m cistern.build cells/hvp_1to4.toml build/gds/hvp_1to4.gds
+   .venv/bin/python cells/mos_row_schematic.py cells/hvp_1to4.toml cells/hvp_1to4.spice
+
+Template parameters
+-------------------
+
+``mos_row_template()`` takes these parameters, with lengths in nm.
 
 .. list-table::
    :header-rows: 1
@@ -117,14 +307,6 @@ parameter file, where lengths are in µm.
      - 360
      - Pitch of the ring's contacts in nm, from 340 nm to 6 µm, so that no
        tie Activ lies more than 6 µm from a contact (rules LU.d and LU.d1).
-
-In a cell's parameter file, ``design`` and ``section`` name a table of the
-sizing's design file (``cells/bandgap_design.toml``) that gives ``w_um``,
-``l_um`` and ``ng`` of one unit, and each ``[[transistor]]`` gives its
-``units`` either as a whole number or as the name of a key of that table. A
-unit is ``ng`` fingers of ``w_um / ng`` each. A cell without ``design`` gives
-``w_um``, ``l_um`` and ``ng`` itself. The builder refuses unknown keys and
-lengths that are not whole nm.
 
 Bad input raises ``MosRowError`` with a message that names the fault, and the
 builder then writes no GDS. The template refuses a finger width or length

@@ -37,6 +37,126 @@ sample cell into ``build/png/`` so that you can look at this arrangement.
 Parameters
 ==========
 
+A cell is described by a cell file, ``cells/CELL.toml``, which both the
+builder ``python -m cistern.build`` and the schematic generator
+``cells/npn_array_schematic.py`` read. Its lengths are in µm. The template
+itself takes its parameters in nm, and they are listed after the cell file
+for those who call it from Python.
+
+Cell file
+---------
+
+.. list-table:: Keys of an npn array cell file
+   :name: npn-array-cell-keys
+   :header-rows: 1
+   :widths: 18 16 6 12 48
+
+   * - Key
+     - Type
+     - Unit
+     - Default
+     - Meaning
+   * - ``name``
+     - string
+     -
+     - required
+     - Name of the cell, which is the top cell of its GDS and its
+       subcircuit.
+   * - ``units``
+     - array of integers
+     -
+     - required
+     - Unit counts of Q1 and Q2, ``[1, 8]`` for 1:8. Both must be positive
+       and the count of Q2 a multiple of that of Q1.
+   * - ``pattern``
+     - string
+     -
+     - required
+     - ``"centroid"``, the only pattern that the schematic generator
+       accepts.
+   * - ``dummy_rings``
+     - integer
+     -
+     - required
+     - Rings of dummies around the units, 0 or more.
+   * - ``model``
+     - string
+     -
+     - required
+     - ``"npn13G2"``.
+   * - ``le``
+     - string
+     -
+     - required
+     - ``"0.9u"``, the emitter length as SPICE writes it. A bare number
+       such as ``0.9`` is refused.
+   * - ``we``
+     - string
+     -
+     - required
+     - ``"0.07u"``, the emitter width.
+   * - ``ring_width``
+     - number
+     - µm
+     - 0.78
+     - Width of the substrate ring's Activ and Metal1, a multiple of
+       0.01 µm and at most 4 µm.
+   * - ``ring_contact_pitch``
+     - number
+     - µm
+     - 0.36
+     - Pitch of the ring's single row of contacts, at most 6 µm (rule
+       LU.d1).
+
+The builder and the schematic generator refuse a key that is not in this
+table. The template draws only npn13G2 units with a 0.9 × 0.07 µm emitter, so
+both refuse any other ``model``, ``le`` or ``we``. The ports are fixed by the
+template.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Port
+     - Terminal
+   * - ``c1``, ``b1``, ``e1``
+     - Collector, base and emitter of Q1
+   * - ``c2``, ``b2``, ``e2``
+     - Collector, base and emitter of Q2
+   * - ``sub``
+     - Substrate ring and every dummy
+
+This cell file draws a 1:4 array. Four inner dummies fill the corners of its
+3 × 3 centre, and one ring of 16 dummies surrounds it.
+
+.. code-block:: toml
+   :caption: cells/npn_1to4.toml
+   :name: npn-array-cell-file
+
+   # npn_1to4 parameters
+   name = "npn_1to4"
+   units = [1, 4]          # unit instances of Q1 and Q2
+   pattern = "centroid"
+   dummy_rings = 1
+   model = "npn13G2"
+   le = "0.9u"
+   we = "0.07u"
+   ring_width = 0.78       # substrate ring, um
+   ring_contact_pitch = 0.36
+
+Placed in ``cells/``, it is built by ``make`` with the sample cells. You can
+also build it alone:
+
+.. code-block:: sh
+
+   .venv/bin/python -m cistern.build cells/npn_1to4.toml build/gds/npn_1to4.gds
+   .venv/bin/python cells/npn_array_schematic.py cells/npn_1to4.toml cells/npn_1to4.spice
+
+Template parameters
+-------------------
+
+``npn_array_template()`` takes these parameters, with lengths in nm.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 15 65

@@ -67,6 +67,231 @@ centroid.
 Parameters
 ==========
 
+A cell is described by a cell file, ``cells/CELL.toml``, which both the
+builder ``python -m cistern.build`` and the schematic generator
+``cells/resistor_strip_schematic.py`` read. Its lengths are in µm. The
+generator shares no code with the layout. The template itself takes its
+parameters in nm, and they are listed after the cell file for those who call
+it from Python.
+
+Cell file
+---------
+
+The cell file gives the strip's own keys and one ``[[resistor]]`` table for
+each resistor. Every net and resistor name is made of letters, digits and
+underscores.
+
+.. list-table:: Keys of a resistor strip cell file
+   :name: resistor-strip-cell-keys
+   :header-rows: 1
+   :widths: 18 16 6 14 46
+
+   * - Key
+     - Type
+     - Unit
+     - Default
+     - Meaning
+   * - ``name``
+     - string
+     -
+     - required
+     - Name of the cell, which is the top cell of its GDS and its
+       subcircuit.
+   * - ``material``
+     - string
+     -
+     - required
+     - ``"rppd"`` or ``"rhigh"``.
+   * - ``design``
+     - string
+     -
+     - none
+     - Path of the sizing's design file from the project's root, such as
+       ``"cells/bandgap_design.toml"``. The unit size and each resistor's
+       segments, trim and tap position then come from its
+       ``[resistors.NAME]`` tables, whose material must be the cell's, and
+       the cell file must not give them.
+   * - ``w_um``
+     - number
+     - µm
+     - required without ``design``
+     - Width of the unit segment, on the 5 nm grid and at least 0.5 µm.
+   * - ``l_um``
+     - number
+     - µm
+     - required without ``design``
+     - Length of the unit segment, on the 5 nm grid and at least 0.5 µm
+       (rppd) or 0.96 µm (rhigh).
+   * - ``rows``
+     - integer
+     -
+     - 2
+     - Rows of segments.
+   * - ``pattern``
+     - string or array of strings
+     -
+     - ``"interleaved"``
+     - The automatic pattern, or the rows of a given pattern as described
+       under the template parameters.
+   * - ``dummies``
+     - integer
+     -
+     - 1
+     - Dummy segments at each end of every row, at least 1.
+   * - ``dummy_net``
+     - string
+     -
+     - required
+     - Net of the dummies and of the substrate ring, usually ``"sub"``. The
+       schematic generator needs it, although the builder alone would take
+       ``sub``.
+   * - ``ring_width``
+     - number
+     - µm
+     - 0.78
+     - Width of the substrate ring, a multiple of 0.01 µm and at most 4 µm.
+   * - ``ring_contact_pitch``
+     - number
+     - µm
+     - 0.36
+     - Pitch of the ring's contacts, at most 6 µm (rule LU.d1).
+   * - ``resistor``
+     - array of tables
+     -
+     - required
+     - One ``[[resistor]]`` table for each resistor, with the keys below.
+
+.. list-table:: Keys of each ``[[resistor]]`` table
+   :name: resistor-strip-resistor-keys
+   :header-rows: 1
+   :widths: 18 16 6 14 46
+
+   * - Key
+     - Type
+     - Unit
+     - Default
+     - Meaning
+   * - ``name``
+     - string
+     -
+     - required
+     - Name of the resistor. Its segments are ``XNAME_1``, ``XNAME_2`` and
+       so on in the schematic, and its inner nodes ``NAME_1``, ``NAME_2``
+       and so on.
+   * - ``a``
+     - string
+     -
+     - required
+     - Net of the end where the chain of segments starts.
+   * - ``b``
+     - string
+     -
+     - required
+     - Net of the other end, where a trimmed segment sits.
+   * - ``tap``
+     - string
+     -
+     - none
+     - Net of a tap between two segments.
+   * - ``tap_after``
+     - integer
+     -
+     - required with ``tap`` and without ``design``
+     - Full segments from ``a`` to the tap. The design file gives it as
+       ``tap_segments``.
+   * - ``mode``
+     - string
+     -
+     - ``"series"``
+     - ``"series"`` or ``"parallel"``.
+   * - ``segments``
+     - integer
+     -
+     - required without ``design``
+     - Segments of the full unit length, at least 1.
+   * - ``trim_l_um``
+     - number
+     - µm
+     - 0
+     - Length of one more, shorter segment at ``b``, or 0 for none. It is
+       given without ``design`` only.
+
+The builder and the schematic generator refuse a key that is in neither
+table, and a size, count, trim or tap position in the cell file when it names
+a design file. The schematic
+generator lists the dummies that the cell file fixes, those at the row ends
+and the ``D`` cells of a given pattern, as ``XD1``, ``XD2`` and so on with
+both ends and the body on ``dummy_net``. The sign-off's lvs drops these
+shorted dummies on both sides, so they serve the guard-ring check of ``make
+checks`` (see the layout checks guide), which counts them in the layout. An
+interleaved pattern can leave more dummies inside its rows, which only the
+template's dealing knows and the schematic does not list: rppd_narrow
+draws 16 dummies and its schematic lists 12.
+
+This cell file draws three resistors at a ratio of 1:2:5 from rppd segments
+2 µm wide and 10 µm long. In the default two rows no interleaved pattern keeps
+every centroid within half a pitch, and the builder refuses the strip with a
+message that says so, so the file asks for three rows.
+
+.. code-block:: toml
+   :caption: cells/rppd_125.toml
+   :name: resistor-strip-cell-file
+
+   # rppd_125 parameters
+   name = "rppd_125"
+   material = "rppd"
+   w_um = 2.0
+   l_um = 10.0
+   rows = 3
+   pattern = "interleaved"
+   dummies = 1            # dummy segments at each end of every row
+   dummy_net = "sub"
+
+   # three resistors at 1:2:5, with the nets of their ends a and b
+   [[resistor]]
+   name = "ra"
+   segments = 1
+   a = "ra_a"
+   b = "ra_b"
+
+   [[resistor]]
+   name = "rb"
+   segments = 2
+   a = "rb_a"
+   b = "rb_b"
+
+   [[resistor]]
+   name = "rc"
+   segments = 5
+   a = "rc_a"
+   b = "rc_b"
+
+Placed in ``cells/``, it is built by ``make`` with the sample cells. You can
+also build it alone:
+
+.. code-block:: sh
+
+   .venv/bin/python -m cistern.build cells/rppd_125.toml build/gds/rppd_125.gds
+   .venv/bin/python cells/resistor_strip_schematic.py cells/rppd_125.toml cells/rppd_125.spice
+   .venv/bin/python -m cistern.strip_report cells/rppd_125.toml
+
+The strip report prints the pattern below (A is ``ra``, B ``rb`` and C
+``rc``). The centroids of ``ra``, ``rb`` and ``rc`` lie 1200, 0 and 240 nm
+from the centre, within the 1200 nm that half of the 2.4 µm pitch allows.
+The schematic lists the 6 dummies at the row ends, and the layout draws 4
+more inside the top and bottom rows.
+
+.. code-block:: text
+
+   DDCBDD
+   DCACCD
+   DDBCDD
+
+Template parameters
+-------------------
+
+``resistor_strip_template()`` takes these parameters, with lengths in nm.
+
 .. list-table::
    :header-rows: 1
    :widths: 20 15 65
@@ -122,20 +347,6 @@ each other from opposite rows in two shared columns cannot both be routed
 (two resistors of two segments in two rows is the smallest such strip).
 Rarely, no column is free for a Metal3 riser. A resistor too small to centre
 with its trim, or a strip of many tiny resistors, is refused on its centroid.
-
-A cell file names its resistors in ``[[resistor]]`` tables with their nets.
-When it names the sizing's design-parameter file in ``design``, the material,
-unit size, segment counts, trims and tap position come from that file's
-``[resistors.NAME]`` tables. The schematic generator
-``cells/resistor_strip_schematic.py`` reads the same two files and shares no
-code with the layout. It lists the dummies that the cell file fixes, those at
-the row ends and the ``D`` cells of a given pattern, as ``XD1``, ``XD2`` and so
-on with both ends and the body on ``dummy_net``. The sign-off's lvs drops
-these shorted dummies on both sides, so they serve the guard-ring check of
-``make checks`` (see the layout checks guide), which counts them in the
-layout. An interleaved pattern can leave more dummies inside its rows, which
-only the template's dealing knows and the schematic does not list: rppd_narrow
-draws 16 dummies and its schematic lists 12.
 
 Sample cells
 ============

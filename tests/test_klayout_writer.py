@@ -1,5 +1,7 @@
 # KLayout writer tests
 
+import struct
+
 import numpy as np
 import pytest
 
@@ -114,6 +116,24 @@ def test_writer_refuses_bad_input(tmp_path):
         LayoutWriter("two words")
 
 
+@pytest.mark.parametrize("width, height, expected", [(2000, 1000, (200, 100)), (1000, 2000, (100, 200)),
+                                                     (1500, 1500, (200, 200)), (3, 2000, (1, 200))])
+def test_picture_size_keeps_the_aspect(width, height, expected):
+    from cistern.render import picture_size
+
+    print(f"render: a {width} x {height} cell in a 200 pixel picture")
+    assert picture_size(width, height, 200) == expected
+
+
+@pytest.mark.parametrize("width, height", [(0, 1000), (1000, 0), (-5, 10)])
+def test_picture_size_refuses_a_cell_without_extent(width, height):
+    from cistern.render import picture_size
+
+    print(f"render: a {width} x {height} cell is refused")
+    with pytest.raises(RuntimeError):
+        picture_size(width, height, 200)
+
+
 def test_render_draws_a_picture(tmp_path):
     from cistern.render import main
 
@@ -123,6 +143,10 @@ def test_render_draws_a_picture(tmp_path):
     png = tmp_path / "shapes.png"
     assert main([str(gds), str(png), "--size", "200"]) == 0
     assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+    print("render: the picture takes the framed cell's aspect, 2120 by 1120 nm with a margin of 60 nm")
+    width, height = struct.unpack(">II", png.read_bytes()[16:24])
+    assert (width, height) == (200, 106)
 
     print("render: a missing layout fails")
     assert main([str(tmp_path / "none.gds"), str(tmp_path / "none.png")]) == 1
