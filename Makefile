@@ -60,7 +60,7 @@ build: $(CELL_SPICE) $(BANDGAP_SPICE) $(CELL_GDS)
 $(CELL_SPICE): cells/%.spice: cells/%.toml $(DESIGN_FILE) $(GENERATORS) $(STAMP)
 	$(PY) cells/schematic.py $< $@
 
-$(BANDGAP_SPICE): $(DESIGN_FILE) $(BANDGAP_CELLS) cells/bandgap_schematic.py cells/npn_array_schematic.py cells/resistor_strip_schematic.py cells/mos_row_schematic.py cells/cell_file.py cistern/bandgap/sizing.py $(STAMP)
+$(BANDGAP_SPICE): $(DESIGN_FILE) $(BANDGAP_CELLS) cells/bandgap_schematic.py cells/npn_array_schematic.py cells/resistor_strip_schematic.py cells/mos_row_schematic.py cells/cell_file.py cistern/bandgap/sizing.py cistern/bandgap/nets.py $(STAMP)
 	$(PY) cells/bandgap_schematic.py $< $@
 
 build/gds/%.gds: cells/%.toml $(DESIGN_FILE) $(SOURCES) $(STAMP)

@@ -11,6 +11,7 @@ import npn_array_schematic  # noqa: E402
 import resistor_strip_schematic  # noqa: E402
 from cell_file import ROOT, CellFileError, project_path  # noqa: E402
 
+from cistern.bandgap.nets import HBT_NETS  # noqa: E402
 from cistern.bandgap.sizing import SizingError, read_design  # noqa: E402
 
 NAME = "bandgap"
@@ -25,14 +26,7 @@ NPN_ARRAY = {
     "le": "0.9u",
     "we": "0.07u",
 }
-NPN_NETS = {
-    "q1": ("b0", "b0", "vss"),
-    "q5": ("a", "a", "b0"),
-    "q2": ("y", "b0", "e2"),
-    "q4": ("x", "b4", "y"),
-    "q3": ("c3", "y", "vss"),
-    "q2r": ("cr", "b0", "er"),
-}
+NPN_NETS = HBT_NETS
 
 # Cells drawn from their own parameter files, with the net of each port
 STRIPS = {

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from cistern.bandgap.nets import GROUND
+from cistern.bandgap.nets import HBT_NETS as BLOCK_HBT_NETS
 from cistern.figures import FigureError, box_tc_ppm
 from cistern.spice import SpiceError, read_table
 
@@ -27,12 +29,8 @@ RUN_LENGTH = 100e-6
 NEVER_SETTLED_US = 100.0
 # Collector and emitter nets of every HBT, "0" for ground
 HBT_NETS = {
-    "q1": ("b0", "0"),
-    "q5": ("a", "b0"),
-    "q2": ("y", "e2"),
-    "q4": ("x", "y"),
-    "q3": ("c3", "0"),
-    "q2r": ("cr", "er"),
+    device: tuple("0" if net == GROUND else net for net in (collector, emitter))
+    for device, (collector, _, emitter) in BLOCK_HBT_NETS.items()
 }
 Q3_DEVICE = 5
 DESIGN_FILE = Path("cells") / "bandgap_design.toml"

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from cistern.bandgap.core_bench import MAX_SAMPLES, SEED_LIMIT, sample_seed, segment_lengths
+from cistern.bandgap.nets import HBT_NETS
 from cistern.bandgap.sizing import SizingError, read_design
 from cistern.figures import FigureError, box_tc_ppm, thermal_voltage
 from cistern.spice import SpiceError, read_table, run_deck
@@ -67,14 +68,7 @@ PSRR_POINTS = 10
 PSRR_SPOT = 1e3
 
 # Collector, base and emitter nets of every HBT in the schematic
-HBT_ROLES = {
-    "q1": ("b0", "b0", "vss"),
-    "q5": ("a", "a", "b0"),
-    "q2": ("y", "b0", "e2"),
-    "q4": ("x", "b4", "y"),
-    "q3": ("c3", "y", "vss"),
-    "q2r": ("cr", "b0", "er"),
-}
+HBT_ROLES = HBT_NETS
 SWITCH = "@n.xdut.xstartup.xmswitch_1.nsg13_hv_nmos[ids]"
 NODE_NAME = re.compile(r"^xdut\.[\w.]+$")
 
