@@ -275,7 +275,7 @@ also build it alone:
    .venv/bin/python cells/resistor_strip_schematic.py cells/rppd_125.toml cells/rppd_125.spice
    .venv/bin/python -m cistern.strip_report cells/rppd_125.toml
 
-The strip report prints the pattern below (A is ``ra``, B ``rb`` and C
+The strip report at commit 1eaf464 prints the pattern below (A is ``ra``, B ``rb`` and C
 ``rc``). The centroids of ``ra``, ``rb`` and ``rc`` lie 1200, 0 and 240 nm
 from the centre, within the 1200 nm that half of the 2.4 µm pitch allows.
 The schematic lists the 6 dummies at the row ends, and the layout draws 4
